@@ -1,0 +1,120 @@
+Stimulator channel
+==================
+
+The channel drives a pair of electrodes with trains of short current packets drawn from its own storage
+capacitor, so that no current flows between the electrodes and the global supply while a packet is under
+way. Its global section sits on ``VDDH`` and ``GND``, its isolated section on ``VDDI`` and ``GNDI``. The
+sizing rules and the packet sequence are those of the stimulator paper (Sections II and III), as kolpak
+applies them from ``specs/stim_channel.toml``.
+
+This release contains the sink cell ``stim_sink``. The rest of the channel is listed in ``signoff/pending``.
+
+Sink
+----
+
+The sink is a wide-swing cascoded NMOS mirror with a ratio of 1:10. Every NMOS sits in one isolated p-well
+(nBuLay under a closed n-well ring on ``VDDI``, taps on ``GNDI``), and the PMOS devices sit in n-well on
+``VDDI``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDDI
+     - inout
+     - isolated supply, n-well ring and nBuLay
+   * - GNDI
+     - inout
+     - isolated ground, p-well taps and the bottom plate of ``C_H``
+   * - IREF
+     - input
+     - reference current, 10 uA sunk into the reference branch while the channel is connected
+   * - SINK_EN
+     - input
+     - high turns the output cascode on
+   * - SAMPLE
+     - input
+     - high closes ``S_H``, so the output gates follow the reference
+   * - PKT
+     - input
+     - high steers the current from the dump branch to ``OUT``
+   * - OUT
+     - output
+     - sink current towards the H-bridge
+
+``IREF`` flows through the reference cascode ``casr`` into ``ref``, whose gate is tied to the top of
+``casr``, so the reference device sits at the same drain voltage as the output devices. ``S_H`` copies the
+reference gate onto ``C_H`` and the gates of ``out`` (10 units) and ``bo``. A half-width dummy switch on the
+held side, driven by the inverse of ``SAMPLE``, takes back most of the channel charge that ``S_H`` releases
+when it opens. ``bo`` draws one unit of current through a PMOS mirror into the diode ``cb``, whose gate
+voltage biases both cascodes, so the cascode bias is derived from the held gate and needs no second hold
+capacitor. ``SINK_EN`` passes that bias to the output cascode or pulls its gate to ``GNDI``. The reference
+branch keeps its own cascode bias, so ``IREF`` always has a path while the channel is connected.
+
+The mirror and its cascode conduct from before ``SAMPLE`` opens until after the packet (review finding R1).
+Between packets the current flows through ``dump`` into ``VDDI``, and ``PKT`` moves it to ``steer``. Both gates
+are driven by inverters whose outputs cross near mid-rail, so one device is on before the other turns off.
+
+Sizing
+~~~~~~
+
+kolpak sizes the sink at every crossing of process (tt, ss, ff, sf, fs), supply (3.0 V to 3.6 V),
+temperature (-20 °C to 85 °C) and capacitor corner, and takes the worst. Each bound is divided once by its
+margin from the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - rule
+   * - mirror ratio
+     - packet current over ``IREF``, a whole number
+   * - ``cb``
+     - the widest device that keeps the output mirror's drain at its saturation voltage times the headroom
+       margin
+   * - ``dump``, ``steer``
+     - drop at the packet current at most the steering budget over its margin, with the gate at ``VDDI``
+       after the largest droop and the source at the cascode drain
+   * - ``S_H``
+     - the narrowest switch that settles the held gate within the first settling window over its margin
+   * - ``C_H``
+     - the hold rule: the step of the held gate from the channel charge and overlap of ``S_H``, over
+       ``C_H`` plus two thirds of the held gate capacitance, times ``gm/Id`` of the mirror, at most the hold
+       budget over its margin. The dummy switch is given no credit.
+
+Benches
+~~~~~~~
+
+The sink benches drive the control inputs with 1 ns edges from sources referenced to ``GNDI``. ``OUT`` is
+held at the headroom left after the largest droop with 1.5 V across the electrode and the bridge drop, which
+is ``vdd - 2.1 V``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stimulus
+     - figures
+   * - ``sink_packet``
+     - one packet after a 3 us sample and a 25 ns hold, run once with the bias held and once with
+       ``SAMPLE`` high throughout
+     - ``i_packet_ua``, ``i_tracking_ua``, ``hold_error_pct``
+   * - ``sink_headroom``
+     - operating point with ``VDDI`` at ``vdd - 0.5 V``
+     - ``i_out_ua``, ``i_dev_pct``
+
+Parts still to come
+-------------------
+
+The following rules come from the second review of the plan and apply to parts that are not built yet.
+
+* The H-bridge takes a ``GNDI``-referenced enable that opens all four switches whenever ``CONN`` is high, so
+  the electrodes of two channels are never joined through ``VDDH`` between packets. A two-channel train of 20
+  packets checks each electrode's net charge.
+* A ramp generator on the isolated rails sits between ``PKT`` and the steering gates and is sized by the ramp
+  rule ``t_R >= 40*k*R_s*C_P`` at every crossing. Every bench drives ``PKT`` with 1 ns edges, so no bench edge
+  makes the ramp.
+* The crosstalk bench has a case with 1.5 V across one electrode and fails when a power-switch junction
+  conducts. The power switches get wells and off-state gate levels that block the resulting rail excursion.

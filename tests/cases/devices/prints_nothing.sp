@@ -1,0 +1,12 @@
+* operating point that prints no value
+.lib cornerMOShv.lib mos_tt
+
+vd d 0 0.5
+vg g 0 0.8
+xm d g 0 0 sg13_hv_nmos w=10u l=2u
+
+.control
+op
+.endc
+
+.end

@@ -1,0 +1,41 @@
+# kolpak
+
+kolpak turns the specification of an implantable stimulator channel into device sizes on IHP SG13G2. It
+renders ngspice netlists and testbenches from Jinja2 templates, runs ngspice in batch, and writes Magic Tcl
+for the layout. The channel is power-isolated: every packet of a chopped pulse is drawn from a storage
+capacitor on its own rails. This release holds the channel's sink cell (`stim_sink`) with its benches and
+layout. Everything not built yet is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine of the project's kind (the kit in `$PDK_ROOT/ihp-sg13g2`, with ngspice, Magic, KLayout
+and `signoff` on the path), from the top of the repository:
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python packages, sizes the sink from `specs/stim_channel.toml`, renders its netlist and benches, and builds its layout into `build/` |
+| `make test` | prints `signoff/pending`, runs pytest, then `signoff run signoff/stim_channel.toml` |
+
+`make test` fails when pytest fails or when signoff ends in SIGNOFF FAIL or ERROR.
+
+The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. Each ngspice run gets
+its own folder with a copy of the kit's `.spiceinit` and runs on one thread.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and is needed to run `make test`. It judges DRC, LVS, extraction,
+the specification table after extraction at the corners of `signoff/stim_channel.limits.toml`, and the
+planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+is an open row of `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `kolpak/` | the package: specification reader, equations, corners, batch runner, device tables, sizing, rendering, layout writers |
+| `templates/` | netlist, bench, probe and layout templates |
+| `specs/stim_channel.toml` | the user's inputs for the channel |
+| `signoff/` | sign-off configuration, the locked limits files and the pending list |
+| `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted bugs |
+| `doc/` | block descriptions, the design review table and the CI budget |
+| `studies/` | short studies behind design decisions |
