@@ -25,7 +25,7 @@ def _read_sizes(block):
 def size(arguments):
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
-    cell, bounds = stimulator.size_sink(channel, folder / "probes", arguments.jobs)
+    cell, bounds = stimulator.size_sink(channel, folder, arguments.jobs)
     for bound in bounds:
         print(bound.line())
     path = stimulator.write_sizes(_sizes_path(channel["block"]), channel["block"], {"stim_sink": cell})

@@ -180,7 +180,7 @@ class DeviceTable:
     ron_vgs: np.ndarray
     ron: np.ndarray
     deck_hash: str = ""
-    _rows: dict = field(default_factory=dict, repr=False, compare=False)
+    _rows: dict = field(default_factory=dict, init=False, repr=False)
 
     def __post_init__(self):
         self._rows = {

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, corners, equations, render
+from . import batch, corners, devices, render
 
 # kit figures of the HV NMOS (sg13g2_moshv_parm.lib: toxo, lov) and of cap_cmim (cornerCAP.lib: cap_carea)
 COX = 3.9 * 8.854e-12 / 7.4256e-9
@@ -43,7 +43,7 @@ def probes(spec, crossings, folder, jobs=None):
             "probes/sink_probe.sp.j2", corner=corner, unit_current=spec["pulse"]["iref_ua"] * 1e-6,
             unit_w=sink["unit_w_um"], unit_l=sink["unit_l_um"], cascode_l=sink["cascode_l_um"],
             switch_l=sink["switch_l_um"], headroom_drop=headroom_drop(spec), droop=budget["droop_v"],
-            bias_widths=BIAS_WIDTHS)
+            bias_widths=BIAS_WIDTHS, sample_w=2 * WIDTH_MIN)
         runs.append(batch.Run(f"probe_{corner.process}_{corner.vdd:g}v_{corner.temp:g}c", deck))
     results = batch.run_many(runs, folder, jobs=jobs)
     return {key: result.values for key, result in zip(conditions, results)}
@@ -55,12 +55,20 @@ def headroom_drop(spec):
     return round(budget["droop_v"] + spec["electrode"]["v_max"] + budget["bridge_drop_v"], 6)
 
 
-def cascode_bias(spec, figures):
+def mirror_vdsat(spec, keys, folder, jobs=None):
+    """Saturation voltage of a mirror unit at the unit current, from the device tables."""
+    sink = spec["sink"]
+    density = spec["pulse"]["iref_ua"] * 1e-6 / sink["unit_w_um"]
+    found = devices.tables([("sg13_hv_nmos", sink["unit_l_um"], *key) for key in keys], cache_dir=folder, jobs=jobs)
+    return {key: table.vdsat(table.vgs_for(density)) for key, table in zip(keys, found)}
+
+
+def cascode_bias(spec, figures, vdsat):
     """The widest bias diode that keeps the mirror's drain at its saturation voltage times the margin."""
     margin = spec["margin"]["headroom"]
     chosen = None
     for index, width in enumerate(BIAS_WIDTHS, start=1):
-        slack = {key: values[f"x_{index}"] - margin * 2 / values["gm_over_id"] for key, values in figures.items()}
+        slack = {key: values[f"x_{index}"] - margin * vdsat[key] for key, values in figures.items()}
         key, least = corners.worst(slack, "min")
         if least >= 0:
             chosen = (width, key, figures[key][f"x_{index}"])
@@ -118,11 +126,12 @@ def size_sink(spec, folder, jobs=None):
     sink, pulse, margin = spec["sink"], spec["pulse"], spec["margin"]
     crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
                                   temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
-    figures = probes(spec, crossings, Path(folder), jobs)
+    figures = probes(spec, crossings, Path(folder) / "probes", jobs)
+    vdsat = mirror_vdsat(spec, list(figures), Path(folder) / "devices", jobs)
     label = {key: f"{key[0]} {key[1]:g} V {key[2]:g} C" for key in figures}
 
     ratio = round(pulse["packet_current_ua"] / pulse["iref_ua"])
-    bias_width, bias_key, mirror_drain = cascode_bias(spec, figures)
+    bias_width, bias_key, mirror_drain = cascode_bias(spec, figures, vdsat)
     steer, steer_key = steering_width(spec, figures)
     sample, plates, hold_corner, capacitance, settle_corner, settle = hold_parts(spec, figures, crossings)
 
@@ -145,7 +154,7 @@ def size_sink(spec, folder, jobs=None):
     }
     bounds = [
         Bound("out", "mirror ratio, packet current over IREF", ratio, "", "all", 1.0),
-        Bound("cb", f"widest bias diode keeping the mirror drain ({mirror_drain:.3f} V) above 2 Id/gm times the margin", bias_width, "um",
+        Bound("cb", f"widest bias diode keeping the mirror drain ({mirror_drain:.3f} V) above Vdsat ({vdsat[bias_key]:.3f} V) times the margin", bias_width, "um",
               label[bias_key], margin["headroom"]),
         Bound("steer", "steering drop at the packet current within budget.steer_drop_v", steer, "um", label[steer_key],
               margin["steer"]),
