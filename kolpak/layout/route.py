@@ -1,0 +1,174 @@
+import dataclasses
+
+from .canvas import LayoutError, Rect, centred
+from . import mos, rules
+
+HALF_TRACK = rules.TRACK // 2
+VIA_REACH = rules.VIA // 2 + rules.METAL_ENDCAP          # metal past a via's centre at the end of a wire
+PAD = 600                                         # length of a metal2 pad in a via stack (M2.d)
+SHORTEST = 600                                    # shortest wire of metal2 to metal4 (M2.d)
+
+
+def via(canvas, layer, x, y):
+    canvas.paint(layer, centred(x, y, rules.VIA, rules.VIA))
+
+
+def stack(canvas, x, y):
+    """Metal1 to metal3 at one point."""
+    canvas.paint("metal2", centred(x, y, rules.TRACK, PAD))
+    via(canvas, "via1", x, y)
+    via(canvas, "via2", x, y)
+
+
+@dataclasses.dataclass
+class Row:
+    """Islands side by side over a tap. Terminals on the tap's net drop to it; the rest rise to one metal2
+    track a net above the row."""
+
+    name: str
+    islands: list
+    tap_net: str
+    gap: int = rules.ISLAND_GAP
+    terminals: list = dataclasses.field(default_factory=list)
+    gates: list = dataclasses.field(default_factory=list)
+    tracks: dict = dataclasses.field(default_factory=dict)
+    base: int = 0
+
+    @property
+    def width(self):
+        return sum(island.width for island in self.islands) + self.gap * (len(self.islands) - 1)
+
+    @property
+    def height(self):
+        return max(island.height for island in self.islands)
+
+    @property
+    def top(self):
+        """Top of the row's metal2."""
+        if self.tracks:
+            return max(self.tracks.values()) + HALF_TRACK
+        return self.base + self.height + 600
+
+    def draw(self, canvas, x0, y0):
+        self.base = y0
+        x = x0
+        for island in self.islands:
+            placed = mos.draw(canvas, island, x, y0)
+            self.terminals += placed.terminals
+            self.gates += placed.gates
+            x += island.width + self.gap
+        rising = []
+        for terminal in self.terminals:
+            if terminal.net != self.tap_net and terminal.net not in rising:
+                rising.append(terminal.net)
+        first = y0 + self.height + 600
+        self.tracks = {net: first + at * rules.TRACK_PITCH for at, net in enumerate(rising)}
+
+    def connect(self, canvas, tap_top):
+        """Straps every terminal to the tap (whose metal1 ends at tap_top) or to its track."""
+        for terminal in self.terminals:
+            half = rules.STRAP // 2
+            if terminal.net == self.tap_net:
+                if terminal.low <= tap_top:
+                    raise LayoutError(f"row {self.name}: a terminal of {terminal.net} lies below its tap")
+                canvas.paint("metal1", Rect(terminal.x - half, tap_top - rules.TAP // 2, terminal.x + half, terminal.low + half))
+            else:
+                track = self.tracks[terminal.net]
+                canvas.paint("metal1", Rect(terminal.x - half, terminal.high - half, terminal.x + half, track + VIA_REACH))
+                via(canvas, "via1", terminal.x, track)
+
+    def reach(self, net):
+        return [terminal.x for terminal in self.terminals if terminal.net == net]
+
+
+def tap(canvas, kind, net, x0, x1, y0):
+    """A contacted tap strip; returns its metal1."""
+    diffusion, contact = {"n": ("hvpsd", "hvpsc"), "p": ("hvnsd", "hvnsc")}[kind]
+    canvas.paint(diffusion, Rect(x0, y0, x1, y0 + rules.TAP))
+    enclosure = (rules.TAP - rules.CONTACT) // 2
+    canvas.paint(contact, Rect(x0 + enclosure, y0 + enclosure, x1 - enclosure, y0 + rules.TAP - enclosure))
+    return canvas.paint("metal1", Rect(x0 + enclosure - rules.METAL_ENDCAP, y0, x1 - enclosure + rules.METAL_ENDCAP, y0 + rules.TAP))
+
+
+class Spines:
+    """Vertical metal3 wires, one or more a net, joining that net's metal2 tracks, via stacks on its taps,
+    and metal4 jogs from further away."""
+
+    def __init__(self, slots):
+        self.slots = list(slots)
+        self.tracks = []      # (net, y, xs)
+        self.stacks = []      # (net, y)
+        self.jogs = []        # (net, x, y)
+        self.ends = {}        # net: lowest y a port spine must reach
+        self.x = {}           # net: [x of each spine]
+
+    def track(self, net, y, xs):
+        self.tracks.append((net, y, list(xs)))
+
+    def stack(self, net, y):
+        self.stacks.append((net, y))
+
+    def jog(self, net, x, y):
+        self.jogs.append((net, x, y))
+
+    def port(self, net, y):
+        self.ends[net] = min(y, self.ends.get(net, y))
+
+    def nets(self):
+        found = []
+        for net, *_ in self.tracks + self.stacks + self.jogs:
+            if net not in found:
+                found.append(net)
+        return found
+
+    def assign(self, wanted):
+        """wanted: net -> list of preferred x, one for each spine of the net; each takes the free slot nearest."""
+        free = sorted(self.slots)
+        for net in self.nets():
+            if net not in wanted:
+                raise LayoutError(f"net {net} has no spine position")
+        for net, preferences in wanted.items():
+            chosen = []
+            for preference in preferences:
+                if not free:
+                    raise LayoutError(f"no room left for a spine of {net}")
+                best = min(free, key=lambda x: (abs(x - preference), x))
+                free.remove(best)
+                chosen.append(best)
+            self.x[net] = chosen
+
+    def draw(self, canvas):
+        reach = {}
+        for net, y, xs in self.tracks:
+            spines = self.x.get(net, [])
+            every = xs + spines
+            low, high = min(every) - 200, max(every) + 200
+            if high - low < SHORTEST:
+                high = low + SHORTEST
+            canvas.paint("metal2", Rect(low, y - HALF_TRACK, high, y + HALF_TRACK))
+            for x in spines:
+                via(canvas, "via2", x, y)
+                reach.setdefault(net, []).append(y)
+        for net, y in self.stacks:
+            for x in self.x[net]:
+                stack(canvas, x, y)
+            reach.setdefault(net, []).append(y)
+        for net, x_from, y in self.jogs:
+            x_to = self.x[net][0]
+            low, high = min(x_from, x_to), max(x_from, x_to)
+            if high - low < SHORTEST:
+                high = low + SHORTEST
+            canvas.paint("metal4", Rect(low - VIA_REACH, y - HALF_TRACK, high + VIA_REACH, y + HALF_TRACK))
+            via(canvas, "via3", x_to, y)
+            reach.setdefault(net, []).append(y)
+        for net, xs in self.x.items():
+            ys = reach.get(net, [])
+            if net in self.ends:
+                ys = ys + [self.ends[net] + VIA_REACH]
+            if not ys:
+                continue
+            low, high = min(ys) - VIA_REACH, max(ys) + VIA_REACH
+            if high - low < SHORTEST:
+                high = low + SHORTEST
+            for x in xs:
+                canvas.paint("metal3", Rect(x - HALF_TRACK, low, x + HALF_TRACK, high))

@@ -1,0 +1,273 @@
+import dataclasses
+import math
+
+from .canvas import GRID, Canvas, LayoutError, Rect, centred
+from .mos import Finger, Island, chain
+from .placer import common_centroid, groups
+from .route import Row, Spines, tap, via
+from .sizes import device, folded
+from .wells import isolated_tub
+from . import rules
+
+CELL = "stim_sink"
+PORTS = ("VDDI", "GNDI", "IREF", "SINK_EN", "SAMPLE", "PKT", "OUT")
+NMOS, PMOS, MIM = "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"
+
+# drain and gate of the mirror devices, whose sources are on GNDI
+MIRROR = {"ref": ("B", "IREF"), "bo": ("P", "G"), "out": ("X", "G")}
+# drain, gate and source of the cascodes
+CASCODE = {"casr": ("IREF", "VCAS", "B"), "cas": ("D", "CG", "X")}
+
+PLATE_MARGIN = 650      # metal5 and TopMetal1 beyond the MIM: MIM.c, and MIM.e to the straps of a neighbour
+PLATE_GAP = 2000        # TM1.b
+STRAP = 2000            # metal5 and TopMetal1 across a gap
+OVERLAP = 200
+GAP_SPACE = 600         # M5.f
+TAB = 2400
+ISLAND = 4000           # metal5 under the top plate's TopVia1
+MIM_CONTACT_INSET = 200
+SMALLEST_MIM = 5000     # side that leaves room for the vias of both plates
+LARGEST_MIM = 5625 * 10**6   # MIM.g, in nm2
+ROW_GAP = 500           # last metal2 track of a row to the next tap
+
+
+def _snap(value):
+    return int(math.floor(value / GRID + 0.5)) * GRID
+
+
+@dataclasses.dataclass
+class Group:
+    """The folded fingers of every unit of one device."""
+
+    w: int
+    l: int
+    fingers: list
+
+
+def _group(size, gate, left, right):
+    fingers, width = folded(size, CELL)
+    return Group(width, size.l, [Finger(size.name, gate, left, right) for _ in range(fingers * size.m)])
+
+
+def _interleave(first, second):
+    """A B B A A B ..., so that two devices share their middle net and each keeps its outer one."""
+    out, a, b = [], list(first), list(second)
+    turn = 0
+    while a or b:
+        for source in ((a, b) if turn % 2 == 0 else (b, a)):
+            if source:
+                out.append(source.pop(0))
+        turn += 1
+    return out
+
+
+def _pair(kind, one, two):
+    if (one.w, one.l) == (two.w, two.l):
+        return chain(kind, one.w, one.l, _interleave(one.fingers, two.fingers))
+    return chain(kind, one.w, one.l, one.fingers) + chain(kind, two.w, two.l, two.fingers)
+
+
+def _dummy(w, l):
+    return Island("n", w, l, [Finger("", "GNDI", "GNDI", "GNDI", top_gate=False)])
+
+
+def _matched(units, nets, fingers, rows, shared):
+    """Rows of matched devices placed common-centroid, finger by finger, with a dummy at each end.
+
+    nets gives each device's (drain, gate, source). Two neighbouring fingers share one island, and their
+    source, when shared is true or they belong to the same device.
+    """
+    if len({(size.w, size.l) for size in units.values()}) > 1:
+        raise LayoutError(f"{CELL}: the matched devices {', '.join(units)} must share w and l")
+    some = next(iter(units.values()))
+    _, width = folded(some, CELL, fingers)
+    grid = common_centroid({name: fingers * size.m for name, size in units.items()}, rows)
+    columns = len(grid[0])
+    placed = []
+    for at, slots in enumerate(grid):
+        islands = [_dummy(width, some.l)]
+        for group in groups(columns):
+            names = [slots[column] for column in group]
+            if len(group) == 2 and (shared or names[0] == names[1]):
+                drain, gate, source = nets[names[0]]
+                other_drain, other_gate, _ = nets[names[1]]
+                islands.append(Island("n", width, some.l, [Finger(names[0], gate, drain, source),
+                                                            Finger(names[1], other_gate, source, other_drain)]))
+                continue
+            for column, name in zip(group, names):
+                drain, gate, source = nets[name]
+                finger = Finger(name, gate, drain, source)
+                if 2 * column + 1 > columns or (2 * column + 1 == columns and at % 2):
+                    finger = finger.flipped()
+                islands.append(Island("n", width, some.l, [finger]))
+        islands.append(_dummy(width, some.l))
+        placed.append(islands)
+    return placed
+
+
+def mirror_rows(sizes):
+    units = {name: device(sizes, CELL, name, NMOS) for name in MIRROR}
+    # two half-width fingers a unit, so that even a single ref and bo can sit on the centroid
+    nets = {name: (drain, gate, "GNDI") for name, (drain, gate) in MIRROR.items()}
+    return [Row(f"mirror {at}", islands, "GNDI") for at, islands in enumerate(_matched(units, nets, 2, 2, True))]
+
+
+def cascode_row(sizes):
+    units = {name: device(sizes, CELL, name, NMOS) for name in CASCODE}
+    fingers, _ = folded(units["cas"], CELL, even=True)
+    return Row("cascode", _matched(units, CASCODE, fingers, 1, False)[0], "GNDI")
+
+
+def logic_row(sizes):
+    size = {name: device(sizes, CELL, name, NMOS) for name in ("dump", "steer", "en", "off", "inv_n", "cb", "sh", "shd")}
+    islands = _pair("n", _group(size["dump"], "PKT_B", "VDDI", "D"), _group(size["steer"], "PKT_D", "OUT", "D"))
+    islands += _pair("n", _group(size["en"], "SINK_EN", "VCAS", "CG"), _group(size["off"], "SINK_EN_B", "CG", "GNDI"))
+    islands += _pair("n", _group(size["inv_n"], "SAMPLE", "SAMPLE_B", "GNDI"), _group(size["inv_n"], "SINK_EN", "SINK_EN_B", "GNDI"))
+    islands += _pair("n", _group(size["inv_n"], "PKT", "PKT_B", "GNDI"), _group(size["inv_n"], "PKT_B", "PKT_D", "GNDI"))
+    islands += _pair("n", _group(size["sh"], "SAMPLE", "IREF", "G"), _group(size["shd"], "SAMPLE_B", "G", "G"))
+    cb = _group(size["cb"], "VCAS", "VCAS", "GNDI")
+    islands += chain("n", cb.w, cb.l, cb.fingers)
+    return Row("logic", islands, "GNDI")
+
+
+def pmos_row(sizes):
+    size = {name: device(sizes, CELL, name, PMOS) for name in ("pd", "ps", "inv_p")}
+    islands = _pair("p", _group(size["pd"], "P", "P", "VDDI"), _group(size["ps"], "P", "VCAS", "VDDI"))
+    islands += _pair("p", _group(size["inv_p"], "SAMPLE", "SAMPLE_B", "VDDI"), _group(size["inv_p"], "SINK_EN", "SINK_EN_B", "VDDI"))
+    islands += _pair("p", _group(size["inv_p"], "PKT", "PKT_B", "VDDI"), _group(size["inv_p"], "PKT_B", "PKT_D", "VDDI"))
+    return Row("pmos", islands, "VDDI")
+
+
+def capacitors(canvas, size, centre_x, centre_y):
+    """C_H as equal MIM plates in a grid, top plates (TopMetal1) and bottom plates (metal5) strapped across
+    the gaps. Returns where the top plate's and the bottom plate's vias land on metal4, and the plates' extent."""
+    for field, value in (("w", size.w), ("l", size.l)):
+        if value < SMALLEST_MIM:
+            raise LayoutError(f"{CELL}: device {size.name}: field {field} = {value / 1000} um is below the "
+                              f"{SMALLEST_MIM / 1000} um that the plate's vias need")
+    if size.w * size.l > LARGEST_MIM:
+        raise LayoutError(f"{CELL}: device {size.name}: fields w and l give more than MIM.g allows")
+    columns = math.ceil(math.sqrt(size.m))
+    rows = math.ceil(size.m / columns)
+    plate_w, plate_l = size.w + 2 * PLATE_MARGIN, size.l + 2 * PLATE_MARGIN
+    width = columns * plate_w + (columns - 1) * PLATE_GAP
+    height = rows * plate_l + (rows - 1) * PLATE_GAP
+    x0, y0 = _snap(centre_x - width / 2), _snap(centre_y - height / 2)
+    plates = {}
+    for at in range(size.m):
+        row, column = divmod(at, columns)
+        left, bottom = x0 + column * (plate_w + PLATE_GAP), y0 + row * (plate_l + PLATE_GAP)
+        plate = plates[row, column] = Rect(left, bottom, left + plate_w, bottom + plate_l)
+        mim = plate.grown(-PLATE_MARGIN)
+        canvas.paint("metal5", plate)
+        canvas.paint("metal6", plate)
+        canvas.paint("mimcap", mim)
+        canvas.paint("mimcc", mim.grown(-MIM_CONTACT_INSET))
+
+    for (row, column), plate in plates.items():
+        right, above = plates.get((row, column + 1)), plates.get((row + 1, column))
+        straps = []
+        if right:
+            straps.append(Rect(plate.x1 - OVERLAP, plate.cy - STRAP // 2, right.x0 + OVERLAP, plate.cy + STRAP // 2))
+        if above:
+            straps.append(Rect(plate.cx - STRAP // 2, plate.y1 - OVERLAP, plate.cx + STRAP // 2, above.y0 + OVERLAP))
+        for strap in straps:
+            canvas.paint("metal5", strap)
+            canvas.paint("metal6", strap)
+
+    first = plates[0, 0]
+    arm = first.cy - STRAP // 2 - 2 * GAP_SPACE - first.y0
+    if columns > 1 and arm >= 2 * ISLAND // 3:
+        # top plate: TopVia1 onto a metal5 island low in the first gap, which its own TopMetal1 strap crosses;
+        # bottom plate: via4 in the middle of the metal5 strap across that gap, well away from the MIM
+        x = (first.x1 + plates[0, 1].x0) // 2
+        island = canvas.paint("metal5", Rect(first.x1 + GAP_SPACE, first.y0 + GAP_SPACE,
+                                             plates[0, 1].x0 - GAP_SPACE, first.y0 + GAP_SPACE + min(ISLAND, arm)))
+        canvas.paint("metal6", Rect(first.x1 - OVERLAP, island.y0 - 400, plates[0, 1].x0 + OVERLAP, island.y0 + STRAP - 400))
+        canvas.paint("via5", centred(x, island.y0 + 100 + rules.TOP_VIA // 2, rules.TOP_VIA, rules.TOP_VIA))
+        top, bottom = (x, island.y1 - 400), (x, first.cy)
+    else:
+        # tabs: TopMetal1 off the right end of the first row low down, metal5 off the left end of the last row
+        # high up
+        right = plates[0, max(column for row, column in plates if row == 0)]
+        last = plates[rows - 1, 0]
+        y = right.y0 + STRAP // 2 + GAP_SPACE
+        canvas.paint("metal6", Rect(right.x1 - OVERLAP, y - STRAP // 2, right.x1 + TAB, y + STRAP // 2))
+        island = canvas.paint("metal5", Rect(right.x1 + GAP_SPACE, y - 500, right.x1 + TAB - 100, y + 500))
+        canvas.paint("via5", centred(island.x0 + rules.TOP_VIA // 2, y, rules.TOP_VIA, rules.TOP_VIA))
+        top = (island.x1 - 400, y)
+        y = last.y1 - STRAP // 2 - GAP_SPACE
+        canvas.paint("metal5", Rect(last.x0 - TAB, y - STRAP // 2, last.x0 + OVERLAP, y + STRAP // 2))
+        bottom = (last.x0 - TAB // 2, y)
+    via(canvas, "via4", *top)
+    via(canvas, "via4", *bottom)
+    extent = first
+    for plate in plates.values():
+        extent = extent.union(plate)
+    return top, bottom, extent
+
+
+def build(sizes):
+    """The whole sink on a canvas."""
+    canvas = Canvas()
+    nmos_rows = mirror_rows(sizes) + [cascode_row(sizes), logic_row(sizes)]
+    pmos = pmos_row(sizes)
+    hold = device(sizes, CELL, "ch", MIM)
+
+    # isolated tub: every NMOS row over its own GNDI tap strip
+    half = _snap(max(row.width for row in nmos_rows) / 2) + rules.WELL_ENCLOSURE
+    bottom = rules.RING
+    y = bottom + rules.WELL_ENCLOSURE
+    taps = []
+    for row in nmos_rows:
+        metal = tap(canvas, "n", "GNDI", -half + rules.WELL_ENCLOSURE, half - rules.WELL_ENCLOSURE, y)
+        row.draw(canvas, -_snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
+        row.connect(canvas, metal.y1)
+        taps.append(metal)
+        y = row.top + ROW_GAP
+    activ = max(row.base + row.height for row in nmos_rows)
+    top = max(nmos_rows[-1].top, activ + rules.WELL_ENCLOSURE)
+    ring = isolated_tub(canvas, Rect(-half, bottom, half, top))
+
+    # PMOS above the ring, in an n-well merged with it; their sources drop onto the ring's tie
+    pmos_base = top + rules.RING
+    if pmos_base < top + rules.BURIED_INSIDE_RING + rules.BURIED_TO_PDIFF:
+        raise LayoutError("PMOS row too close to the nBuLay")
+    pmos_left = -_snap(pmos.width / 2)
+    pmos.draw(canvas, pmos_left, pmos_base)
+    pmos.connect(canvas, ring.top.y1)
+    canvas.paint("nwell", Rect(pmos_left - rules.WELL_ENCLOSURE, top, pmos_left + pmos.width + rules.WELL_ENCLOSURE,
+                               pmos_base + pmos.height + rules.WELL_ENCLOSURE))
+
+    # hold capacitor over the devices, its bottom plate shielding them from G
+    block = Rect(ring.outer.x0, ring.outer.y0, ring.outer.x1, pmos.top)
+    (top_x, top_y), (bottom_x, bottom_y), plates = capacitors(canvas, hold, block.cx, block.cy)
+    floor = min(block.y0, plates.y0)
+
+    # spines stay over the tap strips, which carry GNDI's via stacks
+    reach = half - rules.WELL_ENCLOSURE - 400
+    spines = Spines(range(-reach, reach + 1, rules.SPINE_PITCH))
+    for row in nmos_rows + [pmos]:
+        for net, track in row.tracks.items():
+            spines.track(net, track, row.reach(net))
+    for metal in taps:
+        spines.stack("GNDI", metal.cy)
+    spines.stack("VDDI", ring.bottom.cy)
+    spines.stack("VDDI", ring.top.cy)
+    spines.jog("G", top_x, top_y)
+    spines.jog("GNDI", bottom_x, bottom_y)
+    for port in PORTS:
+        spines.port(port, floor)
+
+    wanted = {"GNDI": [-reach, reach], "VDDI": [-reach, reach]}
+    for net in spines.nets():
+        if net not in wanted:
+            xs = [x for row in nmos_rows + [pmos] for x in row.reach(net)]
+            wanted[net] = [_snap(sum(xs) / len(xs)) if xs else 0]
+    spines.assign(wanted)
+    spines.draw(canvas)
+
+    for index, port in enumerate(PORTS, start=1):
+        x = spines.x[port][0]
+        canvas.label(port, "metal3", Rect(x - rules.TRACK // 2, floor, x + rules.TRACK // 2, floor + 500), index)
+    return canvas, nmos_rows + [pmos]

@@ -1,0 +1,283 @@
+import copy
+import json
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from kolpak.layout import alarms, build_cell, script
+from kolpak.layout import sink
+from kolpak.layout.canvas import Canvas, LayoutError, Rect
+from kolpak.layout.mos import Finger, Island, chain, draw
+from kolpak.layout.placer import centroid, common_centroid, groups
+from kolpak.layout.route import stack
+from kolpak.layout.sizes import device, folded
+
+CASES = Path(__file__).parent / "cases" / "layout"
+SIZES = json.loads((CASES / "stim_sink_sizes.json").read_text())
+
+
+def sizes_with(name, field, value):
+    changed = copy.deepcopy(SIZES)
+    if value is None:
+        del changed["stim_sink"]["devices"][name][field]
+    else:
+        changed["stim_sink"]["devices"][name][field] = value
+    return changed
+
+
+def slots_of(grid, name):
+    return [(column, row) for row, slots in enumerate(grid) for column, slot in enumerate(slots) if slot == name]
+
+
+def finger_centres(rows, name):
+    return [(x, y) for row in rows for device_name, x, y in row.gates if device_name == name]
+
+
+# placer
+
+def test_mirror_grid_cancels_a_linear_gradient():
+    grid = common_centroid({"ref": 2, "bo": 2, "out": 20}, rows=2)
+    middle = centroid(slots_of(grid, "out"))
+    assert centroid(slots_of(grid, "ref")) == middle
+    assert centroid(slots_of(grid, "bo")) == middle
+    assert len(slots_of(grid, "out")) == 20
+
+
+@pytest.mark.parametrize("counts", [{"few": 2, "many": 6}, {"few": 6, "many": 2}])
+def test_fewest_slots_take_the_middle_in_either_order(counts):
+    grid = common_centroid(counts, rows=1)
+    small = min(counts, key=counts.get)
+    assert grid[0][3:5] == [small, small]
+
+
+def test_odd_count_takes_the_centre_slot():
+    grid = common_centroid({"casr": 1, "cas": 10}, rows=1)
+    assert grid[0][5] == "casr"
+    assert centroid(slots_of(grid, "cas")) == (5, 0)
+
+
+@pytest.mark.parametrize("counts", [{"alpha": 1, "beta": 9}, {"alpha": 9, "beta": 1}])
+def test_two_odd_counts_are_refused(counts):
+    with pytest.raises(LayoutError, match="alpha, beta"):
+        common_centroid(counts, rows=1)
+
+
+def test_groups_mirror_about_the_middle():
+    assert groups(12) == [[0, 1], [2, 3], [4, 5], [6, 7], [8, 9], [10, 11]]
+    assert groups(11) == [[0, 1], [2, 3], [4], [5], [6], [7, 8], [9, 10]]
+
+
+def test_drawn_mirror_centroids_coincide():
+    rows = sink.mirror_rows(SIZES)
+    canvas = Canvas()
+    for at, row in enumerate(rows):
+        row.draw(canvas, -row.width // 2, at * 20000)
+    middle = centroid(finger_centres(rows, "out"))
+    for name in ("ref", "bo"):
+        assert centroid(finger_centres(rows, name)) == pytest.approx(middle, abs=1e-6)
+    for row in rows:
+        assert row.islands[0].fingers[0].device == "" and row.islands[-1].fingers[0].device == ""
+        assert {row.islands[0].fingers[0].gate, *row.islands[0].nets} == {"GNDI"}
+
+
+def test_drawn_cascode_centroids_coincide():
+    row = sink.cascode_row(SIZES)
+    row.draw(Canvas(), -row.width // 2, 0)
+    assert centroid(finger_centres([row], "casr")) == pytest.approx(centroid(finger_centres([row], "cas")), abs=1e-6)
+    assert row.islands[0].fingers[0].device == "" and row.islands[-1].fingers[0].device == ""
+
+
+# sizes
+
+def test_missing_device_is_named():
+    changed = copy.deepcopy(SIZES)
+    del changed["stim_sink"]["devices"]["steer"]
+    with pytest.raises(LayoutError, match="device steer is missing"):
+        sink.build(changed)
+
+
+@pytest.mark.parametrize("name, field, value", [
+    ("out", "w", None),
+    ("cas", "l", None),
+    ("ref", "m", None),
+    ("sh", "model", None),
+    ("dump", "w", "ten"),
+    ("cb", "l", -2.0),
+    ("en", "w", float("nan")),
+    ("off", "l", True),
+    ("shd", "w", 0.1525),
+    ("casr", "m", 0),
+    ("out", "m", 2.5),
+    ("pd", "model", "nokit_pmos"),
+    ("sh", "l", 0.4),
+    ("ch", "w", 1.0),
+])
+def test_garbled_size_names_device_and_field(name, field, value):
+    with pytest.raises(LayoutError, match=rf"device {name}: field {field}"):
+        sink.build(sizes_with(name, field, value))
+
+
+@pytest.mark.parametrize("name, field, value, passes", [
+    ("sh", "l", 0.445, False), ("sh", "l", 0.45, True),
+    ("pd", "l", 0.395, False), ("pd", "l", 0.4, True),
+    ("shd", "w", 0.145, False), ("shd", "w", 0.15, True),
+    ("ch", "l", 4.995, False), ("ch", "l", 5.0, True),
+    ("ch", "l", 75.005, False), ("ch", "l", 75.0, True),
+])
+def test_size_limits(name, field, value, passes):
+    changed = sizes_with(name, field, value)
+    if name == "ch" and value > 70:
+        changed["stim_sink"]["devices"]["ch"].update(w=75.0, m=1)
+    if passes:
+        sink.build(changed)
+    else:
+        with pytest.raises(LayoutError, match=rf"device {name}: field"):
+            sink.build(changed)
+
+
+def test_sizes_without_the_cell_are_refused():
+    with pytest.raises(LayoutError, match="stim_sink"):
+        device({"other": {}}, "stim_sink", "ref", "sg13_hv_nmos")
+
+
+def test_mirror_width_that_does_not_halve_on_the_grid():
+    changed = copy.deepcopy(SIZES)
+    for name in ("ref", "bo", "out"):
+        changed["stim_sink"]["devices"][name]["w"] = 10.005
+    with pytest.raises(LayoutError, match="field w = 10.005 um can't be split into 2 fingers"):
+        sink.mirror_rows(changed)
+
+
+def test_unlike_mirror_units_are_refused():
+    with pytest.raises(LayoutError, match="ref, bo, out must share w and l"):
+        sink.mirror_rows(sizes_with("bo", "l", 2.5))
+
+
+def test_wide_device_folds_into_equal_fingers_on_the_grid():
+    size = device(SIZES, "stim_sink", "dump", "sg13_hv_nmos")
+    count, width = folded(size.__class__(size.name, size.model, 16050, size.l, 1), "stim_sink")
+    assert (count, width) == (3, 5350)
+    assert folded(size.__class__(size.name, size.model, 10000, size.l, 1), "stim_sink", even=True) == (2, 5000)
+
+
+# primitives
+
+def test_one_finger_island_tcl():
+    canvas = Canvas()
+    placed = draw(canvas, Island("n", 1000, 450, [Finger("x", "A", "D", "S")]), 0, 0)
+    text = canvas.tcl()
+    assert "box values 0.000um 0.000um 1.130um 1.000um\npaint hvndiff" in text
+    assert "box values 0.340um -0.180um 0.790um 1.370um\npaint poly" in text
+    assert "box values 0.485um 1.140um 0.645um 1.300um\npaint pc" in text
+    assert "box values 0.070um 0.070um 0.230um 0.930um\npaint hvndc" in text
+    assert "box values 0.900um 0.070um 1.060um 0.930um\npaint hvndc" in text
+    assert [terminal.net for terminal in placed.terminals] == ["D", "S", "A"]
+    assert placed.gates == [("x", 565.0, 500.0)]
+
+
+def test_narrow_island_is_dogboned_clear_of_the_gate():
+    canvas = Canvas()
+    draw(canvas, Island("n", 150, 450, [Finger("shd", "B", "G", "G")]), 0, 0)
+    diffusion = canvas.on("hvndiff")
+    gate = canvas.on("poly")[0]
+    assert diffusion[0].height == 150
+    rows = diffusion[1:]
+    assert [row.height for row in rows] == [300, 300]
+    assert rows[0].x1 <= gate.x0 - 70 and rows[1].x0 >= gate.x1 + 70
+
+
+def test_contacts_follow_their_metals_in_the_script():
+    canvas = Canvas()
+    stack(canvas, 0, 0)
+    layers = [line.split()[1] for line in canvas.tcl().splitlines() if line.startswith("paint")]
+    assert layers == ["metal2", "via1", "via2"]
+
+
+def test_chain_turns_fingers_to_share_nets():
+    fingers = [Finger("dump", "PKT_B", "VDDI", "D"), Finger("steer", "PKT_D", "OUT", "D"),
+               Finger("steer", "PKT_D", "OUT", "D"), Finger("dump", "PKT_B", "VDDI", "D")]
+    islands = chain("n", 5000, 450, fingers)
+    assert len(islands) == 1
+    assert islands[0].nets == ["VDDI", "D", "OUT", "D", "VDDI"]
+
+
+def test_unknown_layer_and_off_grid_shapes_are_refused():
+    with pytest.raises(LayoutError, match="unknown layer"):
+        Canvas().paint("nokit_metal", Rect(0, 0, 10, 10))
+    with pytest.raises(LayoutError, match="grid"):
+        Rect(0, 0, 12, 10)
+
+
+# the cell
+
+def test_sink_keeps_nmos_in_the_tub_and_pmos_out_of_it():
+    canvas = sink.build(SIZES)[0]
+    (tub,) = canvas.on("dnwell")
+    inner = tub.grown(-1240)
+    for shape in canvas.on("hvndiff") + canvas.on("hvpsd"):
+        assert inner.x0 <= shape.x0 and shape.x1 <= inner.x1 and inner.y0 <= shape.y0 and shape.y1 <= inner.y1
+    for shape in canvas.on("hvpdiff"):
+        assert shape.y0 >= tub.y1 + 500
+
+
+def test_sink_draws_the_hold_capacitor_from_the_sizes():
+    canvas = sink.build(SIZES)[0]
+    plates = canvas.on("mimcap")
+    wanted = SIZES["stim_sink"]["devices"]["ch"]
+    assert len(plates) == wanted["m"]
+    assert {(plate.width, plate.height) for plate in plates} == {(round(wanted["w"] * 1000), round(wanted["l"] * 1000))}
+
+
+def test_script_labels_every_port_on_metal():
+    text = script("stim_sink", SIZES)
+    for index, port in enumerate(sink.PORTS, start=1):
+        assert f"label {port} c metal3\nselect area label\nport make {index}" in text
+    assert "gds write stim_sink" in text and "save stim_sink" in text
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(LayoutError, match="no_such_cell"):
+        script("no_such_cell", SIZES)
+
+
+def test_alarms_skip_the_new_cell_notice():
+    log = "Cell stim_sink couldn't be read\nNo such file or directory\nUnrecognized layer: nokit\nCreating new cell\n"
+    assert alarms(log) == ["Unrecognized layer: nokit"]
+
+
+def test_missing_pdk_root_is_reported(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT"):
+        build_cell("stim_sink", SIZES, tmp_path)
+
+
+def fake_magic(folder, body):
+    path = folder / "bin" / "magic"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return f"{path.parent}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("body, says", [
+    ("echo 'Unrecognized layer: nokit'\necho 'kolpak: layout written'\ntouch stim_sink.gds\n", "Unrecognized layer"),
+    ("echo 'kolpak: layout written'\n", "wrote no GDS"),
+    ("echo 'kolpak: layout failed: no such box'\n", "no such box"),
+    ("exit 3\n", "exited with 3"),
+    ("echo 'Creating new cell'\n", "stopped before the end"),
+])
+def test_magic_failures_name_the_cell_and_log(monkeypatch, tmp_path, body, says):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    monkeypatch.setenv("PATH", fake_magic(tmp_path, body))
+    with pytest.raises(LayoutError, match=rf"stim_sink: .*{says}.*stim_sink\.log"):
+        build_cell("stim_sink", SIZES, tmp_path / "out")
+
+
+@pytest.mark.magic
+def test_magic_builds_the_sink(tmp_path):
+    gds = build_cell("stim_sink", SIZES, tmp_path)
+    assert gds == tmp_path / "stim_sink.gds" and gds.stat().st_size > 0
+    assert (tmp_path / "stim_sink.mag").is_file()
+    assert (tmp_path / "tcl" / "stim_sink.tcl").is_file()
