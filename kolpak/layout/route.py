@@ -23,12 +23,18 @@ def stack(canvas, x, y):
 @dataclasses.dataclass
 class Row:
     """Islands side by side over a tap. Terminals on the tap's net drop to it; the rest rise to one metal2
-    track a net above the row."""
+    track a net above the row.
+
+    order names the lowest tracks, bottom up. A name in shields is a track with no terminal of its own, drawn
+    over the whole reach of the net that it shields.
+    """
 
     name: str
     islands: list
     tap_net: str
     gap: int = rules.ISLAND_GAP
+    order: tuple = ()
+    shields: dict = dataclasses.field(default_factory=dict)
     terminals: list = dataclasses.field(default_factory=list)
     gates: list = dataclasses.field(default_factory=list)
     tracks: dict = dataclasses.field(default_factory=dict)
@@ -57,10 +63,13 @@ class Row:
             self.terminals += placed.terminals
             self.gates += placed.gates
             x += island.width + self.gap
-        rising = []
+        rising = list(self.order)
         for terminal in self.terminals:
             if terminal.net != self.tap_net and terminal.net not in rising:
                 rising.append(terminal.net)
+        for net in rising:
+            if net not in self.shields and not self.reach(net):
+                raise LayoutError(f"row {self.name}: no terminal of {net} rises to its track")
         first = y0 + self.height + 600
         self.tracks = {net: first + at * rules.TRACK_PITCH for at, net in enumerate(rising)}
 
@@ -78,6 +87,7 @@ class Row:
                 via(canvas, "via1", terminal.x, track)
 
     def reach(self, net):
+        net = self.shields.get(net, net)
         return [terminal.x for terminal in self.terminals if terminal.net == net]
 
 
@@ -101,6 +111,7 @@ class Spines:
         self.jogs = []        # (net, x, y)
         self.ends = {}        # net: lowest y a port spine must reach
         self.x = {}           # net: [x of each spine]
+        self.shields = {}     # shield: the net whose whole spine it runs beside
 
     def track(self, net, y, xs):
         self.tracks.append((net, y, list(xs)))
@@ -113,6 +124,9 @@ class Spines:
 
     def port(self, net, y):
         self.ends[net] = min(y, self.ends.get(net, y))
+
+    def beside(self, shield, net):
+        self.shields[shield] = net
 
     def nets(self):
         found = []
@@ -161,10 +175,16 @@ class Spines:
             canvas.paint("metal4", Rect(low - VIA_REACH, y - HALF_TRACK, high + VIA_REACH, y + HALF_TRACK))
             via(canvas, "via3", x_to, y)
             reach.setdefault(net, []).append(y)
-        for net, xs in self.x.items():
+        spans = {}
+        for net in self.x:
             ys = reach.get(net, [])
             if net in self.ends:
                 ys = ys + [self.ends[net] + VIA_REACH]
+            spans[net] = ys
+        for shield, net in self.shields.items():
+            spans[shield] = spans.get(shield, []) + spans.get(net, [])
+        for net, xs in self.x.items():
+            ys = spans[net]
             if not ys:
                 continue
             low, high = min(ys) - VIA_REACH, max(ys) + VIA_REACH

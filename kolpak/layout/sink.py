@@ -29,6 +29,8 @@ MIM_CONTACT_INSET = 200
 SMALLEST_MIM = 5000     # side that leaves room for the vias of both plates
 LARGEST_MIM = 5625 * 10**6   # MIM.g, in nm2
 ROW_GAP = 500           # last metal2 track of a row to the next tap
+SHIELD = "GNDI beside G"   # GNDI spines and track that flank G's spine and the sample switch's G track
+SAMPLE_CLEARANCE = 400     # shield spine to the first island of the sample switch
 
 
 def _snap(value):
@@ -124,10 +126,21 @@ def logic_row(sizes):
     islands += _pair("n", _group(size["en"], "SINK_EN", "VCAS", "CG"), _group(size["off"], "SINK_EN_B", "CG", "GNDI"))
     islands += _pair("n", _group(size["inv_n"], "SAMPLE", "SAMPLE_B", "GNDI"), _group(size["inv_n"], "SINK_EN", "SINK_EN_B", "GNDI"))
     islands += _pair("n", _group(size["inv_n"], "PKT", "PKT_B", "GNDI"), _group(size["inv_n"], "PKT_B", "PKT_D", "GNDI"))
-    islands += _pair("n", _group(size["sh"], "SAMPLE", "IREF", "G"), _group(size["shd"], "SAMPLE_B", "G", "G"))
     cb = _group(size["cb"], "VCAS", "VCAS", "GNDI")
     islands += chain("n", cb.w, cb.l, cb.fingers)
     return Row("logic", islands, "GNDI")
+
+
+def sample_row(sizes):
+    """S_H and its dummy on their own, G on the side facing G's spine and IREF on the far side.
+
+    G takes the lowest track, so that its straps end just above the islands, and a GNDI track runs over it
+    before the tracks of the switching nets.
+    """
+    size = {name: device(sizes, CELL, name, NMOS) for name in ("sh", "shd")}
+    dummy, switch = _group(size["shd"], "SAMPLE_B", "G", "G"), _group(size["sh"], "SAMPLE", "G", "IREF")
+    islands = chain("n", dummy.w, dummy.l, dummy.fingers) + chain("n", switch.w, switch.l, switch.fingers)
+    return Row("sample", islands, "GNDI", order=("G", SHIELD, "SAMPLE_B", "SAMPLE", "IREF"), shields={SHIELD: "G"})
 
 
 def pmos_row(sizes):
@@ -210,23 +223,44 @@ def capacitors(canvas, size, centre_x, centre_y):
 def build(sizes):
     """The whole sink on a canvas."""
     canvas = Canvas()
-    nmos_rows = mirror_rows(sizes) + [cascode_row(sizes), logic_row(sizes)]
+    bands = [[row] for row in mirror_rows(sizes)] + [[cascode_row(sizes)], [logic_row(sizes), sample_row(sizes)]]
     pmos = pmos_row(sizes)
     hold = device(sizes, CELL, "ch", MIM)
+    half = _snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE
 
-    # isolated tub: every NMOS row over its own GNDI tap strip
-    half = _snap(max(row.width for row in nmos_rows) / 2) + rules.WELL_ENCLOSURE
+    # G's spine goes under the top plate's contact, between two GNDI spines, and the sample switch sits
+    # beside them; the plates are centred on x = 0, so the contact's x is known before the rows are placed
+    reach = half - rules.WELL_ENCLOSURE - 400
+    slots = list(range(-reach, reach + 1, rules.SPINE_PITCH))
+    contact_x = capacitors(Canvas(), hold, 0, 0)[0][0]
+    gate_x = min(slots[3:-3], key=lambda x: (abs(x - contact_x), x))
+    shield_x = [gate_x - rules.SPINE_PITCH, gate_x + rules.SPINE_PITCH]
+    logic, sample = bands[-1]
+    if gate_x < 0:
+        sample_x = shield_x[1] + SAMPLE_CLEARANCE
+        apart = -_snap(logic.width / 2) - (sample_x + sample.width)
+    else:
+        sample.islands = [Island(island.kind, island.w, island.l, [finger.flipped() for finger in reversed(island.fingers)])
+                          for island in reversed(sample.islands)]
+        sample_x = shield_x[0] - SAMPLE_CLEARANCE - sample.width
+        apart = sample_x - (_snap(logic.width / 2) + logic.width % 2 * GRID)
+    if apart < rules.ISLAND_GAP or abs(sample_x + sample.width / 2) + sample.width / 2 > half - rules.WELL_ENCLOSURE:
+        raise LayoutError(f"{CELL}: no room for the sample switch between G's spine and the logic row")
+
+    # isolated tub: every band of NMOS rows over its own GNDI tap strip
     bottom = rules.RING
     y = bottom + rules.WELL_ENCLOSURE
     taps = []
-    for row in nmos_rows:
+    for band in bands:
         metal = tap(canvas, "n", "GNDI", -half + rules.WELL_ENCLOSURE, half - rules.WELL_ENCLOSURE, y)
-        row.draw(canvas, -_snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
-        row.connect(canvas, metal.y1)
+        for row in band:
+            row.draw(canvas, sample_x if row is sample else -_snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
+            row.connect(canvas, metal.y1)
         taps.append(metal)
-        y = row.top + ROW_GAP
+        y = max(row.top for row in band) + ROW_GAP
+    nmos_rows = [row for band in bands for row in band]
     activ = max(row.base + row.height for row in nmos_rows)
-    top = max(nmos_rows[-1].top, activ + rules.WELL_ENCLOSURE)
+    top = max(max(row.top for row in bands[-1]), activ + rules.WELL_ENCLOSURE)
     ring = isolated_tub(canvas, Rect(-half, bottom, half, top))
 
     # PMOS above the ring, in an n-well merged with it; their sources drop onto the ring's tie
@@ -242,29 +276,34 @@ def build(sizes):
     # hold capacitor over the devices, its bottom plate shielding them from G
     block = Rect(ring.outer.x0, ring.outer.y0, ring.outer.x1, pmos.top)
     (top_x, top_y), (bottom_x, bottom_y), plates = capacitors(canvas, hold, block.cx, block.cy)
+    if top_x != contact_x:
+        raise LayoutError(f"{CELL}: the top plate's contact moved from x = {contact_x} to {top_x}")
     floor = min(block.y0, plates.y0)
 
     # spines stay over the tap strips, which carry GNDI's via stacks
-    reach = half - rules.WELL_ENCLOSURE - 400
-    spines = Spines(range(-reach, reach + 1, rules.SPINE_PITCH))
+    spines = Spines(slots)
     for row in nmos_rows + [pmos]:
         for net, track in row.tracks.items():
             spines.track(net, track, row.reach(net))
     for metal in taps:
         spines.stack("GNDI", metal.cy)
+        spines.stack(SHIELD, metal.cy)
     spines.stack("VDDI", ring.bottom.cy)
     spines.stack("VDDI", ring.top.cy)
     spines.jog("G", top_x, top_y)
     spines.jog("GNDI", bottom_x, bottom_y)
+    spines.beside(SHIELD, "G")
     for port in PORTS:
         spines.port(port, floor)
 
-    wanted = {"GNDI": [-reach, reach], "VDDI": [-reach, reach]}
+    wanted = {"GNDI": [-reach, reach], "VDDI": [-reach, reach], "G": [gate_x], SHIELD: shield_x}
     for net in spines.nets():
         if net not in wanted:
             xs = [x for row in nmos_rows + [pmos] for x in row.reach(net)]
             wanted[net] = [_snap(sum(xs) / len(xs)) if xs else 0]
     spines.assign(wanted)
+    if spines.x["G"] != [gate_x] or spines.x[SHIELD] != shield_x:
+        raise LayoutError(f"{CELL}: G's spine or its shields lost their slots")
     spines.draw(canvas)
 
     for index, port in enumerate(PORTS, start=1):
