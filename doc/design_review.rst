@@ -115,8 +115,8 @@ Second review
    * - S3
      - At an oversampling ratio of 64 the one-bit quantisation noise alone breaks both modulator rows.
      - ``studies/dsm_quantisation.py``, an ideal one-bit second-order loop with integrator gains of 0.5, a
-       -6 dBFS sine and a 65536-point Hann FFT: 128.7 uVrms in band and 68.8 dB SNR at a ratio of 64,
-       4.2 uVrms and 98.6 dB at a ratio of 256.
+       -6 dBFS sine and a 65536-point FFT with a periodic Hann window: 128.7 uVrms in band and 68.8 dB SNR at a ratio of 64,
+       4.1 uVrms and 98.8 dB at a ratio of 256.
      - Holds. The modulator will run at 4 MHz (ratio 256) with the 7.8 kHz band (``doc/dsm_monitor.rst``).
        Its rows stay in ``signoff/pending`` until the modulator is built.
    * - S4

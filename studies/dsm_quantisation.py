@@ -21,9 +21,11 @@ def modulate(samples, amplitude, signal_bin):
 def inband(output, ratio, signal_bin):
     """Signal and in-band noise power in V^2, from one Hann-windowed FFT."""
     samples = len(output)
-    window = np.hanning(samples)
+    edge = samples // (2 * ratio) if ratio >= 1 else 0
+    if not 5 <= signal_bin <= edge - 3:
+        raise ValueError(f"signal bin {signal_bin} must lie inside the band of {edge} bins, clear of DC")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(samples) / samples)
     power = np.abs(np.fft.rfft(output * window)) ** 2 / (np.sum(window) ** 2 / 2) / 1.5
-    edge = samples // (2 * ratio)
     signal = power[signal_bin - 2:signal_bin + 3].sum()
     noise = power[3:edge + 1].sum() - signal
     return signal, noise
