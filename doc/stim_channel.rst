@@ -84,6 +84,21 @@ margin from the specification.
        ``C_H`` plus two thirds of the held gate capacitance, times ``gm/Id`` of the mirror, at most the hold
        budget over its margin. The dummy switch is given no credit.
 
+Layout
+~~~~~~
+
+``kolpak layout`` writes the sink as Magic Tcl and Magic builds it in batch. Every NMOS is placed in one
+tub with nBuLay under it alone, inside a closed n-well ring 1.6 um wide whose n+ tie is contacted all round on
+``VDDI``. Every NMOS row has its own contacted p+ tap strip on ``GNDI``. The PMOS row lies above the ring, in
+n-well merged with it.
+
+The mirror is drawn in two point-symmetric rows with a dummy at each end of each row, and every unit is split
+into two fingers of half its width, so that the single ``ref`` and ``bo`` units can share the centroid of the
+``out`` units in both directions. The cascodes form a row of their own with ``casr`` in the middle and a
+dummy at each end. The plates of ``C_H`` lie over the devices on a 3 by 2 grid, with their bottom plates on
+``GNDI`` between the devices and the held gate. The ports are labelled on Metal3 along the bottom edge. The
+cell has no substrate tie, because the channel's p+ ring will provide it.
+
 Benches
 ~~~~~~~
 

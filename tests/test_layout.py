@@ -281,3 +281,88 @@ def test_magic_builds_the_sink(tmp_path):
     assert gds == tmp_path / "stim_sink.gds" and gds.stat().st_size > 0
     assert (tmp_path / "stim_sink.mag").is_file()
     assert (tmp_path / "tcl" / "stim_sink.tcl").is_file()
+
+
+# the held gate
+
+SWITCHING = ("IREF", "SAMPLE", "SAMPLE_B", "PKT", "PKT_B", "PKT_D", "SINK_EN", "SINK_EN_B", "OUT", "D")
+
+
+def row_named(rows, name):
+    return next(row for row in rows if row.name == name)
+
+
+def track_at(canvas, y, x):
+    return next(rect for rect in canvas.on("metal2") if rect.cy == y and rect.height == 260 and rect.x0 <= x <= rect.x1)
+
+
+def spine_at(canvas, x):
+    return max((rect for rect in canvas.on("metal3") if rect.cx == x and rect.width == 260), key=lambda rect: rect.height)
+
+
+def test_gate_spine_runs_between_gndi_spines_over_its_whole_length():
+    canvas, _, spines = sink.build(SIZES)
+    (gate,) = spines.x["G"]
+    assert spines.x[sink.SHIELD] == [gate - 800, gate + 800]
+    middle = spine_at(canvas, gate)
+    for x in spines.x[sink.SHIELD]:
+        side = spine_at(canvas, x)
+        assert side.y0 <= middle.y0 and side.y1 >= middle.y1
+
+
+def test_switching_spines_keep_off_the_gate_tracks():
+    canvas, rows, spines = sink.build(SIZES)
+    covered = [row for row in rows if row.name.startswith(("mirror", "cascode"))]
+    gate_tracks = [track_at(canvas, row.tracks["G"], row.reach("G")[0]) for row in covered if "G" in row.tracks]
+    assert len(gate_tracks) == 2
+    for net in SWITCHING:
+        spine = spine_at(canvas, spines.x[net][0])
+        for track in gate_tracks:
+            crosses = track.x0 - 130 < spine.cx < track.x1 + 130 and spine.y0 < track.cy < spine.y1
+            assert not crosses or net == "IREF", f"{net} crosses G at y = {track.cy}"
+
+
+def test_mirror_and_cascode_rows_are_covered_on_gndi():
+    canvas, rows, _ = sink.build(SIZES)
+    sheets = [rect for rect in canvas.on("metal2") if rect.height >= 1000]
+    for row in rows:
+        if row.name.startswith(("mirror", "cascode")):
+            (sheet,) = [sheet for sheet in sheets if sheet.y0 == row.base and sheet.width == row.width]
+            assert sheet.height == row.height
+            joined = [terminal.x for terminal in row.terminals if terminal.net == "GNDI" and terminal.low < sheet.cy < terminal.high]
+            vias = [rect.cx for rect in canvas.on("via1") if rect.cy == sheet.cy]
+            assert joined and sorted(joined) == sorted(vias), row.name
+
+
+def test_sample_switch_keeps_g_and_iref_under_gndi():
+    canvas, rows, spines = sink.build(SIZES)
+    sample = row_named(rows, "sample")
+    order = list(sample.tracks)
+    assert order[:3] == ["G", "IREF", sink.SHIELD]
+    gate = track_at(canvas, sample.tracks["G"], sample.reach("G")[0])
+    reference = track_at(canvas, sample.tracks["IREF"], sample.reach("IREF")[0])
+    shield = track_at(canvas, sample.tracks[sink.SHIELD], sample.reach("G")[0])
+    assert gate.x1 < reference.x0
+    assert shield.x0 <= gate.x0 and shield.x1 >= reference.x1
+    assert gate.x0 < spines.x["G"][0] < gate.x1 < min(sample.reach("SAMPLE") + sample.reach("IREF"))
+    assert shield.x0 < min(sample.reach("SAMPLE_B")) < shield.x1
+
+
+def test_only_g_and_its_shields_run_under_a_gap_between_plates():
+    canvas, _, spines = sink.build(SIZES)
+    plates = sorted(canvas.on("mimcap"), key=lambda plate: (plate.y0, plate.x0))
+    bottom_row = [plate for plate in plates if plate.y0 == plates[0].y0]
+    gaps = [(left.x1 + 650, right.x0 - 650) for left, right in zip(bottom_row, bottom_row[1:])]
+    for net, xs in spines.x.items():
+        for x in xs:
+            if any(left - 130 < x < right + 130 for left, right in gaps):
+                assert net in ("G", sink.SHIELD), net
+
+
+def test_sample_switch_turns_round_when_the_contact_is_on_the_right():
+    changed = copy.deepcopy(SIZES)
+    changed["stim_sink"]["devices"]["ch"].update(w=75.0, l=75.0, m=1)
+    _, rows, spines = sink.build(changed)
+    sample = row_named(rows, "sample")
+    assert spines.x["G"][0] > 0
+    assert max(sample.reach("IREF")) < min(sample.reach("G"))

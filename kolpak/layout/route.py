@@ -26,7 +26,7 @@ class Row:
     track a net above the row.
 
     order names the lowest tracks, bottom up. A name in shields is a track with no terminal of its own, drawn
-    over the whole reach of the net that it shields.
+    over the whole reach of the nets that it shields.
     """
 
     name: str
@@ -39,6 +39,7 @@ class Row:
     gates: list = dataclasses.field(default_factory=list)
     tracks: dict = dataclasses.field(default_factory=dict)
     base: int = 0
+    left: int = 0
 
     @property
     def width(self):
@@ -56,7 +57,7 @@ class Row:
         return self.base + self.height + 600
 
     def draw(self, canvas, x0, y0):
-        self.base = y0
+        self.base, self.left = y0, x0
         x = x0
         for island in self.islands:
             placed = mos.draw(canvas, island, x, y0)
@@ -86,9 +87,18 @@ class Row:
                 canvas.paint("metal1", Rect(terminal.x - half, terminal.high - half, terminal.x + half, track + VIA_REACH))
                 via(canvas, "via1", terminal.x, track)
 
+    def cover(self, canvas):
+        """Metal2 on the tap's net over the islands, joined to each of the tap net's diffusion straps, so that
+        spines crossing the row couple to it rather than to the gates below."""
+        sheet = canvas.paint("metal2", Rect(self.left, self.base, self.left + self.width, self.base + self.height))
+        for terminal in self.terminals:
+            if terminal.net == self.tap_net and terminal.low < sheet.cy < terminal.high:
+                via(canvas, "via1", terminal.x, sheet.cy)
+        return sheet
+
     def reach(self, net):
-        net = self.shields.get(net, net)
-        return [terminal.x for terminal in self.terminals if terminal.net == net]
+        nets = self.shields.get(net, (net,))
+        return [terminal.x for terminal in self.terminals if terminal.net in nets]
 
 
 def tap(canvas, kind, net, x0, x1, y0):
@@ -106,15 +116,17 @@ class Spines:
 
     def __init__(self, slots):
         self.slots = list(slots)
-        self.tracks = []      # (net, y, xs)
+        self.tracks = []      # (net, y, xs, spans)
         self.stacks = []      # (net, y)
         self.jogs = []        # (net, x, y)
+        self.covers = []      # (net, y0, y1)
         self.ends = {}        # net: lowest y a port spine must reach
         self.x = {}           # net: [x of each spine]
         self.shields = {}     # shield: the net whose whole spine it runs beside
 
-    def track(self, net, y, xs):
-        self.tracks.append((net, y, list(xs)))
+    def track(self, net, y, xs, spans=()):
+        """A metal2 track of net at y over xs, joined to every spine of net and reaching the spines of spans."""
+        self.tracks.append((net, y, list(xs), tuple(spans)))
 
     def stack(self, net, y):
         self.stacks.append((net, y))
@@ -128,9 +140,13 @@ class Spines:
     def beside(self, shield, net):
         self.shields[shield] = net
 
+    def cover(self, net, y0, y1):
+        """A metal4 sheet from y0 to y1 across every spine, joined to the outermost spines of net."""
+        self.covers.append((net, y0, y1))
+
     def nets(self):
         found = []
-        for net, *_ in self.tracks + self.stacks + self.jogs:
+        for net, *_ in self.tracks + self.stacks + self.jogs + self.covers:
             if net not in found:
                 found.append(net)
         return found
@@ -153,9 +169,9 @@ class Spines:
 
     def draw(self, canvas):
         reach = {}
-        for net, y, xs in self.tracks:
+        for net, y, xs, spans in self.tracks:
             spines = self.x.get(net, [])
-            every = xs + spines
+            every = xs + spines + [x for other in spans for x in self.x[other]]
             low, high = min(every) - 200, max(every) + 200
             if high - low < SHORTEST:
                 high = low + SHORTEST
@@ -175,6 +191,16 @@ class Spines:
             canvas.paint("metal4", Rect(low - VIA_REACH, y - HALF_TRACK, high + VIA_REACH, y + HALF_TRACK))
             via(canvas, "via3", x_to, y)
             reach.setdefault(net, []).append(y)
+        for net, y0, y1 in self.covers:
+            xs = self.x[net]
+            sheet = Rect(min(xs) - VIA_REACH, y0, max(xs) + VIA_REACH, y1)
+            for other, x_from, y in self.jogs:
+                if other != net and sheet.y0 - rules.TRACK_PITCH < y < sheet.y1 + rules.TRACK_PITCH:
+                    raise LayoutError(f"the metal4 jog of {other} runs into the {net} sheet at y = {y}")
+            canvas.paint("metal4", sheet)
+            for x in (min(xs), max(xs)):
+                via(canvas, "via3", x, sheet.cy)
+            reach.setdefault(net, []).append(sheet.cy)
         spans = {}
         for net in self.x:
             ys = reach.get(net, [])

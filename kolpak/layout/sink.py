@@ -31,6 +31,7 @@ LARGEST_MIM = 5625 * 10**6   # MIM.g, in nm2
 ROW_GAP = 500           # last metal2 track of a row to the next tap
 SHIELD = "GNDI beside G"   # GNDI spines and track that flank G's spine and the sample switch's G track
 SAMPLE_CLEARANCE = 400     # shield spine to the first island of the sample switch
+GAP_COVER = 1000           # metal4 shield under a gap between plates, past each plate's edge
 
 
 def _snap(value):
@@ -134,13 +135,14 @@ def logic_row(sizes):
 def sample_row(sizes):
     """S_H and its dummy on their own, G on the side facing G's spine and IREF on the far side.
 
-    G takes the lowest track, so that its straps end just above the islands, and a GNDI track runs over it
-    before the tracks of the switching nets.
+    G and IREF take the two lowest tracks and leave the switch in opposite directions, so that their straps
+    end just above the islands. A GNDI track runs over both, below the tracks of SAMPLE and SAMPLE_B.
     """
     size = {name: device(sizes, CELL, name, NMOS) for name in ("sh", "shd")}
     dummy, switch = _group(size["shd"], "SAMPLE_B", "G", "G"), _group(size["sh"], "SAMPLE", "G", "IREF")
     islands = chain("n", dummy.w, dummy.l, dummy.fingers) + chain("n", switch.w, switch.l, switch.fingers)
-    return Row("sample", islands, "GNDI", order=("G", SHIELD, "SAMPLE_B", "SAMPLE", "IREF"), shields={SHIELD: "G"})
+    return Row("sample", islands, "GNDI", order=("G", "IREF", SHIELD, "SAMPLE_B", "SAMPLE"),
+               shields={SHIELD: ("G", "IREF")})
 
 
 def pmos_row(sizes):
@@ -153,7 +155,8 @@ def pmos_row(sizes):
 
 def capacitors(canvas, size, centre_x, centre_y):
     """C_H as equal MIM plates in a grid, top plates (TopMetal1) and bottom plates (metal5) strapped across
-    the gaps. Returns where the top plate's and the bottom plate's vias land on metal4, and the plates' extent."""
+    the gaps. Returns where the top plate's and the bottom plate's vias land on metal4, the plates' extent, and
+    the gaps between rows of plates as (bottom, top) and between columns as (left, right)."""
     for field, value in (("w", size.w), ("l", size.l)):
         if value < SMALLEST_MIM:
             raise LayoutError(f"{CELL}: device {size.name}: field {field} = {value / 1000} um is below the "
@@ -217,13 +220,17 @@ def capacitors(canvas, size, centre_x, centre_y):
     extent = first
     for plate in plates.values():
         extent = extent.union(plate)
-    return top, bottom, extent
+    between_rows = [(plates[row, 0].y1, plates[row + 1, 0].y0) for row in range(rows - 1)]
+    between_columns = [(plates[0, column].x1, plates[0, column + 1].x0) for column in range(columns - 1)]
+    return top, bottom, extent, between_rows, between_columns
 
 
 def build(sizes):
-    """The whole sink on a canvas."""
+    """The whole sink on a canvas, with its rows and spines."""
     canvas = Canvas()
     bands = [[row] for row in mirror_rows(sizes)] + [[cascode_row(sizes)], [logic_row(sizes), sample_row(sizes)]]
+    # G's spine and the port spines cross the mirror and cascode rows, which get a GNDI sheet over their gates
+    covered = [band[0] for band in bands[:-1]]
     pmos = pmos_row(sizes)
     hold = device(sizes, CELL, "ch", MIM)
     half = _snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE
@@ -232,19 +239,25 @@ def build(sizes):
     # beside them; the plates are centred on x = 0, so the contact's x is known before the rows are placed
     reach = half - rules.WELL_ENCLOSURE - 400
     slots = list(range(-reach, reach + 1, rules.SPINE_PITCH))
-    contact_x = capacitors(Canvas(), hold, 0, 0)[0][0]
+    (contact_x, _), _, _, _, columns = capacitors(Canvas(), hold, 0, 0)
     gate_x = min(slots[3:-3], key=lambda x: (abs(x - contact_x), x))
     shield_x = [gate_x - rules.SPINE_PITCH, gate_x + rules.SPINE_PITCH]
+    # below a gap between plates a spine would see the top plate's edges, so only G and its shields go there
+    slots = [x for x in slots if x in [gate_x] + shield_x
+             or not any(left - rules.TRACK // 2 < x < right + rules.TRACK // 2 for left, right in columns)]
     logic, sample = bands[-1]
+    logic_x = -_snap(logic.width / 2)
     if gate_x < 0:
         sample_x = shield_x[1] + SAMPLE_CLEARANCE
-        apart = -_snap(logic.width / 2) - (sample_x + sample.width)
+        apart = logic_x - (sample_x + sample.width)
     else:
+        # turned round, so that G still faces its spine
         sample.islands = [Island(island.kind, island.w, island.l, [finger.flipped() for finger in reversed(island.fingers)])
                           for island in reversed(sample.islands)]
         sample_x = shield_x[0] - SAMPLE_CLEARANCE - sample.width
-        apart = sample_x - (_snap(logic.width / 2) + logic.width % 2 * GRID)
-    if apart < rules.ISLAND_GAP or abs(sample_x + sample.width / 2) + sample.width / 2 > half - rules.WELL_ENCLOSURE:
+        apart = sample_x - (logic_x + logic.width)
+    inside = -half + rules.WELL_ENCLOSURE <= sample_x and sample_x + sample.width <= half - rules.WELL_ENCLOSURE
+    if apart < rules.ISLAND_GAP or not inside:
         raise LayoutError(f"{CELL}: no room for the sample switch between G's spine and the logic row")
 
     # isolated tub: every band of NMOS rows over its own GNDI tap strip
@@ -256,6 +269,8 @@ def build(sizes):
         for row in band:
             row.draw(canvas, sample_x if row is sample else -_snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
             row.connect(canvas, metal.y1)
+            if row in covered:
+                row.cover(canvas)
         taps.append(metal)
         y = max(row.top for row in band) + ROW_GAP
     nmos_rows = [row for band in bands for row in band]
@@ -275,7 +290,7 @@ def build(sizes):
 
     # hold capacitor over the devices, its bottom plate shielding them from G
     block = Rect(ring.outer.x0, ring.outer.y0, ring.outer.x1, pmos.top)
-    (top_x, top_y), (bottom_x, bottom_y), plates = capacitors(canvas, hold, block.cx, block.cy)
+    (top_x, top_y), (bottom_x, bottom_y), plates, gaps, _ = capacitors(canvas, hold, block.cx, block.cy)
     if top_x != contact_x:
         raise LayoutError(f"{CELL}: the top plate's contact moved from x = {contact_x} to {top_x}")
     floor = min(block.y0, plates.y0)
@@ -284,7 +299,7 @@ def build(sizes):
     spines = Spines(slots)
     for row in nmos_rows + [pmos]:
         for net, track in row.tracks.items():
-            spines.track(net, track, row.reach(net))
+            spines.track(net, track, row.reach(net), row.shields.get(net, ()))
     for metal in taps:
         spines.stack("GNDI", metal.cy)
         spines.stack(SHIELD, metal.cy)
@@ -293,14 +308,31 @@ def build(sizes):
     spines.jog("G", top_x, top_y)
     spines.jog("GNDI", bottom_x, bottom_y)
     spines.beside(SHIELD, "G")
+    # metal4 on GNDI under each gap between rows of plates, where the top plate's edges would reach the spines
+    for gap_bottom, gap_top in gaps:
+        spines.cover("GNDI", gap_bottom - GAP_COVER, gap_top + GAP_COVER)
     for port in PORTS:
         spines.port(port, floor)
 
+    def centre(net):
+        xs = [x for row in nmos_rows + [pmos] for x in row.reach(net)]
+        return _snap(sum(xs) / len(xs)) if xs else 0
+
+    # ports with no terminal in the covered rows run down past the far end of G's tracks, not across them
     wanted = {"GNDI": [-reach, reach], "VDDI": [-reach, reach], "G": [gate_x], SHIELD: shield_x}
+    passing = sorted((port for port in PORTS if port not in wanted and not any(row.reach(port) for row in covered)),
+                     key=centre)
+    gates = [x for row in covered for x in row.reach("G")]
+    if gate_x < 0:
+        clear = [x for x in slots[2:-2] if x > max(gates) + rules.SPINE_PITCH]
+    else:
+        clear = [x for x in slots[2:-2] if x < min(gates) - rules.SPINE_PITCH][::-1]
+    if len(clear) < len(passing):
+        raise LayoutError(f"{CELL}: no room beyond G's tracks for the spines of {', '.join(passing)}")
+    wanted.update({port: [x] for port, x in zip(passing if gate_x < 0 else passing[::-1], clear)})
     for net in spines.nets():
         if net not in wanted:
-            xs = [x for row in nmos_rows + [pmos] for x in row.reach(net)]
-            wanted[net] = [_snap(sum(xs) / len(xs)) if xs else 0]
+            wanted[net] = [centre(net)]
     spines.assign(wanted)
     if spines.x["G"] != [gate_x] or spines.x[SHIELD] != shield_x:
         raise LayoutError(f"{CELL}: G's spine or its shields lost their slots")
@@ -309,4 +341,4 @@ def build(sizes):
     for index, port in enumerate(PORTS, start=1):
         x = spines.x[port][0]
         canvas.label(port, "metal3", Rect(x - rules.TRACK // 2, floor, x + rules.TRACK // 2, floor + 500), index)
-    return canvas, nmos_rows + [pmos]
+    return canvas, nmos_rows + [pmos], spines
