@@ -120,6 +120,35 @@ is ``vdd - 2.1 V``.
      - operating point with ``VDDI`` at ``vdd - 0.5 V``
      - ``i_out_ua``, ``i_dev_pct``
 
+Results
+~~~~~~~
+
+The sink's rows after extraction with resistance, from ``signoff run signoff/stim_channel.toml`` in the CI run
+recorded in ``doc/ci_budget.rst``. The cell measures 5569 um2 and carries 387 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``sink_hold_error`` (%)
+     - at most 0.5
+     - 0.006
+     - 0.009
+     - 0.024
+   * - ``sink_headroom_current`` (%)
+     - at most 5
+     - 0.016
+     - 0.041
+     - 0.017
+
+On the schematic the hold error reads 0.08 % at tt and 0.11 % at fast (``signoff sim`` with ``--schematic``).
+The extracted figure is lower. The cause has not been found. The comparison of the hold rule with this bench is
+still to come with the channel's predictions.
+
 Parts still to come
 -------------------
 
