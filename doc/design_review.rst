@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the stimulator channel and the monitor modulator was reviewed twice before design work. The
+Two reviews of the plan of the stimulator channel and the monitor modulator are recorded here. The
 first review (R1 to R9) found faults by short ngspice runs of the kit's HV models. The second (S1 to S5) found
 cases by reading the plan and the specification, and each was then checked here by the shortest run that
 shows it. This table holds each finding with the part of kolpak that answers it and the test or run that

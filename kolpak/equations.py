@@ -232,6 +232,29 @@ def hold_step(q_injected, c_hold, c_gate):
     return q_injected / (c_hold + 2 * c_gate / 3)
 
 
+def switch_charge(width, length, cox, overdrive, overlap_per_width, swing):
+    """Charge an NMOS sample switch leaves on the held node as it opens.
+
+    Half its channel charge goes each way, and its gate overlap couples the whole gate swing.
+    """
+    width = _positive("width", width)
+    length = _positive("length", length)
+    cox = _positive("cox", cox)
+    overdrive = _not_negative("overdrive", overdrive)
+    overlap_per_width = _not_negative("overlap_per_width", overlap_per_width)
+    swing = _positive("swing", swing)
+    return 0.5 * width * length * cox * overdrive + width * overlap_per_width * swing
+
+
+def hold_capacitance(q_injected, gm_over_id, error_pct, c_gate):
+    """Least hold capacitance for which hold_step moves the current by at most error_pct."""
+    q_injected = _positive("q_injected", q_injected)
+    gm_over_id = _positive("gm_over_id", gm_over_id)
+    error_pct = _positive("error_pct", error_pct)
+    c_gate = _not_negative("c_gate", c_gate)
+    return q_injected * gm_over_id * 100 / error_pct - 2 * c_gate / 3
+
+
 def released_gate_charge(c_gate, v_overdrive):
     """Channel charge a device returns to its gate when it leaves saturation, (1/3)*W*L*Cox*V_ov."""
     c_gate = _not_negative("c_gate", c_gate)

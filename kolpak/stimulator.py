@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, corners, devices, render
+from . import batch, corners, devices, equations, render
 
 # kit figures of the HV NMOS (sg13g2_moshv_parm.lib: toxo, lov) and of cap_cmim (cornerCAP.lib: cap_carea)
 COX = 3.9 * 8.854e-12 / 7.4256e-9
@@ -93,7 +93,7 @@ def hold_parts(spec, figures, crossings):
     ratio = round(pulse["packet_current_ua"] / pulse["iref_ua"])
     unit = pulse["iref_ua"] * 1e-6
     length = sink["switch_l_um"] * 1e-6
-    gate = (2 / 3) * COX * sink["unit_w_um"] * sink["unit_l_um"] * 1e-12 * (ratio + 1)
+    gate = COX * sink["unit_w_um"] * sink["unit_l_um"] * 1e-12 * (ratio + 1)
     plate = MIM_PER_AREA * sink["hold_plate_um"] ** 2 * 1e-12
     window = pulse["first_settle_ns"] * 1e-9 / margin["settle"]
 
@@ -103,16 +103,16 @@ def hold_parts(spec, figures, crossings):
     for corner in crossings:
         values = figures[(corner.process, corner.vdd, corner.temp)]
         overdrive = max(corner.vdd - values["vgs_ref"] - values["sample_vth"], 0.0)
-        injected = 0.5 * width * 1e-6 * length * COX * overdrive + width * 1e-6 * OVERLAP_PER_WIDTH * corner.vdd
-        step = budget["hold_error_pct"] / margin["hold"] / 100 / values["gm_over_id"]
-        needs[corner] = max(injected / step - gate, plate * corner.cap_scale) / corner.cap_scale
+        injected = equations.switch_charge(width * 1e-6, length, COX, overdrive, OVERLAP_PER_WIDTH, corner.vdd)
+        need = equations.hold_capacitance(injected, values["gm_over_id"], budget["hold_error_pct"] / margin["hold"], gate)
+        needs[corner] = max(need, plate * corner.cap_scale) / corner.cap_scale
     hold_corner, capacitance = corners.worst(needs, "max")
     plates = math.ceil(capacitance / plate - 1e-9)
 
     for corner in crossings:
         values = figures[(corner.process, corner.vdd, corner.temp)]
         resistance = values["sample_r_on_um"] / width + 1 / (values["gm_over_id"] * unit)
-        tau = resistance * (plates * plate * corner.cap_scale + gate)
+        tau = resistance * (plates * plate * corner.cap_scale + 2 * gate / 3)
         target = budget["hold_error_pct"] / 100 / values["gm_over_id"] / 10
         settles[corner] = tau * math.log(values["vgs_ref"] / target)
     settle_corner, settle = corners.worst(settles, "max")
@@ -154,8 +154,8 @@ def size_sink(spec, folder, jobs=None):
     }
     bounds = [
         Bound("out", "mirror ratio, packet current over IREF", ratio, "", "all", 1.0),
-        Bound("cb", f"widest bias diode keeping the mirror drain ({mirror_drain:.3f} V) above Vdsat ({vdsat[bias_key]:.3f} V) times the margin", bias_width, "um",
-              label[bias_key], margin["headroom"]),
+        Bound("cb", f"widest bias diode keeping the mirror drain ({mirror_drain:.3f} V) above "
+              f"Vdsat ({vdsat[bias_key]:.3f} V) times the margin", bias_width, "um", label[bias_key], margin["headroom"]),
         Bound("steer", "steering drop at the packet current within budget.steer_drop_v", steer, "um", label[steer_key],
               margin["steer"]),
         Bound("sh", f"first sample settles in {settle * 1e9:.0f} ns", sample, "um", settle_corner.name, margin["settle"]),

@@ -223,6 +223,28 @@ def test_hold_step_and_error():
     assert equations.hold_error_pct(gm_over_id=10, dv=-0.5e-3) == pytest.approx(-0.5)
 
 
+def test_switch_charge_by_hand():
+    # 0.3 um x 0.45 um at 4.65 fF/um2 and 1.75 V overdrive, 0.297 fF/um overlap at 3.3 V
+    charge = equations.switch_charge(0.3e-6, 0.45e-6, 4.65e-3, 1.75, 2.97e-10, 3.3)
+    assert charge == pytest.approx(0.5 * 0.628e-15 * 1.75 + 0.0891e-15 * 3.3, rel=2e-3)
+
+
+def test_hold_capacitance_meets_its_budget_exactly():
+    need = equations.hold_capacitance(q_injected=0.8e-15, gm_over_id=9.0, error_pct=0.1, c_gate=1e-12)
+    step = equations.hold_step(0.8e-15, need, 1e-12)
+    assert equations.hold_error_pct(9.0, step) == pytest.approx(0.1)
+    assert equations.hold_error_pct(9.0, equations.hold_step(0.8e-15, need * 0.99, 1e-12)) > 0.1
+
+
+@pytest.mark.parametrize("function, arguments, name", [
+    (equations.switch_charge, {"width": 0.0, "length": 0.45e-6, "cox": 4.65e-3, "overdrive": 1.0, "overlap_per_width": 3e-10, "swing": 3.3}, "width"),
+    (equations.hold_capacitance, {"q_injected": 1e-15, "gm_over_id": 9.0, "error_pct": -0.1, "c_gate": 1e-12}, "error_pct"),
+])
+def test_hold_sizing_inputs_are_named(function, arguments, name):
+    with pytest.raises(ValueError, match=name):
+        function(**arguments)
+
+
 def test_released_gate_charge():
     assert equations.released_gate_charge(c_gate=300e-15, v_overdrive=0.3) == pytest.approx(30e-15)
 
