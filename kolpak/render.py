@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from .spec import headroom_drop
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 
@@ -52,7 +54,7 @@ def sink_benches(spec):
         "vdd_default": spec["supply"]["vdd_nom"],
         "iref": pulse["iref_ua"] * 1e-6,
         "droop": budget["droop_v"],
-        "headroom_drop": round(budget["droop_v"] + spec["electrode"]["v_max"] + budget["bridge_drop_v"], 6),
+        "headroom_drop": headroom_drop(spec),
     }
     return {
         "sink_packet.sp": render("benches/sink_packet.sp.j2", **common, **sink_timing(spec)),

@@ -93,6 +93,16 @@ def _relations(spec, source):
         raise SpecError(f"{source}: pulse.packet_current_ua / pulse.iref_ua = {ratio:g} must be a whole mirror ratio")
 
 
+def mirror_ratio(spec):
+    return round(spec["pulse"]["packet_current_ua"] / spec["pulse"]["iref_ua"])
+
+
+def headroom_drop(spec):
+    """VDDI to OUT at the end of the largest droop with the full electrode voltage and the bridge drop."""
+    budget = spec["budget"]
+    return round(budget["droop_v"] + spec["electrode"]["v_max"] + budget["bridge_drop_v"], 6)
+
+
 def load(path):
     path = Path(path)
     try:

@@ -4,12 +4,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import batch, corners, devices, equations, render
+from .layout import rules
+from .spec import headroom_drop, mirror_ratio
 
 # kit figures of the HV NMOS (sg13g2_moshv_parm.lib: toxo, lov) and of cap_cmim (cornerCAP.lib: cap_carea)
 COX = 3.9 * 8.854e-12 / 7.4256e-9
 OVERLAP_PER_WIDTH = COX * 6.3866e-8
 MIM_PER_AREA = 1.5e-3
-WIDTH_MIN = 0.15
+WIDTH_MIN = rules.MIN_W / 1000
 GRID = 0.05
 BIAS_WIDTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
 
@@ -49,12 +51,6 @@ def probes(spec, crossings, folder, jobs=None):
     return {key: result.values for key, result in zip(conditions, results)}
 
 
-def headroom_drop(spec):
-    """VDDI to OUT at the end of the largest droop with the full electrode voltage and the bridge drop."""
-    budget = spec["budget"]
-    return round(budget["droop_v"] + spec["electrode"]["v_max"] + budget["bridge_drop_v"], 6)
-
-
 def mirror_vdsat(spec, keys, folder, jobs=None):
     """Saturation voltage of a mirror unit at the unit current, from the device tables."""
     sink = spec["sink"]
@@ -90,7 +86,7 @@ def steering_width(spec, figures):
 def hold_parts(spec, figures, crossings):
     """Sample switch and hold capacitor plates by the hold rule, and the settling of the first sample."""
     sink, pulse, budget, margin = spec["sink"], spec["pulse"], spec["budget"], spec["margin"]
-    ratio = round(pulse["packet_current_ua"] / pulse["iref_ua"])
+    ratio = mirror_ratio(spec)
     unit = pulse["iref_ua"] * 1e-6
     length = sink["switch_l_um"] * 1e-6
     gate = COX * sink["unit_w_um"] * sink["unit_l_um"] * 1e-12 * (ratio + 1)
@@ -130,7 +126,7 @@ def size_sink(spec, folder, jobs=None):
     vdsat = mirror_vdsat(spec, list(figures), Path(folder) / "devices", jobs)
     label = {key: f"{key[0]} {key[1]:g} V {key[2]:g} C" for key in figures}
 
-    ratio = round(pulse["packet_current_ua"] / pulse["iref_ua"])
+    ratio = mirror_ratio(spec)
     bias_width, bias_key, mirror_drain = cascode_bias(spec, figures, vdsat)
     steer, steer_key = steering_width(spec, figures)
     sample, plates, hold_corner, capacitance, settle_corner, settle = hold_parts(spec, figures, crossings)
