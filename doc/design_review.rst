@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-Two reviews of the plan of the stimulator channel and the monitor modulator are recorded here. The
-first review (R1 to R9) found faults by short ngspice runs of the kit's HV models. The second (S1 to S5) found
-cases by reading the plan and the specification, and each was then checked here by the shortest run that
-shows it. This table holds each finding with the part of kolpak that answers it and the test or run that
-covers it. A finding whose part is not built yet has a row in ``signoff/pending``.
+Three reviews of the plan of the stimulator channel and the monitor modulator are recorded here. The first
+review (R1 to R9) found faults by short ngspice runs of the kit's HV models. The second (S1 to S5 and B1)
+found cases by reading the plan and the specification, and those whose parts exist were checked here by the
+shortest run that shows them. The third (T1 to T5) worked the plan as revised for the second with short
+ngspice runs of its own. This table holds each finding with the part of kolpak that answers it and the test or
+run that covers it. A finding whose part is not built yet reads "Not built yet" and has a row in
+``signoff/pending``.
 
 First review
 ------------
@@ -88,48 +90,162 @@ First review
 Second review
 -------------
 
+B1 was found by working S5 through the bridge sequence by hand. S3 and S4 replace the modulator clock and the
+FFT record of R9.
+
 .. list-table::
    :header-rows: 1
-   :widths: 6 32 32 30
+   :widths: 6 8 28 24 34
 
    * - id
+     - severity
      - case
      - check here
      - answer
    * - S1
+     - major
      - The H-bridge has no off state, so between packets both channels' supply-side electrodes sit on
        ``VDDH`` and the charge left on ``C_dl`` leaks round the tissue path, about 5 % of the phase charge
        over a train of 20.
      - Not run: the H-bridge is not built yet.
-     - Not built yet. The bridge will take a ``GNDI``-referenced enable that opens all four switches whenever
-       ``CONN`` is high (``doc/stim_channel.rst``), and a two-channel train of 20 packets will check each
-       electrode's net charge. Listed in ``signoff/pending``.
+     - Not built yet. The bridge takes a ``BRIDGE`` input referenced to ``GNDI``, which closes the diagonal
+       that ``PHASE`` selects only while the channel is isolated, and all four switches are open whenever
+       ``CONN`` is high. Weak keepers hold both electrodes near ``VDDI`` between packets and turn off while
+       ``BRIDGE`` is high, and the bridge closes and opens softly (T1, T2). A two-channel train of 20 packets
+       outside sign-off will record each electrode's net charge. Listed in ``signoff/pending`` as
+       ``kolpak:review:S1``, ``kolpak:review:T1``, ``kolpak:review:T2`` and
+       ``kolpak:bench:train_two_channels``.
    * - S2
+     - major
      - No circuit makes the steering ramp, so a bench with a slow ``PKT`` edge would pass the crosstalk row
        while a user's 1 ns edge gives about 40 %.
      - Not run: the crosstalk bench is not built yet. ``stim_sink`` drives its steering pair from two
        inverters, so its current edge is as fast as the logic.
-     - Not built yet. A ramp generator on the isolated rails, between ``PKT`` and the steering gates, will be
-       sized by the ramp rule at every crossing, and every bench drives ``PKT`` with 1 ns edges (the sink
-       benches already do). Listed in ``signoff/pending``.
+     - Not built yet. A ramp generator on the isolated rails sits between ``PKT`` and the steering gates and
+       is sized by the ramp rule at every crossing, with ``k`` measured on the generated ramp. Every bench
+       drives ``PKT`` with 1 ns edges (the sink benches already do), and the crosstalk bench judges the
+       result at three corners. Listed in ``signoff/pending`` as ``stim_channel:spec:crosstalk`` and
+       ``kolpak:bench:crosstalk_ramp_pct``.
    * - S3
+     - major
      - At an oversampling ratio of 64 the one-bit quantisation noise alone breaks both modulator rows.
      - ``studies/dsm_quantisation.py``, an ideal one-bit second-order loop with integrator gains of 0.5, a
-       -6 dBFS sine and a 65536-point FFT with a periodic Hann window: 128.7 uVrms in band and 68.8 dB SNR at a ratio of 64,
-       4.1 uVrms and 98.8 dB at a ratio of 256.
-     - Holds. The modulator will run at 4 MHz (ratio 256) with the 7.8 kHz band (``doc/dsm_monitor.rst``).
-       Its rows stay in ``signoff/pending`` until the modulator is built.
+       -6 dBFS sine and a 65536-point FFT with a periodic Hann window: 128.7 uVrms in band and 68.8 dB SNR at
+       a ratio of 64, 4.1 uVrms and 98.8 dB at a ratio of 256.
+     - Holds. The modulator will run at 4 MHz (ratio 256) with the 7.8 kHz band (``doc/dsm_monitor.rst``),
+       and its OTA settling and its two records of 8192 samples are sized for that clock. Its rows stay in
+       ``signoff/pending`` until the modulator is built.
    * - S4
+     - major
      - With 2048 samples and a ratio of 64 the band holds only bins 0 to 16, so a sine on bin 3 leaves no
        noise bin, and a sine on bin 7 or higher puts the third harmonic out of band.
      - Not run: the FFT bench is not built yet.
-     - Not built yet. The noise row will be measured in its own record with the input shorted, excluding only
-       the DC bins, and the SNDR sine will sit below a third of the band (``doc/dsm_monitor.rst``). Listed in
-       ``signoff/pending``.
+     - Not built yet. Each modulator row gets its own record of 8192 samples, so the band holds 16 bins. The
+       noise row is measured with the input shorted and leaves out only the DC bins. The SNDR sine sits on
+       an odd bin below a third of the band, and every other in-band bin except DC counts as noise and
+       distortion. A shorter record is used for neither row. Unit tests of the FFT reader with a planted idle
+       tone and a planted third harmonic will cover it. Listed in ``signoff/pending`` as
+       ``dsm_monitor:spec:inband_noise``, ``dsm_monitor:spec:sndr`` and ``dsm_monitor:cell:dsm_monitor``.
    * - S5
+     - major
      - With 1.5 V across one electrode, two channels pulsing together move their isolated rails about 0.75 V
        beyond the supply rails, so the power-switch junctions conduct.
      - Not run: the crosstalk bench and the power switches are not built yet.
-     - Not built yet. The crosstalk bench will get a 1.5 V load case that fails when a junction conducts, and
-       the power switches will get wells and off-state gate levels that block that excursion
-       (``doc/stim_channel.rst``). Listed in ``signoff/pending``.
+     - Not built yet. ``S_VDDH``, ``S_GND`` and ``S_REF`` must stay off, channel and junctions, for 0.75 V of
+       excursion of the isolated rails beyond the global rails at every corner, and no device may see more
+       than 3.6 V between any two terminals. An excursion case of the crosstalk bench puts 1.5 V across A's
+       electrode with a 15 kOhm load and prints ``rail_excursion_v``, ``switch_leak_ua`` and
+       ``crosstalk_15k_pct``. The project's own row holds ``switch_leak_ua`` at 1 uA or less at every
+       corner. Listed in ``signoff/pending`` as ``kolpak:bench:excursion`` and
+       ``kolpak:bench:switch_leak_ua``.
+   * - B1
+     - major
+     - When the bridge closes after isolation, the tissue joins two floating sections whose electrode nodes
+       differ by the voltage on A's ``C_dl``, and ``C_P`` times that voltage moves through the tissue within
+       ``tau2`` of about 2 ns. The 21 mV that a phase of 20 packets leaves on a 47 nF ``C_dl`` gives about
+       5 uA with a hard switch, the whole allowance. A crosstalk figure taken over the packet alone misses it.
+     - Not run: the H-bridge and the crosstalk bench are not built yet.
+     - Not built yet. The bridge closes and opens softly, and the crosstalk figure is the peak over the whole
+       period, as T1 and T2 correct. The crosstalk bench prints the bridge peak as ``crosstalk_bridge_pct``
+       at three corners. Listed in ``signoff/pending`` as ``kolpak:bench:crosstalk_bridge_pct``.
+
+Third review
+------------
+
+The plan as revised for S1 to S5 and B1 was given, with the requirements, to one reviewer who had no part in
+it. The reviewer worked the revised parts with short ngspice runs of the kit's HV models on two isolated
+sections of 150 pF with 0.4 pF and 0.6 pF to ``GND`` each, H-bridge switches of 20 um by 0.45 um, a 2 kOhm
+tissue path and ideal power switches. The figures below are the reviewer's and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - critical
+     - B1 asked for slewed bridge gates. A switch conducts only near its threshold, so the transfer happens
+       in a small part of the gate ramp. With 1.3 V on ``C_dl`` the tissue peak was 253 uA for a 1 ns gate
+       ramp, 61 uA for 150 ns (65 uA at ss and -20 °C), 14 uA for 1.5 us and 5.9 uA for 5 us, so no gate
+       ramp inside the period meets 5 uA. With 21 mV on ``C_dl`` a 1 ns gate edge still gave 25 uA, because
+       the floating electrodes started away from ``VDDI``.
+     - The slope of the electrode node is controlled instead of that of the gate, for example by a
+       current-limited pre-connect ahead of each bridge switch. Weak keepers hold idle electrodes near
+       ``VDDI`` and turn off while ``BRIDGE`` is high. The crosstalk row is judged on the project's electrode
+       model, and the datasheet characterises a ``C_dl`` offset of up to 1.3 V outside sign-off.
+     - Not built yet. The keepers and the soft connect, ``crosstalk_bridge_pct`` of the crosstalk bench at
+       three corners and the offset sweep for the datasheet are listed in ``signoff/pending``
+       (``kolpak:review:T1``, ``kolpak:bench:crosstalk_bridge_pct``, ``kolpak:bench:cdl_offset_sweep``).
+   * - T2
+     - critical
+     - The crosstalk window ended at bridge opening. With a 2 ns opening edge the tissue peak was 5.5 uA on
+       the electrode model and 23.7 uA with 1.3 V on ``C_dl``. At reconnect with 1.3 V on ``C_dl`` it was
+       49 uA for a 2 ns and 22 uA for a 10 ns switch ramp, and 0.5 to 1.1 uA on the model.
+     - The peak is taken over the whole period, from isolation to the end of reconnect settling, and the
+       bridge opens softly.
+     - Not built yet. The soft open and the figures ``crosstalk_bridge_pct`` and ``crosstalk_reconnect_pct``
+       of the crosstalk bench are listed in ``signoff/pending`` (``kolpak:review:T2``,
+       ``kolpak:bench:crosstalk_bridge_pct``, ``kolpak:bench:crosstalk_reconnect_pct``).
+   * - T3
+     - major
+     - The storage bound counted the dump current over the isolate and reconnect intervals only, although
+       the sink draws 100 uA from ``C_S`` over the whole isolated window. With 150 pF at cap bcs (135 pF) the
+       rule as written gave 55 pC and 0.41 V of droop, while a 150 ns bridge interval makes 72.5 pC and
+       0.54 V, over the row. A larger ``C_S`` raises the share of its bottom plate in ``C_sub`` (194 pF would
+       put 0.84 to 1.01 pF on the substrate alone).
+     - The bound takes the sink current over the whole isolated window plus every control current. kolpak
+       solves ``C_S``, ``C_sub``, ``C_P``, the ramp time and the bridge times together and prints the
+       predicted isolation and crosstalk beside their rows.
+     - Partly now. ``storage_cap_chopped`` takes the whole isolated window as ``t_iso``, and
+       ``tests/test_equations.py`` checks that a longer window adds ``i_op`` times its length. The joint
+       solution, the sizing test that the window in the bound equals the droop bench's and the droop bench
+       at three corners are not built yet (``kolpak:review:T3``, ``stim_channel:spec:droop``).
+   * - T4
+     - major
+     - The CI table summed to 62 minutes against 60. A lower-bound modulator deck (16 HV transmission gates,
+       ideal integrators, behavioural quantizer, 4 MHz) took 32.7 s for 256 clock periods, so six records of
+       8192 periods would take about 52 minutes on 2 cores against the 15 planned.
+     - The planned stages sum to 57 minutes. The transistor-level modulator is timed on 2 cores before its
+       records are fixed. If three corners do not fit, the records run at tt in CI and at the extreme
+       corners outside CI, and the specification names that with the measurement.
+     - Not built yet. ``doc/ci_budget.rst`` records the measured stages of this release, and the modulator's
+       record time joins them when the modulator is built (``dsm_monitor:cell:dsm_monitor``).
+   * - T5
+     - major
+     - The crosstalk prediction (eq. (3) of the stimulator paper, Section III-G, on the packet current,
+       within 30 %) was to be held against ``crosstalk_pct``, which the bridge transfer may set instead. A
+       clean design with ramps at the rule (2.5 %) and a bridge peak at the allowance (5 %) would fail the
+       prediction test by a factor of 2.
+     - The bench prints the packet-ramp, bridge and reconnect peaks as figures of their own. The prediction
+       is held against the packet-ramp peak, and ``crosstalk_pct`` is the largest of the three.
+     - Partly now. ``tests/test_equations.py`` holds the response of eq. (3) against ``scipy.signal.lsim``
+       and against eq. (8) for a linear rise (R7). The prediction test against ``crosstalk_ramp_pct`` waits
+       for the crosstalk bench (``kolpak:bench:crosstalk_ramp_pct``, ``kolpak:fault:tau_swapped``).
+
+The reviewer also measured the charge that a power-switch pair of a 200 um PMOS and a 40 um NMOS injects at
+the isolate edge. It moved a section by 74 mV at tt, which is small against the 0.75 V of S5 and needs no
+change.

@@ -151,6 +151,11 @@ def test_requests_at_a_limit_pass(request_values):
     devices.check_request(*request_values)
 
 
+def test_zero_step_is_refused_by_name():
+    with pytest.raises(ValueError, match="step 0 V is outside"):
+        devices.check_request("sg13_hv_nmos", 2.0, "tt", 3.3, 27.0, 0.0)
+
+
 # failed sweeps
 
 def test_missing_model_sweep_fails(tmp_path):

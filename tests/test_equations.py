@@ -57,6 +57,11 @@ def test_charge_equality_returns_whole_packet_count():
     assert isinstance(packets, int)
 
 
+def test_charge_equality_single_packet():
+    assert equations.charge_equality(A=100e-6, T=5e-6, A_packet=100e-6, delta=5e-6) == 1
+    assert equations.charge_equality(A=50e-6, T=10e-6, A_packet=100e-6, delta=5e-6) == 1
+
+
 def test_charge_equality_packet_count_not_whole():
     with pytest.raises(ValueError, match="n = 7.5"):
         equations.charge_equality(A=100e-6, T=37.5e-6, A_packet=100e-6, delta=5e-6)
@@ -169,6 +174,21 @@ def test_crosstalk_response_on_uneven_grid():
 
     expected = scale * (rise(t) - np.where(t >= t_r, rise(np.maximum(t - t_r, 0)), 0))
     assert matches(response, expected)
+
+
+def test_crosstalk_response_on_femtosecond_grid():
+    # steps below 1e-4 of tau2 take the series form of the ramp term. An error there moves the output
+    # by about 1.5 times the step ratio of the peak, so the bound is far tighter than TOLERANCE.
+    c_p = equations.series_capacitance(0.8e-12, 0.4e-12)
+    tau1 = R_SA * C_SA
+    tau2 = (R_SA + R_SC) * c_p
+    t = np.arange(40001) * 50e-15
+    assert np.diff(t).max() / tau2 < 1e-4
+    slope = 100e-6 / 1e-9
+    response = equations.crosstalk_response(t, slope * t, R_SA, R_SC, C_SA, c_p)
+
+    expected = slope * c_p / C_SA * ((tau1 - tau2) * -np.expm1(-t / tau2) + t)
+    assert np.max(np.abs(response - expected)) <= 1e-6 * np.max(np.abs(expected))
 
 
 def test_crosstalk_response_grid_errors():

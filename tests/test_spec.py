@@ -56,6 +56,12 @@ def test_values_on_a_limit_are_taken(section, key, value):
     spec.parse(table)
 
 
+def test_count_of_one_is_taken():
+    assert spec.parse(changed("pulse", "train_packets", 1))["pulse"]["train_packets"] == 1
+    with pytest.raises(spec.SpecError, match="pulse.train_packets = 0 is out of range: it must be at least 1"):
+        spec.parse(changed("pulse", "train_packets", 0))
+
+
 def test_missing_section_and_kit():
     table = copy.deepcopy(GOOD)
     del table["margin"]

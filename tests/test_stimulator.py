@@ -80,6 +80,15 @@ def test_hold_capacitor_by_hand():
     assert plates == math.ceil(need / (1.5e-3 * 28.0 ** 2 * 1e-12))
 
 
+def test_hold_capacitor_of_exactly_one_plate():
+    # a loose budget needs less than one plate, so the plate itself is the capacitance
+    loose = copy.deepcopy(CHANNEL)
+    loose["budget"]["hold_error_pct"] = 5.0
+    _, plates, _, capacitance, _, _ = stimulator.hold_parts(loose, figures(), crossings())
+    assert capacitance == pytest.approx(1.5e-3 * 28.0 ** 2 * 1e-12, rel=1e-12)
+    assert plates == 1
+
+
 def test_first_sample_window_just_too_short():
     width, plates, _, _, corner, settle = stimulator.hold_parts(CHANNEL, figures(), crossings())
     assert corner.cap == "wcs"
@@ -116,6 +125,28 @@ def test_probe_against_separate_runs(tmp_path):
         ".control", "op", "let ron_um = 16*0.05/abs(i(vs))", "print ron_um", ".endc", ".end", ""])
     alone = batch.run_one(batch.Run("steer_alone", deck), tmp_path / "alone").values["ron_um"]
     assert probe["steer_r_on_um"] == pytest.approx(alone, rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_mirror_vdsat_against_separate_run(tmp_path):
+    from kolpak import batch
+
+    key = ("tt", 3.3, 27.0)
+    vdsat = stimulator.mirror_vdsat(CHANNEL, [key], tmp_path / "devices")[key]
+
+    # a unit on a diode of its own size at IREF, its drain swept in 1 mV steps
+    deck = "\n".join([
+        "* mirror unit at 10 uA against its drain voltage", *corners.Corner(*key).lib_lines(), ".temp 27",
+        "iref 0 g 10u", "xdiode g g 0 0 sg13_hv_nmos w=10u l=2u",
+        "vd d 0 0", "xunit d g 0 0 sg13_hv_nmos w=10u l=2u",
+        ".control", "op", "let vgs_op = v(g)", 'set gate = "$&vgs_op"',
+        "dc vd 0 1.5 0.001", "let id = -i(vd)", "meas dc id_diode find id at=$gate",
+        "let target = 0.95*id_diode", 'set level = "$&target"', "meas dc vdsat_run when id=$level",
+        ".endc", ".end", ""])
+    alone = batch.run_one(batch.Run("unit_alone", deck, expect=("vdsat_run",)), tmp_path / "alone").values
+    assert alone["id_diode"] == pytest.approx(10e-6, rel=1e-3)
+    assert vdsat == pytest.approx(alone["vdsat_run"], rel=0.02)
+    assert 0.15 < vdsat < 0.35
 
 
 def test_bad_spec_keeps_what_was_built(tmp_path, monkeypatch, capsys):
