@@ -37,9 +37,15 @@ The sink is a wide-swing cascoded NMOS mirror with a ratio of 1:10. Every NMOS s
    * - SAMPLE
      - input
      - high closes ``S_H``, so the output gates follow the reference
-   * - PKT
+   * - DUMP
      - input
-     - high steers the current from the dump branch to ``OUT``
+     - fixed gate bias of ``dump``, from the ramp generator
+   * - STEER
+     - input
+     - gate of ``steer``, ramped through the ``DUMP`` level to move the current from the dump branch to ``OUT``
+   * - BIASP
+     - output
+     - gate of the PMOS mirror ``pd`` and ``ps``, so that the ramp generator can mirror the 10 uA bias
    * - OUT
      - output
      - sink current towards the H-bridge
@@ -96,8 +102,12 @@ The mirror is drawn in two point-symmetric rows with a dummy at each end of each
 into two fingers of half its width, so that the single ``ref`` and ``bo`` units can share the centroid of the
 ``out`` units in both directions. The cascodes form a row of their own with ``casr`` in the middle and a
 dummy at each end. The plates of ``C_H`` lie over the devices on a 3 by 2 grid, with their bottom plates on
-``GNDI`` between the devices and the held gate. The ports are labelled on Metal3 along the bottom edge. The
-cell has no substrate tie, because the channel's p+ ring will provide it.
+``GNDI`` between the devices and the held gate. The ports are labelled on Metal3 along the bottom edge. A port
+with no device in the mirror or cascode rows reaches that edge beyond the far end of the held gate's tracks,
+and the tub is widened by whole spine pitches when these spines need more room (one pitch a side for the sized
+sink, which stays inside the outline of the plates). ``BIASP`` comes down through the mirror rows from ``bo``
+and keeps at least one free spine position from the ``GNDI`` spines that flank the held gate. The cell has no
+substrate tie, because the channel's p+ ring will provide it.
 
 Benches
 ~~~~~~~

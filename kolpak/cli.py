@@ -22,13 +22,30 @@ def _read_sizes(block):
         raise SystemExit(f"kolpak: {path} is not valid JSON ({error})") from None
 
 
+def _devices(sizes, cell):
+    try:
+        return sizes[cell]["devices"]
+    except (KeyError, TypeError):
+        raise SystemExit(f"kolpak: the sizes have no {cell} devices; run 'kolpak size' again") from None
+
+
+def _window(sizes):
+    try:
+        window = sizes["stim_channel"]["window"]
+        return {name: float(window[name]) for name in ("bridge_on", "bridge_off", "tail", "lead", "early")}
+    except (KeyError, TypeError, ValueError):
+        raise SystemExit("kolpak: the sizes have no stim_channel window; run 'kolpak size' again") from None
+
+
 def size(arguments):
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
-    cell, bounds = stimulator.size_sink(channel, folder, arguments.jobs)
+    cells, bounds, estimates = stimulator.size_channel(channel, folder, arguments.jobs)
     for bound in bounds:
         print(bound.line())
-    path = stimulator.write_sizes(_sizes_path(channel["block"]), channel["block"], {"stim_sink": cell})
+    for line in stimulator.estimate_lines(channel, estimates):
+        print(line)
+    path = stimulator.write_sizes(_sizes_path(channel["block"]), channel["block"], cells)
     print(f"wrote {path}")
 
 
@@ -36,8 +53,12 @@ def render_views(arguments):
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
     sizes = _read_sizes(channel["block"])
-    written = [render.write(folder / "stim_sink.spice", render.sink_netlist(sizes["stim_sink"]["devices"]))]
-    for name, text in render.sink_benches(channel).items():
+    written = []
+    for cell in render.CELLS:
+        written.append(render.write(folder / f"{cell}.spice", render.cell_netlist(cell, _devices(sizes, cell))))
+    written.append(render.write(folder / "stim_channel.spice", render.channel_netlist(_devices(sizes, "stim_channel")["cs"])))
+    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes))
+    for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
     for path in written:
         print(f"wrote {path}")

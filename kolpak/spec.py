@@ -31,12 +31,17 @@ STIM_CHANNEL = {
     "electrode": {"r_s_kohm": POSITIVE, "c_dl_nf": POSITIVE, "v_max": Field(high=3.6)},
     "budget": {"droop_v": Field(high=3.6), "recharge_mv": POSITIVE, "hold_error_pct": FRACTION, "sink_current_pct": FRACTION,
                "bridge_drop_v": Field(high=1.0), "steer_drop_v": Field(high=1.0), "c_sub_pf": POSITIVE},
-    "margin": {"hold": MARGIN, "headroom": MARGIN, "steer": MARGIN, "settle": MARGIN},
+    "margin": {"hold": MARGIN, "headroom": MARGIN, "steer": MARGIN, "settle": MARGIN, "droop": MARGIN, "recharge": MARGIN},
     "sink": {"unit_w_um": Field(low=0.15, closed_low=True, high=100.0), "unit_l_um": Field(low=0.45, closed_low=True, high=20.0),
              "cascode_l_um": Field(low=0.45, closed_low=True, high=20.0), "switch_l_um": Field(low=0.45, closed_low=True, high=20.0),
              "inverter_n_w_um": Field(low=0.15, closed_low=True, high=100.0),
              "inverter_p_w_um": Field(low=0.15, closed_low=True, high=100.0),
              "hold_plate_um": Field(low=2.0, closed_low=True, high=30.0)},
+    "layout": {"tub_um2": Field(high=1e6)},
+    "power": {"sgnd_share": Field(high=1.0)},
+    "ramp": {"current_ua": Field(high=50.0), "above_v": Field(high=1.5), "below_v": Field(high=1.5),
+             "diode_w_um": Field(low=0.15, closed_low=True, high=100.0), "diode_l_um": Field(low=0.45, closed_low=True, high=20.0),
+             "clamp_w_um": Field(low=0.15, closed_low=True, high=100.0)},
 }
 
 KITS = ("ihp-sg13g2",)
@@ -88,6 +93,12 @@ def _relations(spec, source):
     if window >= pulse["period_ns"]:
         raise SpecError(f"{source}: pulse.period_ns = {pulse['period_ns']:g} leaves no time to recharge after "
                         f"hold, isolate, packet and reconnect ({window:g} ns)")
+    share = spec["power"]["sgnd_share"]
+    if share >= 1.0:
+        raise SpecError(f"{source}: power.sgnd_share = {share:g} leaves nothing of the recharge budget for S_VDDH")
+    if share <= spec["margin"]["recharge"] - 1:
+        raise SpecError(f"{source}: power.sgnd_share = {share:g} must exceed margin.recharge - 1 "
+                        f"({spec['margin']['recharge'] - 1:g}), or an S_GND of half the width would still meet the recharge row")
     ratio = pulse["packet_current_ua"] / pulse["iref_ua"]
     if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
         raise SpecError(f"{source}: pulse.packet_current_ua / pulse.iref_ua = {ratio:g} must be a whole mirror ratio")

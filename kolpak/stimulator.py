@@ -157,8 +157,422 @@ def size_sink(spec, folder, jobs=None):
         Bound("sh", f"first sample settles in {settle * 1e9:.0f} ns", sample, "um", settle_corner.name, margin["settle"]),
         Bound("ch", f"hold rule needs {capacitance * 1e12:.2f} pF", plates, "plates", hold_corner.name, margin["hold"]),
     ]
-    return {"devices": devices, "bounds": [bound.__dict__ for bound in bounds]}, bounds
+    return {"devices": devices, "bounds": [bound.__dict__ for bound in bounds]}, bounds, figures
 
 
 def write_sizes(path, block, cells):
     return render.write(path, json.dumps({"block": block, **cells}, indent=1) + "\n")
+
+
+# ramp generator
+
+RSH_RPPD = 260.0            # cornerRES.lib, rsh_rppd at res_typ
+RPPD_WIDTH = 0.5
+RAMP_TRIAL_AREA = 64.0      # um2 of the ramp capacitor for the first probe
+RAMP_CAP_LENGTH = 10.0
+# the slope scales only roughly with the ramp capacitor, so the solved size aims this far inside the rule
+RAMP_AIM = 1.05
+RAMP_WINDOW_NS = (100.0, 600.0)
+
+
+def rppd_length(resistance):
+    return on_grid(resistance * RPPD_WIDTH / RSH_RPPD)
+
+
+def ramp_devices(spec, cramp_area):
+    """Sizes of stim_ramp with a ramp capacitor of cramp_area um2 of gate."""
+    sink, ramp = spec["sink"], spec["ramp"]
+    ratio = ramp["current_ua"] / spec["pulse"]["iref_ua"]
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    switch = sink["switch_l_um"]
+
+    def device(model, width, length, count=1):
+        return {"model": model, "w": width, "l": length, "m": count}
+
+    current = ramp["current_ua"] * 1e-6
+    mirror = on_grid(sink["unit_w_um"] * ratio)
+    length = on_grid(max(cramp_area / RAMP_CAP_LENGTH, WIDTH_MIN))
+    return {
+        "inv_n": device(nmos, sink["inverter_n_w_um"], switch), "inv_p": device(pmos, sink["inverter_p_w_um"], switch),
+        "src": device(pmos, mirror, sink["unit_l_um"]), "up": device(pmos, mirror, sink["unit_l_um"]),
+        "ra": device("rppd", RPPD_WIDTH, rppd_length(ramp["above_v"] / current), 1),
+        "rb": device("rppd", RPPD_WIDTH, rppd_length(ramp["below_v"] / current), 1),
+        "diode": device(nmos, ramp["diode_w_um"], ramp["diode_l_um"]),
+        "down": device(nmos, ramp["diode_w_um"], ramp["diode_l_um"]),
+        "dcap": device(nmos, 10.0, 10.0),
+        "upsw": device(pmos, 2 * WIDTH_MIN, switch), "dnsw": device(nmos, 2 * WIDTH_MIN, switch),
+        "clo": device(nmos, ramp["clamp_w_um"], switch), "chi": device(pmos, ramp["clamp_w_um"], switch),
+        "cramp": device(nmos, RAMP_CAP_LENGTH, length),
+    }
+
+
+def ramp_timing(spec):
+    pulse = spec["pulse"]
+    # SAMPLE stays high, so the operating point already holds the settled bias
+    rise = RAMP_WINDOW_NS[0] * 1e-9
+    fall = rise + pulse["packet_ns"] * 1e-9
+    return {"t_rise": rise, "t_fall": fall, "t_stop": fall + RAMP_WINDOW_NS[1] * 1e-9, "step": 0.5e-9}
+
+
+def ramp_probes(spec, sink_netlist, ramp_netlist, crossings, folder, jobs=None):
+    """Figures of the packet current's ramps at each (process, vdd, temp), with OUT at both ends of its range."""
+    conditions = {}
+    for corner in crossings:
+        conditions.setdefault((corner.process, corner.vdd, corner.temp), corner)
+    files = {"stim_sink.spice": sink_netlist, "stim_ramp.spice": ramp_netlist}
+    runs = []
+    for key, corner in conditions.items():
+        levels = (round(corner.vdd - headroom_drop(spec), 4), round(corner.vdd - spec["budget"]["bridge_drop_v"] - 0.1, 4))
+        deck = render.render("probes/ramp_probe.sp.j2", corner=corner, iref=spec["pulse"]["iref_ua"] * 1e-6,
+                             out_levels=levels, **ramp_timing(spec))
+        runs.append(batch.Run(f"ramp_{corner.process}_{corner.vdd:g}v_{corner.temp:g}c", deck, files=files))
+    results = batch.run_many(runs, folder, jobs=jobs)
+    found = {}
+    for key, result in zip(conditions, results):
+        values = result.values
+        cases = []
+        for index in (1, 2):
+            try:
+                cases.append({name: values[f"{name}_{index}"] for name in
+                              ("amplitude", "rest", "dump_drain", "rise", "fall", "rise_slope", "fall_slope", "delay", "start", "tail", "fall_delay", "quiescent", "steer_low", "steer_high", "dump_bias")})
+            except KeyError as missing:
+                raise batch.BatchError(result.name, result.folder, f"ramp figure {missing} is missing") from None
+        found[key] = cases
+    return found
+
+
+def ramp_k(slope, edge, amplitude):
+    """k of the ramp rule for a 10 to 90 % edge time, taking t_R as the edge time over 0.8."""
+    return slope * (edge / 0.8) / amplitude
+
+
+def ramp_need(spec, figures, c_p):
+    """The worst ratio of the measured peak slope to the slope that the ramp rule allows, with its crossing."""
+    r_s = spec["electrode"]["r_s_kohm"] * 1e3
+    ratios = {}
+    for key, cases in figures.items():
+        worst = 0.0
+        for case in cases:
+            for slope, edge in ((case["rise_slope"], case["rise"]), (case["fall_slope"], case["fall"])):
+                k = ramp_k(slope, edge, case["amplitude"])
+                allowed = equations.ramp_time_min(k, r_s, c_p)
+                worst = max(worst, allowed / (edge / 0.8))
+        ratios[key] = worst
+    return corners.worst(ratios, "max")
+
+
+# storage capacitor, C_sub and the ramp, solved together
+
+BOTTOM_PLATE = 7.782e-6     # pF/um2, metal5 to substrate, the largest of the kit's Magic extraction styles
+MIM_PLATE_MAX = 75.0        # um, MIM.g allows 5625 um2 a plate
+MIM_MARGIN = 0.65           # um of metal5 beyond the MIM on each side
+FIXED_POINT_STEPS = 50
+
+
+def storage_plates(capacitance):
+    """C_S as equal square cap_cmim plates no larger than MIM.g allows: (side in um, count)."""
+    area = capacitance / (MIM_PER_AREA * 1e-12)
+    count = math.ceil(area / MIM_PLATE_MAX**2 - 1e-9)
+    side = on_grid(math.sqrt(area / count))
+    return side, count
+
+
+def bottom_plate(side, count):
+    """Capacitance from the bottom plates of C_S to the substrate, in F."""
+    return BOTTOM_PLATE * 1e-12 * count * (side + 2 * MIM_MARGIN) ** 2
+
+
+def isolation_estimate(c_sub, spec, frequency=1e6):
+    """Rail over supply at frequency for C_sub against both isolated rails' electrode terminations, in dB."""
+    omega = 2 * math.pi * frequency
+    electrode = complex(spec["electrode"]["r_s_kohm"] * 1e3, -1 / (omega * spec["electrode"]["c_dl_nf"] * 1e-9))
+    termination = electrode / 2
+    coupling = complex(0, -1 / (omega * c_sub))
+    return 20 * math.log10(abs(termination / (termination + coupling)))
+
+
+def storage_for(spec, window):
+    """Plates of C_S for the charge drawn over the isolated window at the lowest cap corner: (side, count, t_iso)."""
+    allowed = spec["budget"]["droop_v"] / spec["margin"]["droop"]
+    t_iso = render.isolated_window(spec, window.__dict__)
+    side, count = storage_plates(window.current * t_iso / allowed / corners.CAP_SCALE["bcs"])
+    return side, count, t_iso
+
+
+@dataclass
+class Window:
+    bridge_on: float
+    bridge_off: float
+    tail: float
+    lead: float             # PKT falls this much early, so that the current is packet_ns wide at half height
+    early: float            # PKT rises this much before the bridge is on, so that the current starts as it closes
+    current: float          # drawn from C_S over the isolated window, A
+
+
+def ramp_lead(figures):
+    """The least, over the crossings, of how much later the current falls through half height than it rises."""
+    leads = {key: min((case["fall_delay"] + case["fall"] / 2) - (case["delay"] + case["rise"] / 2) for case in cases)
+             for key, cases in figures.items()}
+    return corners.worst(leads, "min")
+
+
+def ramp_start(figures):
+    """The least delay from PKT to 1 % of the packet current, over the crossings."""
+    return corners.worst({key: min(case["start"] for case in cases) for key, cases in figures.items()}, "min")
+
+
+def ramp_tail(figures):
+    return corners.worst({key: max(case["tail"] for case in cases) for key, cases in figures.items()}, "max")
+
+
+def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial):
+    """C_S, C_sub, C_P and the ramp capacitor that agree with each other.
+
+    ramp_figures were measured with a ramp capacitor of c_ramp_trial (um2 of gate) and C_P = c_p_trial.
+    The peak slope is taken to scale with 1/C and the ramp tail with C. Returns a dict of the solution
+    with the crossing that set each part.
+    """
+    c_p = spec["budget"]["c_sub_pf"] * 1e-12 / 2
+    for _ in range(FIXED_POINT_STEPS):
+        need_key, ratio = ramp_need(spec, ramp_figures, c_p)
+        area = max(c_ramp_trial * ratio * RAMP_AIM, c_ramp_trial / 4)
+        scale = area / c_ramp_trial
+        tail_key, tail = ramp_tail(ramp_figures)
+        _, lead = ramp_lead(ramp_figures)
+        _, early = ramp_start(ramp_figures)
+        window_now = Window(window.bridge_on, window.bridge_off, tail * scale, lead * scale, early * scale, window.current)
+        side, count, t_iso = storage_for(spec, window_now)
+        c_sub = c_fixed + bottom_plate(side, count)
+        c_p_new = equations.series_capacitance(c_sub, c_sub)
+        if abs(c_p_new - c_p) < 1e-4 * c_p:
+            break
+        c_p = c_p_new
+    else:
+        raise ValueError("C_S, C_sub and the ramp time did not settle; budget.droop_v or the ramp must change")
+    return {"cs": (side, count), "capacitance": count * side**2 * MIM_PER_AREA * 1e-12, "c_sub": c_sub, "c_p": c_p_new,
+            "ramp_area": area, "ramp_crossing": need_key, "tail_crossing": tail_key, "t_iso": t_iso,
+            "window": window_now}
+
+
+CSUB_FREQUENCY = 1e6
+
+
+def fixed_coupling(spec, power_netlist, figures, signoff_corners, folder, jobs=None):
+    """C_sub apart from the bottom plates of C_S: the power section off and the isolated wells, worst of the corners."""
+    side = math.sqrt(spec["layout"]["tub_um2"])
+    runs = []
+    for corner in signoff_corners:
+        key = min(figures, key=lambda found: (found[0] != corner.process, abs(found[1] - corner.vdd), abs(found[2] - corner.temp)))
+        deck = render.render("probes/csub_probe.sp.j2", corner=corner, iref=spec["pulse"]["iref_ua"] * 1e-6,
+                             iref_node=round(figures[key]["vgs_ref"], 4), tub_side=round(side, 3), frequency=CSUB_FREQUENCY)
+        runs.append(batch.Run(f"csub_{corner.name}", deck, files={"stim_power.spice": power_netlist}, expect=("c_fixed_pf",)))
+    results = batch.run_many(runs, folder, jobs=jobs)
+    found = {corner: result.values["c_fixed_pf"] * 1e-12 for corner, result in zip(signoff_corners, results)}
+    return corners.worst(found, "max")
+
+
+# power switches
+
+FINGER = 10.0
+SWITCH_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
+# drivers, rail selection and the IREF path of stim_power, as drawn for 28 fingers of S_VDDH and 5.5 of S_GND
+POWER_DEVICES = {
+    "sref": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
+    "sdummy": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
+    "dummy": {"model": "sg13_hv_nmos", "w": 10.0, "l": 2.0, "m": 1},
+    "vmax_pick": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
+    "vmax_tie": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
+    "vmin_pick": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "gmin_pick": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "gmin_tie": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
+    "gmax_pick": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
+    "inv_n": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
+    "inv_p": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
+    "nor_p": {"model": "sg13_hv_pmos", "w": 8.0, "l": 0.4, "m": 1},
+    "delay": {"model": "rppd", "w": 0.5, "l": 100.0, "m": 1},
+    "delay_cap": {"model": "cap_cmim", "w": 20.0, "l": 20.0, "m": 1},
+    "pull_n": {"model": "sg13_hv_nmos", "w": 20.0, "l": 0.45, "m": 1},
+    "pull_p": {"model": "sg13_hv_pmos", "w": 10.0, "l": 0.4, "m": 1},
+    "kick_p": {"model": "sg13_hv_pmos", "w": 20.0, "l": 0.4, "m": 1},
+    "kick_n": {"model": "sg13_hv_nmos", "w": 8.0, "l": 0.45, "m": 1},
+    "keep_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
+    "keep_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 10.0, "m": 1},
+    "kick_keep_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 1.0, "m": 1},
+    "kick_keep_n": {"model": "sg13_hv_nmos", "w": 0.5, "l": 1.0, "m": 1},
+    "kick_pull_n": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
+    "kick_pull_p": {"model": "sg13_hv_pmos", "w": 8.0, "l": 0.4, "m": 1},
+}
+POWER_REFERENCE = {"svddh": 28, "sgnd": 5.5}
+SCALE_WITH = {"svddh": ("kick_p", "pull_n", "vmax_tie"), "sgnd": ("kick_n", "pull_p", "gmin_tie")}
+
+
+def switch_widths(spec, currents, r_on, droop_term=0.0):
+    """Widths of S_VDDH and S_GND by the deficit rule, with S_GND taking its share of the budget.
+
+    currents is (through S_VDDH, through S_GND) in A, r_on is (PMOS, NMOS) in ohm um at the crossing.
+    """
+    share = spec["power"]["sgnd_share"]
+    budget = spec["budget"]["recharge_mv"] * 1e-3 / spec["margin"]["recharge"] - droop_term
+    if budget <= 0:
+        raise ValueError("the recharge budget is used up by the exponential recovery; budget.recharge_mv or "
+                         "pulse.period_ns must change")
+    pmos = currents[0] * r_on[0] / ((1 - share) * budget)
+    nmos = currents[1] * r_on[1] / (share * budget)
+    return pmos, nmos
+
+
+def fingers(width):
+    return max(math.ceil(width / FINGER - 1e-9), 1)
+
+
+def size_power(spec, crossings, static, folder, jobs=None):
+    """S_VDDH and S_GND at the worst crossing of the deficit rule; the drivers scale with the switches.
+
+    static is the isolated section's current in A while connected, drawn through both switches.
+    """
+    iref = spec["pulse"]["iref_ua"] * 1e-6
+    keys = sorted({(corner.process, corner.vdd, corner.temp) for corner in crossings})
+    requests = [(model, SWITCH_LENGTH[model], *key) for key in keys for model in ("sg13_hv_pmos", "sg13_hv_nmos")]
+    found = devices.tables(requests, cache_dir=Path(folder) / "devices", jobs=jobs)
+    tables = {(request[0], request[2:]): table for request, table in zip(requests, found)}
+
+    needs_p, needs_n = {}, {}
+    for key in keys:
+        r_on = (tables[("sg13_hv_pmos", key)].r_on(key[1]), tables[("sg13_hv_nmos", key)].r_on(key[1]))
+        needs_p[key], needs_n[key] = switch_widths(spec, (static, static + iref), r_on)
+    p_key, p_width = corners.worst(needs_p, "max")
+    n_key, n_width = corners.worst(needs_n, "max")
+
+    scale = {"svddh": fingers(p_width) / POWER_REFERENCE["svddh"], "sgnd": fingers(n_width) / POWER_REFERENCE["sgnd"]}
+    found = {name: dict(entry) for name, entry in POWER_DEVICES.items()}
+    for switch, names in SCALE_WITH.items():
+        for name in names:
+            if scale[switch] > 1:
+                found[name]["w"] = on_grid(found[name]["w"] * scale[switch])
+    found["svddh"] = {"model": "sg13_hv_pmos", "w": FINGER, "l": SWITCH_LENGTH["sg13_hv_pmos"], "m": fingers(p_width)}
+    found["sgnd"] = {"model": "sg13_hv_nmos", "w": FINGER, "l": SWITCH_LENGTH["sg13_hv_nmos"], "m": fingers(n_width)}
+    label = lambda key: f"{key[0]} {key[1]:g} V {key[2]:g} C"
+    bounds = [
+        Bound("svddh", f"deficit rule, {1 - spec['power']['sgnd_share']:.2f} of the budget at {static * 1e6:.0f} uA",
+              FINGER * fingers(p_width), "um", label(p_key), spec["margin"]["recharge"]),
+        Bound("sgnd", f"deficit rule, {spec['power']['sgnd_share']:.2f} of the budget at {(static + iref) * 1e6:.0f} uA",
+              FINGER * fingers(n_width), "um", label(n_key), spec["margin"]["recharge"]),
+    ]
+    return found, bounds, (p_key, n_key)
+
+
+def power_probe_run(spec, corner, power_netlist, load, name):
+    sink = spec["sink"]
+    deck = render.render("probes/power_probe.sp.j2", corner=corner, iref=spec["pulse"]["iref_ua"] * 1e-6, load=load,
+                         ref_w=sink["unit_w_um"], ref_l=sink["unit_l_um"])
+    return batch.Run(name, deck, files={"stim_power.spice": power_netlist}, expect=("drop_mv",))
+
+
+# the whole channel
+
+def signoff_like_corners(spec):
+    """Typical, slow and fast ends of the specification, for the figures kolpak estimates once a corner."""
+    supply, temperature = spec["supply"], spec["temperature"]
+    return [corners.Corner("tt", supply["vdd_nom"], 27.0, name="tt"),
+            corners.Corner("ss", supply["vdd_min"], temperature["max"], res="wcs", cap="bcs", name="slow"),
+            corners.Corner("ff", supply["vdd_max"], temperature["min"], res="bcs", cap="bcs", name="fast")]
+
+
+def ramp_crossings(spec):
+    supply, temperature = spec["supply"], spec["temperature"]
+    return corners.crossings(vdds=(supply["vdd_min"], supply["vdd_max"]), temps=(temperature["min"], temperature["max"]),
+                             res=("typ",), caps=("typ",))
+
+
+def crosstalk_estimate(spec, figures, c_p, scale=1.0):
+    """Quasi-static eq. (3): C_P*R_s times the peak slope of the packet current, over the packet amplitude."""
+    r_s = spec["electrode"]["r_s_kohm"] * 1e3
+    worst = max(max(case["rise_slope"], case["fall_slope"]) / case["amplitude"] for cases in figures.values() for case in cases)
+    return 100 * c_p * r_s * worst / scale
+
+
+def size_channel(spec, folder, jobs=None):
+    """Every cell of the channel: {cell: {"devices": ..., "bounds": ...}}, the bounds, and the channel's solution."""
+    folder = Path(folder)
+    sink_cell, bounds, figures = size_sink(spec, folder, jobs)
+    sink_netlist = render.sink_netlist(sink_cell["devices"])
+
+    bridge_devices, bridge_bounds, bridge_window, bridge_static = size_bridge(spec, folder, jobs)
+    bounds += bridge_bounds
+
+    trial = ramp_devices(spec, RAMP_TRIAL_AREA)
+    found = ramp_probes(spec, sink_netlist, render.ramp_netlist(trial), ramp_crossings(spec), folder / "ramp_trial", jobs)
+    static = max(case["quiescent"] for cases in found.values() for case in cases) + bridge_static
+
+    crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
+                                  temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
+    power_devices, power_bounds, power_keys = size_power(spec, crossings, static, folder, jobs)
+    bounds += power_bounds
+    power_netlist = render.cell_netlist("stim_power", power_devices)
+    fixed_corner, c_fixed = fixed_coupling(spec, power_netlist, figures, signoff_like_corners(spec), folder / "csub", jobs)
+
+    window = Window(bridge_window["bridge_on"], bridge_window["bridge_off"], 0.0, 0.0, 0.0, static)
+    solution = solve_storage(spec, found, window, c_fixed, RAMP_TRIAL_AREA)
+
+    # the ramp again at the solved capacitor, at every crossing
+    ramp = ramp_devices(spec, solution["ramp_area"])
+    checked = ramp_probes(spec, sink_netlist, render.ramp_netlist(ramp), ramp_crossings(spec), folder / "ramp_check", jobs)
+    tail_key, tail = ramp_tail(checked)
+    solution["window"].tail = tail
+    solution["window"].lead = ramp_lead(checked)[1]
+    solution["window"].early = ramp_start(checked)[1]
+    side, count, solution["t_iso"] = storage_for(spec, solution["window"])
+    solution["c_sub"] = c_fixed + bottom_plate(side, count)
+    solution["c_p"] = equations.series_capacitance(solution["c_sub"], solution["c_sub"])
+    check_key, ratio = ramp_need(spec, checked, solution["c_p"])
+    if ratio > 1.0:
+        raise ValueError(f"the ramp at {solution['ramp_area']:.0f} um2 still needs {ratio:.2f} times the capacitance "
+                         f"at {check_key}")
+    label = lambda key: f"{key[0]} {key[1]:g} V {key[2]:g} C"
+    bounds += [
+        Bound("cramp", f"ramp rule t_R >= 40*k*R_s*C_P with C_P = {solution['c_p'] * 1e12:.3f} pF",
+              ramp["cramp"]["l"] * ramp["cramp"]["w"], "um2", label(solution["ramp_crossing"]), 1.0),
+        Bound("cs", f"chopped bound over {solution['t_iso'] * 1e9:.0f} ns at {static * 1e6:.1f} uA, cap bcs",
+              count * side**2 * MIM_PER_AREA, "pF", label(tail_key), spec["margin"]["droop"]),
+    ]
+    estimates = {
+        "c_sub_pf": solution["c_sub"] * 1e12, "c_fixed_pf": c_fixed * 1e12, "c_fixed_corner": fixed_corner.name,
+        "c_bottom_pf": bottom_plate(side, count) * 1e12, "c_p_pf": solution["c_p"] * 1e12,
+        "isolation_db": isolation_estimate(solution["c_sub"], spec),
+        "crosstalk_ramp_pct": crosstalk_estimate(spec, checked, solution["c_p"]),
+        "t_iso_ns": render.isolated_window(spec, solution["window"].__dict__) * 1e9, "static_ua": static * 1e6,
+    }
+    cells = {
+        "stim_sink": sink_cell,
+        "stim_ramp": {"devices": ramp},
+        "stim_bridge": {"devices": bridge_devices},
+        "stim_power": {"devices": power_devices, "crossing": list(power_keys[1]), "static_ua": static * 1e6},
+        "stim_channel": {"devices": {"cs": {"model": "cap_cmim", "w": side, "l": side, "m": count}},
+                         "window": {name: value for name, value in solution["window"].__dict__.items() if name != "current"},
+                         "estimates": estimates},
+    }
+    for name in ("stim_ramp", "stim_bridge", "stim_power", "stim_channel"):
+        cells[name]["bounds"] = [bound.__dict__ for bound in bounds if bound.part in cells[name]["devices"]]
+    return cells, bounds, estimates
+
+
+def size_bridge(spec, folder, jobs=None):
+    """Provisional: the bridge's sizes as drawn, until its sizing rule lands."""
+    devices = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "bridge" / "stim_bridge_sizes.json").read_text())["devices"]
+    return devices, [], {"bridge_on": 60e-9, "bridge_off": 60e-9}, 1e-6
+
+
+def estimate_lines(spec, estimates):
+    """The channel's predicted figures beside their rows, a predicted miss marked."""
+    isolation = estimates["isolation_db"]
+    crosstalk = estimates["crosstalk_ramp_pct"]
+    budget = spec["budget"]["c_sub_pf"]
+    return [
+        f"C_sub    {estimates['c_sub_pf']:10.4g} pF  bottom plates {estimates['c_bottom_pf']:.3f} pF, power section and "
+        f"wells {estimates['c_fixed_pf']:.3f} pF at {estimates['c_fixed_corner']}; budget {budget:g} pF"
+        + ("  OVER BUDGET" if estimates["c_sub_pf"] > budget else ""),
+        f"isolation {isolation:9.1f} dB  predicted, row at most -40 dB" + ("  PREDICTED MISS" if isolation > -40 else ""),
+        f"crosstalk {crosstalk:9.2f} %   predicted for the packet ramps, row at most 5 %"
+        + ("  PREDICTED MISS" if crosstalk > 5 else ""),
+        f"window   {estimates['t_iso_ns']:10.0f} ns  isolated, drawing {estimates['static_ua']:.1f} uA from C_S",
+    ]

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from kolpak import render
 from kolpak.layout import alarms, build_cell, script
 from kolpak.layout import sink
 from kolpak.layout.canvas import Canvas, LayoutError, Rect
@@ -196,8 +197,8 @@ def test_contacts_follow_their_metals_in_the_script():
 
 
 def test_chain_turns_fingers_to_share_nets():
-    fingers = [Finger("dump", "PKT_B", "VDDI", "D"), Finger("steer", "PKT_D", "OUT", "D"),
-               Finger("steer", "PKT_D", "OUT", "D"), Finger("dump", "PKT_B", "VDDI", "D")]
+    fingers = [Finger("dump", "DUMP", "VDDI", "D"), Finger("steer", "STEER", "OUT", "D"),
+               Finger("steer", "STEER", "OUT", "D"), Finger("dump", "DUMP", "VDDI", "D")]
     islands = chain("n", 5000, 450, fingers)
     assert len(islands) == 1
     assert islands[0].nets == ["VDDI", "D", "OUT", "D", "VDDI"]
@@ -228,6 +229,26 @@ def test_sink_draws_the_hold_capacitor_from_the_sizes():
     wanted = SIZES["stim_sink"]["devices"]["ch"]
     assert len(plates) == wanted["m"]
     assert {(plate.width, plate.height) for plate in plates} == {(round(wanted["w"] * 1000), round(wanted["l"] * 1000))}
+
+
+def schematic(sizes):
+    text = render.sink_netlist(sizes["stim_sink"]["devices"])
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt"))
+    nets = set()
+    for line in text.splitlines():
+        if line.startswith("XCH"):
+            nets.update(line.split()[1:3])
+        elif line.startswith("X"):
+            nets.update(line.split()[1:5])
+    return ports, nets
+
+
+def test_ports_and_nets_follow_the_schematic():
+    ports, nets = schematic(SIZES)
+    assert list(sink.PORTS) == ports
+    rows = sink.build(SIZES)[1]
+    drawn = {terminal.net for row in rows for terminal in row.terminals if terminal.net}
+    assert drawn == nets
 
 
 def test_script_labels_every_port_on_metal():
@@ -285,7 +306,7 @@ def test_magic_builds_the_sink(tmp_path):
 
 # the held gate
 
-SWITCHING = ("IREF", "SAMPLE", "SAMPLE_B", "PKT", "PKT_B", "PKT_D", "SINK_EN", "SINK_EN_B", "OUT", "D")
+SWITCHING = ("IREF", "SAMPLE", "SAMPLE_B", "DUMP", "STEER", "SINK_EN", "SINK_EN_B", "OUT", "D")
 
 
 def row_named(rows, name):
@@ -320,6 +341,16 @@ def test_switching_spines_keep_off_the_gate_tracks():
         for track in gate_tracks:
             crosses = track.x0 - 130 < spine.cx < track.x1 + 130 and spine.y0 < track.cy < spine.y1
             assert not crosses or net == "IREF", f"{net} crosses G at y = {track.cy}"
+
+
+def test_port_spines_reach_the_edge_clear_of_the_shields():
+    canvas, _, spines = sink.build(SIZES)
+    floor = min(rect.y0 for _, rect in canvas.shapes)
+    for port in sink.PORTS:
+        xs = spines.x[port]
+        assert any(spine_at(canvas, x).y0 == floor for x in xs), port
+        if port != "GNDI":
+            assert all(abs(x - shield) > 800 for x in xs for shield in spines.x[sink.SHIELD]), port
 
 
 def test_mirror_and_cascode_rows_are_covered_on_gndi():

@@ -8,7 +8,7 @@ from kolpak import render, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
-PORTS = "VDDI GNDI IREF SINK_EN SAMPLE PKT OUT".split()
+PORTS = "VDDI GNDI IREF SINK_EN SAMPLE DUMP STEER BIASP OUT".split()
 
 
 def devices():
@@ -27,6 +27,16 @@ def test_netlist_ports_and_multipliers():
     assert re.search(r"^Xout X G GNDI GNDI sg13_hv_nmos w=10u l=2u m=10$", text, re.M)
     assert re.search(r"^XCH G GNDI cap_cmim w=28u l=28u m=5$", text, re.M)
     assert "m=1\n" not in text
+
+
+def test_netlist_steering_and_bias_nets():
+    text = render.sink_netlist(devices())
+    assert re.search(r"^Xdump VDDI DUMP D GNDI sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^Xsteer OUT STEER D GNDI sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^Xbo BIASP G GNDI GNDI sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^Xpd BIASP BIASP VDDI VDDI sg13_hv_pmos ", text, re.M)
+    assert re.search(r"^Xps VCAS BIASP VDDI VDDI sg13_hv_pmos ", text, re.M)
+    assert not re.search(r"\bPKT", text)
 
 
 def test_netlist_with_a_missing_device_fails():
@@ -52,7 +62,8 @@ def test_bench_timing_is_in_order():
 def test_benches_print_their_figures(name, figures):
     deck = render.sink_benches(CHANNEL)[name]
     assert deck.startswith(f"* {name[:-3]}:")
-    assert re.search(r"^xdut vddi 0 iref sink_en sample pkt out stim_sink$", deck, re.M)
+    assert re.search(r"^xdut vddi 0 iref sink_en sample dump steer biasp out stim_sink$", deck, re.M)
+    assert re.search(r"^xramp vddi 0 pkt biasp dump steer stim_ramp$", deck, re.M)
     printed = re.search(r"^print (.*)$", deck, re.M)[1].split()
     assert printed == list(figures)
     assert "{vdd-2.1}" in deck
@@ -73,3 +84,41 @@ def test_write_replaces_whole_files(tmp_path):
     render.write(path, "second\n")
     assert path.read_text() == "second\n"
     assert [item.name for item in path.parent.iterdir()] == ["deck.sp"]
+
+
+WINDOW = {"bridge_on": 40e-9, "bridge_off": 30e-9, "tail": 250e-9, "lead": 30e-9, "early": 10e-9}
+
+
+@pytest.mark.parametrize("name, figures", [
+    ("packet.sp", ("i_packet_ua", "i_tracking_ua", "hold_error_pct")),
+    ("compliance.sp", ("i_low_ua", "i_dev_pct")),
+    ("droop.sp", ("droop_v", "recharge_deficit_mv")),
+    ("switch_leak.sp", ("switch_leak_ua",)),
+])
+def test_channel_benches_print_their_figures(name, figures):
+    deck = render.channel_benches(CHANNEL, WINDOW)[name]
+    assert deck.startswith(f"* {name[:-3]}:")
+    assert re.search(r"^\.include \.\./stim_channel\.spice$", deck, re.M)
+    assert re.search(r"^xdut vddh 0 conn iref vddi gndi sink_en sample bridge pkt phase e1 e2 stim_channel$", deck, re.M)
+    printed = re.findall(r"^print (.*)$", deck, re.M)[-1].split()
+    assert printed == list(figures)
+    assert ".temp" not in deck and not re.search(r"^\.lib", deck, re.M)
+
+
+@pytest.mark.parametrize("name", ["packet.sp", "compliance.sp", "droop.sp"])
+def test_channel_inputs_have_one_nanosecond_edges_from_gndi(name):
+    deck = render.channel_benches(CHANNEL, WINDOW)[name]
+    for source, node in (("vpkt", "pkt"), ("vbridge", "bridge"), ("vsample", "sample"), ("vsink_en", "sink_en")):
+        points = re.search(rf"^{source} {node} gndi pwl\((.*)\)$", deck, re.M)[1].split()
+        times = [float(word) for word in points[0::2]]
+        edges = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1e-8]
+        assert edges and all(edge == pytest.approx(1e-9) for edge in edges)
+    assert re.search(r"^vconn conn 0 pwl\(", deck, re.M)
+
+
+def test_compliance_loads_span_the_range():
+    deck = render.channel_benches(CHANNEL, WINDOW)["compliance.sp"]
+    loads = [float(value) for value in re.findall(r"rload=(\S+)", deck)]
+    assert loads[0] == pytest.approx(1000.0) and loads[-1] == pytest.approx(15000.0)
+    assert len(loads) == len(render.COMPLIANCE_LOADS)
+    assert len(re.findall(r"^tran ", deck, re.M)) == len(render.COMPLIANCE_LOADS)

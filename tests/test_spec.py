@@ -40,6 +40,18 @@ def test_the_project_spec_reads():
     ("margin", "hold", 0.999, "margin.hold = 0.999 is out of range"),
     ("budget", "hold_error_pct", 100.01, "budget.hold_error_pct = 100.01 is out of range"),
     ("sink", "colour", "red", "sink.colour is not a known field"),
+    ("ramp", "current_ua", None, "ramp.current_ua is missing"),
+    ("ramp", "current_ua", 0.0, "ramp.current_ua = 0.0 is out of range"),
+    ("ramp", "current_ua", 50.01, "ramp.current_ua = 50.01 is out of range"),
+    ("ramp", "above_v", 1.5001, "ramp.above_v = 1.5001 is out of range"),
+    ("ramp", "below_v", "0.3 V", "ramp.below_v must be a number"),
+    ("ramp", "diode_l_um", 0.4499, "ramp.diode_l_um = 0.4499 is out of range"),
+    ("ramp", "clamp_w_um", 0.1499, "ramp.clamp_w_um = 0.1499 is out of range"),
+    ("power", "sgnd_share", 1.0001, "power.sgnd_share = 1.0001 is out of range"),
+    ("power", "sgnd_share", 0.0, "power.sgnd_share = 0.0 is out of range"),
+    ("layout", "tub_um2", -1.0, "layout.tub_um2 = -1.0 is out of range"),
+    ("margin", "droop", 0.999, "margin.droop = 0.999 is out of range"),
+    ("margin", "recharge", 10.01, "margin.recharge = 10.01 is out of range"),
 ])
 def test_bad_fields_are_named(section, key, value, words):
     with pytest.raises(spec.SpecError, match=words.replace(".", r"\.").replace("(", r"\(")):
@@ -48,6 +60,7 @@ def test_bad_fields_are_named(section, key, value, words):
 
 @pytest.mark.parametrize("section, key, value", [
     ("supply", "vdd_max", 3.6), ("supply", "vdd_min", 2.5), ("sink", "unit_l_um", 0.45), ("margin", "hold", 1.0),
+    ("ramp", "current_ua", 50.0), ("ramp", "diode_l_um", 0.45), ("margin", "droop", 1.0),
 ])
 def test_values_on_a_limit_are_taken(section, key, value):
     table = changed(section, key, value)
@@ -79,6 +92,16 @@ def test_period_just_too_short():
     spec.parse(changed("pulse", "period_ns", window + 1e-6))
     with pytest.raises(spec.SpecError, match="pulse.period_ns"):
         spec.parse(changed("pulse", "period_ns", window))
+
+
+def test_sgnd_share_between_the_fault_and_the_whole_budget():
+    least = GOOD["margin"]["recharge"] - 1
+    spec.parse(changed("power", "sgnd_share", least + 1e-6))
+    spec.parse(changed("power", "sgnd_share", 1 - 1e-6))
+    with pytest.raises(spec.SpecError, match="power.sgnd_share .* must exceed margin.recharge - 1"):
+        spec.parse(changed("power", "sgnd_share", least))
+    with pytest.raises(spec.SpecError, match="power.sgnd_share = 1 leaves nothing"):
+        spec.parse(changed("power", "sgnd_share", 1.0))
 
 
 def test_mirror_ratio_must_be_whole():

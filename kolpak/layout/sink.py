@@ -10,11 +10,11 @@ from .wells import isolated_tub
 from . import rules
 
 CELL = "stim_sink"
-PORTS = ("VDDI", "GNDI", "IREF", "SINK_EN", "SAMPLE", "PKT", "OUT")
+PORTS = ("VDDI", "GNDI", "IREF", "SINK_EN", "SAMPLE", "DUMP", "STEER", "BIASP", "OUT")
 NMOS, PMOS, MIM = "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"
 
 # drain and gate of the mirror devices, whose sources are on GNDI
-MIRROR = {"ref": ("B", "IREF"), "bo": ("P", "G"), "out": ("X", "G")}
+MIRROR = {"ref": ("B", "IREF"), "bo": ("BIASP", "G"), "out": ("X", "G")}
 # drain, gate and source of the cascodes
 CASCODE = {"casr": ("IREF", "VCAS", "B"), "cas": ("D", "CG", "X")}
 
@@ -32,6 +32,7 @@ ROW_GAP = 500           # last metal2 track of a row to the next tap
 SHIELD = "GNDI beside G"   # GNDI spines and track that flank G's spine and the sample switch's G track
 SAMPLE_CLEARANCE = 400     # shield spine to the first island of the sample switch
 GAP_COVER = 1000           # metal4 shield under a gap between plates, past each plate's edge
+SPARE_PITCHES = 4          # widest the tub gets, in spine pitches a side, to fit the port spines beyond G's tracks
 
 
 def _snap(value):
@@ -123,10 +124,9 @@ def cascode_row(sizes):
 
 def logic_row(sizes):
     size = {name: device(sizes, CELL, name, NMOS) for name in ("dump", "steer", "en", "off", "inv_n", "cb", "sh", "shd")}
-    islands = _pair("n", _group(size["dump"], "PKT_B", "VDDI", "D"), _group(size["steer"], "PKT_D", "OUT", "D"))
+    islands = _pair("n", _group(size["dump"], "DUMP", "VDDI", "D"), _group(size["steer"], "STEER", "OUT", "D"))
     islands += _pair("n", _group(size["en"], "SINK_EN", "VCAS", "CG"), _group(size["off"], "SINK_EN_B", "CG", "GNDI"))
     islands += _pair("n", _group(size["inv_n"], "SAMPLE", "SAMPLE_B", "GNDI"), _group(size["inv_n"], "SINK_EN", "SINK_EN_B", "GNDI"))
-    islands += _pair("n", _group(size["inv_n"], "PKT", "PKT_B", "GNDI"), _group(size["inv_n"], "PKT_B", "PKT_D", "GNDI"))
     cb = _group(size["cb"], "VCAS", "VCAS", "GNDI")
     islands += chain("n", cb.w, cb.l, cb.fingers)
     return Row("logic", islands, "GNDI")
@@ -147,9 +147,8 @@ def sample_row(sizes):
 
 def pmos_row(sizes):
     size = {name: device(sizes, CELL, name, PMOS) for name in ("pd", "ps", "inv_p")}
-    islands = _pair("p", _group(size["pd"], "P", "P", "VDDI"), _group(size["ps"], "P", "VCAS", "VDDI"))
+    islands = _pair("p", _group(size["pd"], "BIASP", "BIASP", "VDDI"), _group(size["ps"], "BIASP", "VCAS", "VDDI"))
     islands += _pair("p", _group(size["inv_p"], "SAMPLE", "SAMPLE_B", "VDDI"), _group(size["inv_p"], "SINK_EN", "SINK_EN_B", "VDDI"))
-    islands += _pair("p", _group(size["inv_p"], "PKT", "PKT_B", "VDDI"), _group(size["inv_p"], "PKT_B", "PKT_D", "VDDI"))
     return Row("pmos", islands, "VDDI")
 
 
@@ -225,15 +224,16 @@ def capacitors(canvas, size, centre_x, centre_y):
     return top, bottom, extent, between_rows, between_columns
 
 
-def build(sizes):
-    """The whole sink on a canvas, with its rows and spines."""
+def build(sizes, spare=0):
+    """The whole sink on a canvas, with its rows and spines. spare widens the tub by that many spine pitches
+    on each side."""
     canvas = Canvas()
     bands = [[row] for row in mirror_rows(sizes)] + [[cascode_row(sizes)], [logic_row(sizes), sample_row(sizes)]]
     # G's spine and the port spines cross the mirror and cascode rows, which get a GNDI sheet over their gates
     covered = [band[0] for band in bands[:-1]]
     pmos = pmos_row(sizes)
     hold = device(sizes, CELL, "ch", MIM)
-    half = _snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE
+    half = _snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE + spare * rules.SPINE_PITCH
 
     # G's spine goes under the top plate's contact, between two GNDI spines, and the sample switch sits
     # beside them; the plates are centred on x = 0, so the contact's x is known before the rows are placed
@@ -327,12 +327,19 @@ def build(sizes):
         clear = [x for x in slots[2:-2] if x > max(gates) + rules.SPINE_PITCH]
     else:
         clear = [x for x in slots[2:-2] if x < min(gates) - rules.SPINE_PITCH][::-1]
+    if len(clear) < len(passing) and spare < SPARE_PITCHES:
+        # widen the tub for more slots on the far side; on the sized cell it stays inside the plates' outline
+        return build(sizes, min(spare + len(passing) - len(clear), SPARE_PITCHES))
     if len(clear) < len(passing):
         raise LayoutError(f"{CELL}: no room beyond G's tracks for the spines of {', '.join(passing)}")
     wanted.update({port: [x] for port, x in zip(passing if gate_x < 0 else passing[::-1], clear)})
     for net in spines.nets():
         if net not in wanted:
             wanted[net] = [centre(net)]
+    # BIASP has terminals under G's tracks, so it can't pass them like the other ports, but it still keeps
+    # a slot between its spine and G's shields
+    spaced = [x for x in slots if all(abs(x - shield) > rules.SPINE_PITCH for shield in shield_x)]
+    wanted["BIASP"] = [min(spaced, key=lambda x: (abs(x - centre("BIASP")), x))]
     spines.assign(wanted)
     if spines.x["G"] != [gate_x] or spines.x[SHIELD] != shield_x:
         raise LayoutError(f"{CELL}: G's spine or its shields lost their slots")

@@ -1,0 +1,60 @@
+import math
+from pathlib import Path
+
+from . import batch, corners, devices, render, stimulator
+
+CELL_FILES = ("stim_sink", "stim_ramp", "stim_bridge", "stim_power", "stim_channel")
+
+
+def standalone(deck, cells, corner):
+    """A bench deck made to run on its own: the corner's libraries and the cells in one include beside it."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError("the deck has no title line")
+    if ".include ../stim_channel.spice" not in deck and ".include ../stim_sink.spice" not in deck:
+        raise ValueError("the deck includes no cells of the channel")
+    head = corner.lib_lines() + [".lib cornerDIO.lib dio_tt", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+                                 ".options reltol=1e-4"]
+    body = [line for line in lines[1:] if not line.startswith(".include ../") and not line.startswith(".param vdd=")]
+    return "\n".join([lines[0], *head, ".include cells.spice", *body]) + "\n", {"cells.spice": cells}
+
+
+def cells_text(folder):
+    folder = Path(folder)
+    missing = [name for name in CELL_FILES if not (folder / f"{name}.spice").is_file()]
+    if missing:
+        raise FileNotFoundError(f"{folder}: {', '.join(name + '.spice' for name in missing)} missing; run 'kolpak render'")
+    return "".join((folder / f"{name}.spice").read_text() for name in CELL_FILES)
+
+
+def storage_capacitance(cs):
+    """C_S from its plates at the kit's typical area density."""
+    return cs["m"] * cs["w"] * cs["l"] * stimulator.MIM_PER_AREA * 1e-12
+
+
+def droop(sizes, corner):
+    """Charge drawn over one isolated window over C_S at the corner's cap end, in V."""
+    channel = sizes["stim_channel"]
+    window = channel["window"]
+    current = channel["estimates"]["static_ua"] * 1e-6
+    t_iso = channel["estimates"]["t_iso_ns"] * 1e-9
+    return current * t_iso / (storage_capacitance(channel["devices"]["cs"]) * corner.cap_scale)
+
+
+def recharge_deficit(spec, sizes, corner, folder, droop_v):
+    """Static drop of the isolated section's current through both switches, with tabulated R_on, and what is
+    left of droop_v after the exponential recovery, in mV."""
+    power = sizes["stim_power"]["devices"]
+    channel = sizes["stim_channel"]
+    current = channel["estimates"]["static_ua"] * 1e-6
+    iref = spec["pulse"]["iref_ua"] * 1e-6
+    requests = [(name, stimulator.SWITCH_LENGTH[name], corner.process, corner.vdd, corner.temp)
+                for name in ("sg13_hv_pmos", "sg13_hv_nmos")]
+    pmos, nmos = devices.tables(requests, cache_dir=Path(folder) / "devices")
+    r_p = pmos.r_on(corner.vdd) / (power["svddh"]["w"] * power["svddh"]["m"])
+    r_n = nmos.r_on(corner.vdd) / (power["sgnd"]["w"] * power["sgnd"]["m"])
+    static = current * r_p + (current + iref) * r_n
+    slots = render.channel_timing(spec, channel["window"], 2)
+    recovery = slots[1]["isolate"] - slots[0]["reconnect"]
+    tau = (r_p + r_n) * storage_capacitance(channel["devices"]["cs"]) * corner.cap_scale
+    return 1000 * (static + droop_v * math.exp(-recovery / tau))
