@@ -5,25 +5,29 @@ SPEC := specs/stim_channel.toml
 OUT := build/stim_channel
 DEPS := build/.deps
 
-.PHONY: all size render layout test pytest signoff pending clean
+.PHONY: all size render layout predict test pytest signoff pending clean
 
-all: layout
+all: layout predict
 
 $(DEPS): pyproject.toml
 	$(PYTHON) -m pip install -q --no-cache-dir -e '.[test]'
 	@mkdir -p build && touch $@
 
 size: $(OUT)/sizes.json
-$(OUT)/sizes.json: $(DEPS) $(SPEC) kolpak/spec.py kolpak/stimulator.py kolpak/corners.py kolpak/batch.py templates/probes/sink_probe.sp.j2
+$(OUT)/sizes.json: $(DEPS) $(SPEC) $(wildcard kolpak/*.py) $(wildcard templates/*.j2 templates/probes/*.j2)
 	$(PYTHON) -m kolpak size $(SPEC)
 
-render: $(OUT)/stim_sink.spice
-$(OUT)/stim_sink.spice: $(OUT)/sizes.json kolpak/render.py $(wildcard templates/*.j2 templates/benches/*.j2)
+render: $(OUT)/stim_channel.spice
+$(OUT)/stim_channel.spice: $(OUT)/sizes.json $(wildcard templates/*.j2 templates/benches/*.j2)
 	$(PYTHON) -m kolpak render $(SPEC)
 
 layout: $(OUT)/stim_sink.gds
-$(OUT)/stim_sink.gds: $(OUT)/stim_sink.spice $(wildcard kolpak/layout/*.py templates/layout/*.j2)
+$(OUT)/stim_sink.gds: $(OUT)/stim_channel.spice $(wildcard kolpak/layout/*.py templates/layout/*.j2)
 	$(PYTHON) -m kolpak layout $(SPEC)
+
+predict: $(OUT)/predictions.json
+$(OUT)/predictions.json: $(OUT)/stim_channel.spice
+	$(PYTHON) -m kolpak predict $(SPEC)
 
 pending:
 	@echo "open items (signoff/pending):"

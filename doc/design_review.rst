@@ -29,7 +29,8 @@ First review
        and a make-before-break steering pair moves the current between the dump branch and the output. The
        hold capacitor is sized by the hold rule with the gate-charge term.
      - Covered now: the ``sink_hold_error`` row of ``signoff/stim_channel.toml`` (held against tracking,
-       at most 0.5 %) at tt, slow and fast after extraction. The channel's packet row waits for the channel.
+       at most 0.5 %) at tt, slow and fast after extraction. The channel's ``packet`` bench prints the same
+       comparison for the whole channel; its row is met on the schematic and waits for the channel's layout.
    * - R2
      - major
      - A ramp made by slowing the cascode gate gives an S-shaped current whose peak slope is about 4 times
@@ -37,30 +38,39 @@ First review
      - The ramp is made by the steering pair and sized on the measured ``k``. The crosstalk prediction
        applies eq. (3) to the simulated current.
      - Partly now: the ramp rule and its ``k`` are unit-tested in ``tests/test_equations.py`` with an
-       S-shaped case of k near 4. The ramp generator and the crosstalk bench wait for the channel (S2).
+       S-shaped case of k near 4. ``stim_ramp`` makes the ramp on the steering pair, and kolpak sizes its
+       capacitor by the rule with ``k`` measured on the generated current at 20 crossings
+       (``tests/test_channel.py`` holds the rule at a case just inside and just past it). The crosstalk bench
+       is not built yet.
    * - R3
      - major
      - The recharge rule was evaluated with ``cap = bcs``, although the deficit grows with capacitance, and
        it left out the static current through the switches.
      - Every bound is evaluated at every crossing of process, supply, temperature and passive corners in
        ``kolpak/corners.py``, and each variable is taken at its own worst end.
-     - Partly now: ``tests/test_corners.py`` checks that the reduction takes ``wcs`` for a bound that grows
-       with capacitance and ``bcs`` for one that shrinks, with values in both orders. The deficit rule and the
-       droop bench wait for the channel.
+     - ``tests/test_corners.py`` checks that the reduction takes ``wcs`` for a bound that grows with
+       capacitance and ``bcs`` for one that shrinks, with values in both orders. The power switches are sized
+       by the deficit rule with its static term (``tests/test_channel.py``), and the droop bench is met on the
+       channel's schematic at tt, slow and fast and, outside CI, at ss, 3.0 V, 85 °C with cap ``wcs``
+       (``doc/stim_channel.rst``). The row waits for the channel's layout.
    * - R4
      - major
      - With switches sized well inside the recharge rule, halving ``S_GND`` still passed, so the planted fault
        was not caught.
      - The switches are sized by the deficit rule with its static term and a stated margin.
-     - Waits for the channel: the ``S_GND`` fault and the sizing test that simulates the switches.
+     - Covered now on the schematic: ``S_GND`` takes ``power.sgnd_share`` of the deficit budget, which kolpak
+       requires to exceed ``margin.recharge - 1``. The fault ``sgnd_halved`` fails ``spec:recharge`` and
+       ``tests/test_power.py``, which simulates the rendered switches at the crossing that set them.
    * - R5
      - major
      - The isolation prediction used only the switches' off capacitance and missed the bottom plate of
        ``C_S`` and the buried-layer junction, so it was 28 to 40 dB off.
      - One quantity, ``C_sub``, feeds the isolation and the crosstalk predictions, with the well junctions
        computed from the drawn areas. nBuLay is drawn only under the NMOS devices.
-     - Partly now: ``stim_sink`` draws nBuLay only under its NMOS tub. The junction term, the reader of the
-       extracted netlist and the isolation bench wait for the channel.
+     - Partly now: ``stim_sink`` draws nBuLay only under its NMOS tub, and kolpak estimates ``C_sub`` from
+       the bottom plates of ``C_S`` and a simulation of the power section off with an ``isolbox`` of the
+       estimated tub, and marks a total over budget. The reader of the extracted
+       netlist, the junction term held against extraction and the isolation bench are not built yet.
    * - R6
      - major
      - With both switches off and ``C_dl`` in the termination, the isolation bench had no DC path to the
@@ -107,24 +117,22 @@ FFT record of R9.
      - The H-bridge has no off state, so between packets both channels' supply-side electrodes sit on
        ``VDDH`` and the charge left on ``C_dl`` leaks round the tissue path, about 5 % of the phase charge
        over a train of 20.
-     - Not run: the H-bridge is not built yet.
-     - Not built yet. The bridge takes a ``BRIDGE`` input referenced to ``GNDI``, which closes the diagonal
-       that ``PHASE`` selects only while the channel is isolated, and all four switches are open whenever
-       ``CONN`` is high. Weak keepers hold both electrodes near ``VDDI`` between packets and turn off while
-       ``BRIDGE`` is high, and the bridge closes and opens softly (T1, T2). A two-channel train of 20 packets
-       outside sign-off will record each electrode's net charge. Listed in ``signoff/pending`` as
-       ``kolpak:review:S1``, ``kolpak:review:T1``, ``kolpak:review:T2`` and
-       ``kolpak:bench:train_two_channels``.
+     - Not run: the two-channel train is not built yet.
+     - Built. ``stim_bridge`` takes a ``BRIDGE`` input referenced to ``GNDI``; all four switches are open
+       while it is low, and the benches raise it only while the channel is isolated. Weak keepers hold both
+       electrodes near ``VDDI`` between packets and turn off while the pre-connects may be closed, and the
+       bridge closes and opens through pre-connects (T1, T2). The two-channel train of 20 packets that would
+       record each electrode's net charge is not run. Listed in ``signoff/pending`` as ``kolpak:review:S1``
+       and ``kolpak:bench:train_two_channels``.
    * - S2
      - major
      - No circuit makes the steering ramp, so a bench with a slow ``PKT`` edge would pass the crosstalk row
        while a user's 1 ns edge gives about 40 %.
-     - Not run: the crosstalk bench is not built yet. ``stim_sink`` drives its steering pair from two
-       inverters, so its current edge is as fast as the logic.
-     - Not built yet. A ramp generator on the isolated rails sits between ``PKT`` and the steering gates and
-       is sized by the ramp rule at every crossing, with ``k`` measured on the generated ramp. Every bench
-       drives ``PKT`` with 1 ns edges (the sink benches already do), and the crosstalk bench judges the
-       result at three corners. Listed in ``signoff/pending`` as ``stim_channel:spec:crosstalk`` and
+     - Not run: the crosstalk bench is not built yet.
+     - Partly built. ``stim_ramp`` sits on the isolated rails between ``PKT`` and the steering gates, and
+       its capacitor is sized by the ramp rule at 20 crossings with ``k`` measured on the generated current.
+       Every bench drives ``PKT`` with 1 ns edges. kolpak predicts 2.5 % for the packet ramps. The crosstalk
+       bench is listed in ``signoff/pending`` as ``stim_channel:spec:crosstalk`` and
        ``kolpak:bench:crosstalk_ramp_pct``.
    * - S3
      - major
@@ -150,8 +158,12 @@ FFT record of R9.
      - major
      - With 1.5 V across one electrode, two channels pulsing together move their isolated rails about 0.75 V
        beyond the supply rails, so the power-switch junctions conduct.
-     - Not run: the crosstalk bench and the power switches are not built yet.
-     - Not built yet. ``S_VDDH``, ``S_GND`` and ``S_REF`` must stay off, channel and junctions, for 0.75 V of
+     - ``switch_leak`` bench, a DC sweep of the isolated rails from 0.75 V inside to 0.75 V beyond the
+       global rails with the switches off, at tt, slow and fast on the channel's schematic.
+     - Partly built. ``S_VDDH``, ``S_GND`` and ``S_REF`` are single devices with their wells and off-state
+       gates on the higher and the lower of each rail pair, and the project's row ``switch_leak`` holds the
+       sweep at 1 uA or less. The crosstalk bench's excursion case is not built yet. The design intent:
+       ``S_VDDH``, ``S_GND`` and ``S_REF`` must stay off, channel and junctions, for 0.75 V of
        excursion of the isolated rails beyond the global rails at every corner, and no device may see more
        than 3.6 V between any two terminals. An excursion case of the crosstalk bench puts 1.5 V across A's
        electrode with a 15 kOhm load and prints ``rail_excursion_v``, ``switch_leak_ua`` and
@@ -164,8 +176,9 @@ FFT record of R9.
        differ by the voltage on A's ``C_dl``, and ``C_P`` times that voltage moves through the tissue within
        ``tau2`` of about 2 ns. The 21 mV that a phase of 20 packets leaves on a 47 nF ``C_dl`` gives about
        5 uA with a hard switch, the whole allowance. A crosstalk figure taken over the packet alone misses it.
-     - Not run: the H-bridge and the crosstalk bench are not built yet.
-     - Not built yet. The bridge closes and opens softly, and the crosstalk figure is the peak over the whole
+     - Not run: the crosstalk bench is not built yet.
+     - Partly built: the bridge closes and opens through pre-connects (``stim_bridge``). The crosstalk
+       figure is the peak over the whole
        period, as T1 and T2 correct. The crosstalk bench prints the bridge peak as ``crosstalk_bridge_pct``
        at three corners. Listed in ``signoff/pending`` as ``kolpak:bench:crosstalk_bridge_pct``.
 
@@ -197,9 +210,12 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        current-limited pre-connect ahead of each bridge switch. Weak keepers hold idle electrodes near
        ``VDDI`` and turn off while ``BRIDGE`` is high. The crosstalk row is judged on the project's electrode
        model, and the datasheet characterises a ``C_dl`` offset of up to 1.3 V outside sign-off.
-     - Not built yet. The keepers and the soft connect, ``crosstalk_bridge_pct`` of the crosstalk bench at
-       three corners and the offset sweep for the datasheet are listed in ``signoff/pending``
-       (``kolpak:review:T1``, ``kolpak:bench:crosstalk_bridge_pct``, ``kolpak:bench:cdl_offset_sweep``).
+     - Partly built. The keepers and the pre-connects are in ``stim_bridge``. Run on the bridge alone with
+       21 mV on ``C_dl``, the electrodes move at most 1.7 V/us averaged over 2 ns at connect and open; with
+       1.3 V they move 28 to 58 V/us at connect, because the keepers park both electrodes near ``VDDI``.
+       ``crosstalk_bridge_pct`` of the crosstalk bench and the offset sweep are listed in
+       ``signoff/pending`` (``kolpak:review:T1``, ``kolpak:bench:crosstalk_bridge_pct``,
+       ``kolpak:bench:cdl_offset_sweep``).
    * - T2
      - critical
      - The crosstalk window ended at bridge opening. With a 2 ns opening edge the tissue peak was 5.5 uA on
@@ -207,8 +223,9 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        49 uA for a 2 ns and 22 uA for a 10 ns switch ramp, and 0.5 to 1.1 uA on the model.
      - The peak is taken over the whole period, from isolation to the end of reconnect settling, and the
        bridge opens softly.
-     - Not built yet. The soft open and the figures ``crosstalk_bridge_pct`` and ``crosstalk_reconnect_pct``
-       of the crosstalk bench are listed in ``signoff/pending`` (``kolpak:review:T2``,
+     - Partly built. The bridge opens its main switches before its pre-connects. The figures
+       ``crosstalk_bridge_pct`` and ``crosstalk_reconnect_pct`` of the crosstalk bench are listed in
+       ``signoff/pending`` (``kolpak:review:T2``,
        ``kolpak:bench:crosstalk_bridge_pct``, ``kolpak:bench:crosstalk_reconnect_pct``).
    * - T3
      - major
@@ -220,10 +237,12 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
      - The bound takes the sink current over the whole isolated window plus every control current. kolpak
        solves ``C_S``, ``C_sub``, ``C_P``, the ramp time and the bridge times together and prints the
        predicted isolation and crosstalk beside their rows.
-     - Partly now. ``storage_cap_chopped`` takes the whole isolated window as ``t_iso``, and
-       ``tests/test_equations.py`` checks that a longer window adds ``i_op`` times its length. The joint
-       solution, the sizing test that the window in the bound equals the droop bench's and the droop bench
-       at three corners are not built yet (``kolpak:review:T3``, ``stim_channel:spec:droop``).
+     - Covered on the schematic. kolpak solves ``C_S``, ``C_sub``, ``C_P`` and the ramp capacitor together
+       over the whole window with the measured quiescent current, and prints the predicted isolation and
+       crosstalk. ``tests/test_channel.py`` holds the window of the bound equal to the droop bench's. The
+       droop bench is met at tt, slow and fast on the schematic, and the droop prediction is held against it
+       within 20 % (``tests/test_predict.py``). The solution (326 pF, ``C_sub`` 2.1 pF) predicts a miss of
+       the isolation row, which stays open (``stim_channel:spec:isolation``).
    * - T4
      - major
      - The CI table summed to 62 minutes against 60. A lower-bound modulator deck (16 HV transmission gates,

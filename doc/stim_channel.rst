@@ -7,7 +7,126 @@ way. Its global section sits on ``VDDH`` and ``GND``, its isolated section on ``
 sizing rules and the packet sequence are those of the stimulator paper (Sections II and III), as kolpak
 applies them from ``specs/stim_channel.toml``.
 
-This release contains the sink cell ``stim_sink``. The rest of the channel is listed in ``signoff/pending``.
+The channel ``stim_channel`` is a schematic of four cells and the storage capacitor ``C_S``. Only ``stim_sink``
+is laid out so far, so the channel's rows are judged on its schematic and stay in ``signoff/pending`` until the
+channel's layout exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - section
+     - contents
+   * - ``stim_power``
+     - global
+     - power switches ``S_VDDH`` and ``S_GND``, reference switch ``S_REF`` with its dummy load, their drivers
+   * - ``stim_sink``
+     - isolated
+     - sampled 1:10 mirror, cascode, steering pair
+   * - ``stim_ramp``
+     - isolated
+     - ramp generator between ``PKT`` and the steering gates
+   * - ``stim_bridge``
+     - isolated
+     - H-bridge with keepers, pre-connects and the sequencing of ``BRIDGE``
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - section
+     - direction
+     - description
+   * - VDDH
+     - global
+     - supply
+     - 3.0 V to 3.6 V
+   * - GND
+     - global
+     - supply
+     - ground and substrate
+   * - CONN
+     - global
+     - input
+     - high joins the isolated rails to the supply and passes ``IREF`` to the sink
+   * - IREF
+     - global
+     - input
+     - reference current, 10 uA sourced into the pin
+   * - VDDI, GNDI
+     - isolated
+     - inout
+     - storage rails, the plates of ``C_S``
+   * - SINK_EN
+     - isolated
+     - input
+     - high turns the sink's output cascode on
+   * - SAMPLE
+     - isolated
+     - input
+     - high closes ``S_H``
+   * - BRIDGE
+     - isolated
+     - input
+     - high closes the diagonal that ``PHASE`` selects, softly; low opens all four switches
+   * - PKT
+     - isolated
+     - input
+     - high ramps the sink current into the bridge
+   * - PHASE
+     - isolated
+     - input
+     - low closes the cathodic diagonal (``E1`` to ``OUT``, ``E2`` to ``VDDI``), high the anodic one
+   * - E1, E2
+     - isolated
+     - inout
+     - electrodes
+
+The isolated inputs are referenced to ``GNDI`` and ``CONN`` to ``GND``. Every bench drives them with 1 ns edges.
+
+Packet sequence
+---------------
+
+One packet takes the intervals below, with ``SAMPLE`` high and ``CONN`` high whenever the channel is connected.
+kolpak measures the bridge times and the ramp's delays over the crossings and keeps them in
+``build/stim_channel/sizes.json`` (``stim_channel.window``). The benches and the storage bound take their edges
+from the same function, ``render.channel_timing``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - length
+     - edges
+   * - hold
+     - ``pulse.hold_ns``
+     - ``SAMPLE`` falls
+   * - isolate
+     - ``pulse.isolate_ns``
+     - ``CONN`` falls
+   * - bridge on
+     - slowest connect of the bridge
+     - ``BRIDGE`` rises; ``PKT`` rises ``early`` before the end of this interval
+   * - packet
+     - ``pulse.packet_ns`` less ``lead``
+     - ``PKT`` high
+   * - tail
+     - slowest return of the current to the dump branch
+     - ``PKT`` falls
+   * - bridge off
+     - slowest open of the bridge
+     - ``BRIDGE`` falls
+   * - reconnect
+     - ``pulse.reconnect_ns``
+     - ``CONN`` rises, then ``SAMPLE``
+
+``early`` is the least delay, over the crossings, from ``PKT`` to 1 % of the packet current, so the current never
+starts before the bridge is on. ``lead`` is the least difference between the delays of the current's falling
+and rising edges at half height, so the current is ``pulse.packet_ns`` wide at half height or wider. The isolated
+window runs from the fall of ``CONN`` to the end of reconnect.
 
 Sink
 ----
@@ -60,8 +179,9 @@ capacitor. ``SINK_EN`` passes that bias to the output cascode or pulls its gate 
 branch keeps its own cascode bias, so ``IREF`` always has a path while the channel is connected.
 
 The mirror and its cascode conduct from before ``SAMPLE`` opens until after the packet (review finding R1).
-Between packets the current flows through ``dump`` into ``VDDI``, and ``PKT`` moves it to ``steer``. Both gates
-are driven by inverters whose outputs cross near mid-rail, so one device is on before the other turns off.
+Between packets the current flows through ``dump`` into ``VDDI``. The gate of ``dump`` sits at a fixed bias
+(``DUMP``) and the gate of ``steer`` is ramped through it by ``stim_ramp``, so the pair moves the current as a
+differential pair whose transfer window sits at a known level, whatever the electrode voltage.
 
 Sizing
 ~~~~~~
@@ -82,7 +202,9 @@ margin from the specification.
        margin
    * - ``dump``, ``steer``
      - drop at the packet current at most the steering budget over its margin, with the gate at ``VDDI``
-       after the largest droop and the source at the cascode drain
+       after the largest droop and the source at the cascode drain. In the channel the gate of ``steer`` tops
+       out at the ramp's upper clamp (2.2 to 2.3 V above ``GNDI``), not at ``VDDI``; the headroom bench runs
+       with the ramp generator and covers that.
    * - ``S_H``
      - the narrowest switch that settles the held gate within the first settling window over its margin
    * - ``C_H``
@@ -112,9 +234,9 @@ substrate tie, because the channel's p+ ring will provide it.
 Benches
 ~~~~~~~
 
-The sink benches drive the control inputs with 1 ns edges from sources referenced to ``GNDI``. ``OUT`` is
-held at the headroom left after the largest droop with 1.5 V across the electrode and the bridge drop, which
-is ``vdd - 2.1 V``.
+The sink benches drive the control inputs with 1 ns edges from sources referenced to ``GNDI``, and
+``stim_ramp`` (schematic) drives the steering pair from ``PKT``. ``OUT`` is held at the headroom left after the
+largest droop with 1.5 V across the electrode and the bridge drop, which is ``vdd - 2.1 V``.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +245,7 @@ is ``vdd - 2.1 V``.
      - stimulus
      - figures
    * - ``sink_packet``
-     - one packet after a 3 us sample and a 25 ns hold, run once with the bias held and once with
+     - one packet after a 4 us sample and a 25 ns hold, run once with the bias held and once with
        ``SAMPLE`` high throughout
      - ``i_packet_ua``, ``i_tracking_ua``, ``hold_error_pct``
    * - ``sink_headroom``

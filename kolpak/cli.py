@@ -73,12 +73,27 @@ def layout(arguments):
     print(f"wrote {path}")
 
 
+def predict_figures(arguments):
+    from . import predict
+
+    channel = spec.load(arguments.spec)
+    folder = BUILD / channel["block"]
+    found = predict.predictions(channel, _read_sizes(channel["block"]), folder)
+    for name, value in found["corners"].items():
+        print(f"{name:<5} droop {value['droop_v']:.3f} V, recharge deficit {value['recharge_deficit_mv']:.2f} mV")
+    print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF, isolation {found['isolation_db']:.1f} dB, "
+          f"crosstalk of the packet ramps {found['crosstalk_ramp_pct']:.2f} %")
+    path = render.write(folder / "predictions.json", json.dumps(found, indent=1) + "\n")
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kolpak")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, text in (("size", size, "size the channel from its specification"),
                                ("render", render_views, "render the netlists and benches"),
-                               ("layout", layout, "write the Magic Tcl and build the layout")):
+                               ("layout", layout, "write the Magic Tcl and build the layout"),
+                               ("predict", predict_figures, "predict the droop, recharge, C_sub and isolation figures")):
         command = commands.add_parser(name, help=text)
         command.add_argument("spec", help="the block's specification, e.g. specs/stim_channel.toml")
         command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable cores)")

@@ -58,3 +58,15 @@ def recharge_deficit(spec, sizes, corner, folder, droop_v):
     recovery = slots[1]["isolate"] - slots[0]["reconnect"]
     tau = (r_p + r_n) * storage_capacitance(channel["devices"]["cs"]) * corner.cap_scale
     return 1000 * (static + droop_v * math.exp(-recovery / tau))
+
+
+def predictions(spec, sizes, folder):
+    """The figures kolpak predicts for the channel, at the typical, slow and fast ends of the specification."""
+    channel = sizes["stim_channel"]
+    found = {"storage_pf": storage_capacitance(channel["devices"]["cs"]) * 1e12, "corners": {}}
+    for corner in stimulator.signoff_like_corners(spec):
+        droop_v = droop(sizes, corner)
+        found["corners"][corner.name] = {"droop_v": droop_v,
+                                         "recharge_deficit_mv": recharge_deficit(spec, sizes, corner, folder, droop_v)}
+    found |= {name: channel["estimates"][name] for name in ("c_sub_pf", "isolation_db", "crosstalk_ramp_pct")}
+    return found

@@ -151,7 +151,11 @@ DROOP_PACKETS = 4
 EXCURSION_V = 0.75
 
 
-SETTLE = 200e-9
+# the packet current is averaged from this long after the bridge is on: past the slowest ramp, and past
+# 5 time constants of a 15 kOhm electrode on the bridge's node capacitors
+SETTLE = 300e-9
+# the 1 ns edges are breakpoints, so the step between them may grow to this
+STEP_MAX = 5e-9
 
 
 def _electrode(spec):
@@ -166,7 +170,8 @@ def _packet_span(slot):
 def channel_benches(spec, window):
     """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds."""
     pulse = spec["pulse"]
-    common = {"vdd_default": spec["supply"]["vdd_nom"], "iref": pulse["iref_ua"] * 1e-6, **_electrode(spec)}
+    common = {"vdd_default": spec["supply"]["vdd_nom"], "iref": pulse["iref_ua"] * 1e-6, **_electrode(spec),
+              "iref_mirror": {"w": spec["sink"]["unit_w_um"], "l": spec["sink"]["unit_l_um"]}, "step_max": STEP_MAX}
     one = channel_timing(spec, window, 1)
     first, last = _packet_span(one[0])
     stop = one[0]["sample"] + 100e-9

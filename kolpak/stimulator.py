@@ -380,10 +380,10 @@ POWER_DEVICES = {
     "sref": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
     "sdummy": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
     "dummy": {"model": "sg13_hv_nmos", "w": 10.0, "l": 2.0, "m": 1},
-    "vmax_pick": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
+    "vmax_pick": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
     "vmax_tie": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
     "vmin_pick": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
-    "gmin_pick": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "gmin_pick": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
     "gmin_tie": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
     "gmax_pick": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
     "inv_n": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
@@ -401,6 +401,15 @@ POWER_DEVICES = {
     "kick_keep_n": {"model": "sg13_hv_nmos", "w": 0.5, "l": 1.0, "m": 1},
     "kick_pull_n": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
     "kick_pull_p": {"model": "sg13_hv_pmos", "w": 8.0, "l": 0.4, "m": 1},
+    "sel_diode_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
+    "sel_diode_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "sel_cascode_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "sel_cascode_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
+    "sel_sink_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 10.0, "m": 1},
+    "sel_source_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
+    "bias_p": {"model": "sg13_hv_pmos", "w": 5.0, "l": 1.0, "m": 1},
+    "bias_load": {"model": "sg13_hv_pmos", "w": 0.3, "l": 20.0, "m": 1},
+    "bias_n": {"model": "sg13_hv_nmos", "w": 5.0, "l": 1.0, "m": 1},
 }
 POWER_REFERENCE = {"svddh": 28, "sgnd": 5.5}
 SCALE_WITH = {"svddh": ("kick_p", "pull_n", "vmax_tie"), "sgnd": ("kick_n", "pull_p", "gmin_tie")}
@@ -497,15 +506,15 @@ def size_channel(spec, folder, jobs=None):
     sink_cell, bounds, figures = size_sink(spec, folder, jobs)
     sink_netlist = render.sink_netlist(sink_cell["devices"])
 
-    bridge_devices, bridge_bounds, bridge_window, bridge_static = size_bridge(spec, folder, jobs)
+    crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
+                                  temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
+    bridge, bridge_bounds, bridge_window, bridge_static = size_bridge(spec, crossings, folder, jobs)
     bounds += bridge_bounds
 
     trial = ramp_devices(spec, RAMP_TRIAL_AREA)
     found = ramp_probes(spec, sink_netlist, render.ramp_netlist(trial), ramp_crossings(spec), folder / "ramp_trial", jobs)
     static = max(case["quiescent"] for cases in found.values() for case in cases) + bridge_static
 
-    crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
-                                  temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
     power_devices, power_bounds, power_keys = size_power(spec, crossings, static, folder, jobs)
     bounds += power_bounds
     power_netlist = render.cell_netlist("stim_power", power_devices)
@@ -545,7 +554,7 @@ def size_channel(spec, folder, jobs=None):
     cells = {
         "stim_sink": sink_cell,
         "stim_ramp": {"devices": ramp},
-        "stim_bridge": {"devices": bridge_devices},
+        "stim_bridge": {"devices": bridge, "window": bridge_window},
         "stim_power": {"devices": power_devices, "crossing": list(power_keys[1]), "static_ua": static * 1e6},
         "stim_channel": {"devices": {"cs": {"model": "cap_cmim", "w": side, "l": side, "m": count}},
                          "window": {name: value for name, value in solution["window"].__dict__.items() if name != "current"},
@@ -556,10 +565,76 @@ def size_channel(spec, folder, jobs=None):
     return cells, bounds, estimates
 
 
-def size_bridge(spec, folder, jobs=None):
-    """Provisional: the bridge's sizes as drawn, until its sizing rule lands."""
-    devices = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "bridge" / "stim_bridge_sizes.json").read_text())["devices"]
-    return devices, [], {"bridge_on": 60e-9, "bridge_off": 60e-9}, 1e-6
+# H-bridge: switches by the drop rule, the rest of the cell as drawn for 30 um switches
+
+BRIDGE_DEVICES = {
+    "supply": {"model": "sg13_hv_pmos", "w": 30.0, "l": 0.4, "m": 1},
+    "sink_n": {"model": "sg13_hv_nmos", "w": 30.0, "l": 0.45, "m": 1},
+    "sink_p": {"model": "sg13_hv_pmos", "w": 50.0, "l": 0.4, "m": 1},
+    "sink_dummy": {"model": "sg13_hv_pmos", "w": 50.0, "l": 0.4, "m": 1},
+    "pre": {"model": "sg13_hv_pmos", "w": 2.0, "l": 0.4, "m": 1},
+    "keep": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
+    "keep_switch": {"model": "sg13_hv_pmos", "w": 0.3, "l": 0.4, "m": 1},
+    "ce": {"model": "cap_cmim", "w": 31.6, "l": 31.6, "m": 1},
+    "co": {"model": "cap_cmim", "w": 18.3, "l": 18.3, "m": 1},
+    "rd": {"model": "rppd", "w": 0.5, "l": 150.0, "m": 1},
+    "cd": {"model": "cap_cmim", "w": 27.0, "l": 27.0, "m": 1},
+    "logic_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
+    "logic_p": {"model": "sg13_hv_pmos", "w": 2.0, "l": 0.4, "m": 1},
+    "slew_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 0.45, "m": 1},
+    "slew_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 0.4, "m": 1},
+    "starve_n": {"model": "sg13_hv_nmos", "w": 0.15, "l": 8.0, "m": 1},
+    "starve_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 4.0, "m": 1},
+}
+BRIDGE_SWITCHES = ("supply", "sink_n", "sink_p", "sink_dummy")
+BRIDGE_TIMES = (200e-9, 1000e-9)
+# static current of the bridge's logic from VDDI is below 2 nA at every corner run; the bound carries this much
+BRIDGE_STATIC = 0.1e-6
+
+
+def bridge_devices(scale):
+    found = {name: dict(entry) for name, entry in BRIDGE_DEVICES.items()}
+    for name in BRIDGE_SWITCHES:
+        found[name]["w"] = on_grid(found[name]["w"] * scale)
+    return found
+
+
+def bridge_probes(spec, devices, crossings, folder, jobs=None):
+    """Drop of the closed diagonal and its connect and open times at each (process, temp), VDDI at its lowest."""
+    vddi = round(spec["supply"]["vdd_min"] - spec["budget"]["droop_v"], 4)
+    loads = (0.1, round(vddi - 0.2 - 0.9, 4))
+    netlist = render.cell_netlist("stim_bridge", devices)
+    conditions = {}
+    for corner in crossings:
+        conditions.setdefault((corner.process, corner.temp), corners.Corner(corner.process, vddi, corner.temp, res="wcs", cap="wcs"))
+    runs = [batch.Run(f"bridge_{process}_{temp:g}c", render.render(
+        "probes/bridge_probe.sp.j2", corner=corner, vddi=vddi, current=spec["pulse"]["packet_current_ua"] * 1e-6,
+        loads=loads, t_on=BRIDGE_TIMES[0], t_off=BRIDGE_TIMES[1]), files={"stim_bridge.spice": netlist},
+        expect=("drop_mv", "connect", "open")) for (process, temp), corner in conditions.items()]
+    results = batch.run_many(runs, folder, jobs=jobs)
+    return {key: result.values for key, result in zip(conditions, results)}
+
+
+def size_bridge(spec, crossings, folder, jobs=None):
+    """Switches of the bridge scaled to the drop rule at the worst crossing, and the measured connect and open times."""
+    allowed = spec["budget"]["bridge_drop_v"] * 1000 / spec["margin"]["bridge"]
+    figures = bridge_probes(spec, bridge_devices(1.0), crossings, Path(folder) / "bridge_trial", jobs)
+    _, drop = corners.worst({key: values["drop_mv"] for key, values in figures.items()}, "max")
+    scale = max(drop / allowed * RAMP_AIM, 1.0)
+    devices = bridge_devices(scale)
+    if scale > 1.0:
+        figures = bridge_probes(spec, devices, crossings, Path(folder) / "bridge_check", jobs)
+    drop_key, drop = corners.worst({key: values["drop_mv"] for key, values in figures.items()}, "max")
+    if drop > allowed:
+        raise ValueError(f"the bridge drops {drop:.1f} mV at {drop_key} with its switches scaled by {scale:.2f}; "
+                         f"budget.bridge_drop_v = {spec['budget']['bridge_drop_v']:g} can't be met")
+    on_key, connect = corners.worst({key: values["connect"] for key, values in figures.items()}, "max")
+    off_key, release = corners.worst({key: values["open"] for key, values in figures.items()}, "max")
+    label = lambda key: f"{key[0]} {key[1]:g} C"
+    bounds = [Bound("supply", f"drop of the closed diagonal {drop:.1f} mV at 100 uA, OUT from 0.9 V to VDDI - 0.2 V",
+                    devices["supply"]["w"], "um", label(drop_key), spec["margin"]["bridge"])]
+    window = {"bridge_on": connect, "bridge_off": release, "on_crossing": label(on_key), "off_crossing": label(off_key)}
+    return devices, bounds, window, BRIDGE_STATIC
 
 
 def estimate_lines(spec, estimates):

@@ -167,3 +167,25 @@ def test_drive_holds_conn_and_sample_for_tracking():
     assert "{vdd*track}" in drive["conn"] and "{vdd*track}" in drive["sample"]
     assert "{vdd*track}" not in drive["bridge"] and "{vdd*track}" not in drive["pkt"]
     assert drive["phase"] == "dc 0"
+
+
+def test_bridge_scaling_moves_only_the_switches():
+    found = stimulator.bridge_devices(1.3)
+    for name, entry in stimulator.BRIDGE_DEVICES.items():
+        if name in stimulator.BRIDGE_SWITCHES:
+            assert found[name]["w"] == stimulator.on_grid(entry["w"] * 1.3)
+        else:
+            assert found[name] == entry
+    assert stimulator.bridge_devices(1.0) == stimulator.BRIDGE_DEVICES
+
+
+def test_ramp_devices_follow_the_ladder():
+    devices = stimulator.ramp_devices(CHANNEL, 142.0)
+    ramp = CHANNEL["ramp"]
+    current = ramp["current_ua"] * 1e-6
+    # rppd length for a resistance at 260 ohm a square and 0.5 um width
+    assert devices["ra"]["l"] == pytest.approx(ramp["above_v"] / current * 0.5 / 260, abs=stimulator.GRID)
+    assert devices["rb"]["l"] == pytest.approx(ramp["below_v"] / current * 0.5 / 260, abs=stimulator.GRID)
+    assert devices["cramp"]["w"] * devices["cramp"]["l"] == pytest.approx(142.0, abs=stimulator.GRID * 10)
+    # the ladder source mirrors the sink's 10 uA unit down to the ramp current
+    assert devices["src"]["w"] == pytest.approx(CHANNEL["sink"]["unit_w_um"] * ramp["current_ua"] / CHANNEL["pulse"]["iref_ua"])

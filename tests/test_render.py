@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from kolpak import render, spec
+from kolpak import render, spec, stimulator
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
@@ -122,3 +122,35 @@ def test_compliance_loads_span_the_range():
     assert loads[0] == pytest.approx(1000.0) and loads[-1] == pytest.approx(15000.0)
     assert len(loads) == len(render.COMPLIANCE_LOADS)
     assert len(re.findall(r"^tran ", deck, re.M)) == len(render.COMPLIANCE_LOADS)
+
+
+CASES = ROOT / "tests" / "cases"
+KIT_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"}
+
+
+@pytest.mark.parametrize("cell, case, ports", [
+    ("stim_bridge", "bridge/stim_bridge_sizes.json", "VDDI GNDI BRIDGE PHASE OUT E1 E2"),
+    ("stim_power", "power/stim_power_sizes.json", "VDDH GND CONN IREF VDDI GNDI IREF_I"),
+])
+def test_cells_hold_only_kit_devices(cell, case, ports):
+    import json
+
+    devices = json.loads((CASES / case).read_text())["devices"]
+    if cell == "stim_power":
+        devices = {**stimulator.POWER_DEVICES, **devices}
+    text = render.cell_netlist(cell, devices)
+    assert re.search(rf"^\.subckt {cell} {ports}$", text, re.M)
+    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(line.startswith("X") for line in body)
+    for line in body:
+        words = line.split()
+        models = [word for word in words if word in KIT_MODELS]
+        assert len(models) == 1, line
+        assert all("=" in word for word in words[words.index(models[0]) + 1:]), line
+
+
+def test_channel_netlist_joins_the_cells():
+    text = render.channel_netlist({"model": "cap_cmim", "w": 74.6, "l": 74.6, "m": 39})
+    assert re.search(r"^\.subckt stim_channel VDDH GND CONN IREF VDDI GNDI SINK_EN SAMPLE BRIDGE PKT PHASE E1 E2$", text, re.M)
+    assert re.search(r"^xsink VDDI GNDI IREF_I SINK_EN SAMPLE DUMP STEER BIASP OUT stim_sink$", text, re.M)
+    assert re.search(r"^XCS VDDI GNDI cap_cmim w=74.6u l=74.6u m=39$", text, re.M)

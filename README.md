@@ -3,8 +3,9 @@
 kolpak turns the specification of an implantable stimulator channel into device sizes on IHP SG13G2. It
 renders ngspice netlists and testbenches from Jinja2 templates, runs ngspice in batch, and writes Magic Tcl
 for the layout. The channel is power-isolated: every packet of a chopped pulse is drawn from a storage
-capacitor on its own rails. This release holds the channel's sink cell (`stim_sink`) with its benches and
-layout. Everything not built yet is listed in `signoff/pending`.
+capacitor on its own rails. This release holds the whole channel's schematic (`stim_channel`, with the cells
+`stim_sink`, `stim_ramp`, `stim_bridge` and `stim_power`), its packet, compliance, droop and switch-leakage
+benches, and the layout of the sink. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +14,7 @@ and `signoff` on the path), from the top of the repository:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sizes the sink from `specs/stim_channel.toml`, renders its netlist and benches, and builds its layout into `build/` |
+| `make` | installs the Python packages, sizes the channel from `specs/stim_channel.toml`, renders its netlists and benches, builds the sink's layout and writes the predictions into `build/` |
 | `make test` | prints `signoff/pending`, runs pytest, then `signoff run signoff/stim_channel.toml` |
 
 `make test` fails when pytest fails or when signoff ends in SIGNOFF FAIL or ERROR.
