@@ -410,6 +410,7 @@ POWER_DEVICES = {
     "bias_p": {"model": "sg13_hv_pmos", "w": 5.0, "l": 1.0, "m": 1},
     "bias_load": {"model": "sg13_hv_pmos", "w": 0.3, "l": 20.0, "m": 1},
     "bias_n": {"model": "sg13_hv_nmos", "w": 5.0, "l": 1.0, "m": 1},
+    "sel_cap": {"model": "cap_cmim", "w": 7.0, "l": 7.0, "m": 1},
 }
 POWER_REFERENCE = {"svddh": 28, "sgnd": 5.5}
 SCALE_WITH = {"svddh": ("kick_p", "pull_n", "vmax_tie"), "sgnd": ("kick_n", "pull_p", "gmin_tie")}
