@@ -281,16 +281,257 @@ On the schematic the hold error reads 0.08 % at tt and 0.11 % at fast (``signoff
 The extracted figure is lower. The cause has not been found. The comparison of the hold rule with this bench is
 still to come with the channel's predictions.
 
-Parts still to come
--------------------
+Ramp generator
+--------------
 
-The following rules come from the second review of the plan and apply to parts that are not built yet.
+``stim_ramp`` makes the packet current's edges on the isolated rails, so that no edge of ``PKT`` reaches the
+electrodes (second review S2). A PMOS from ``BIASP`` feeds ``ramp.current_ua`` (2 uA) into a ladder of two
+``rppd`` resistors over a diode-connected NMOS. The middle tap is ``DUMP``, the gate of ``dump``, about 1.4 V
+above ``GNDI``. The ladder's top (``VT``, ``ramp.above_v`` higher) and bottom (``VL``, ``ramp.below_v`` lower)
+bias two clamps on ``STEER``: an NMOS follower from ``VT`` holds ``STEER`` 0.4 to 0.5 V below ``DUMP`` while
+``PKT`` is low, and a PMOS follower from ``VL`` stops it 0.8 to 0.9 V above ``DUMP`` while ``PKT`` is high.
+Between the clamps, a PMOS mirror of ``BIASP`` charges, and an NMOS mirror of the diode discharges, the ramp
+capacitor ``cramp`` (an NMOS gate) with ``ramp.current_ua``. The transfer from ``dump`` to ``steer`` happens while
+``STEER`` crosses about 0.33 V around ``DUMP``, so the current ramps linearly apart from the rounding of that
+window. The dump branch's drain then sits at 0.5 to 0.55 V, which keeps the sink's cascode in saturation, and
+the pair is a differential pair whose window does not move with the electrode voltage.
 
-* The H-bridge takes a ``GNDI``-referenced enable that opens all four switches whenever ``CONN`` is high, so
-  the electrodes of two channels are never joined through ``VDDH`` between packets. A two-channel train of 20
-  packets checks each electrode's net charge.
-* A ramp generator on the isolated rails sits between ``PKT`` and the steering gates and is sized by the ramp
-  rule ``t_R >= 40*k*R_s*C_P`` at every crossing. Every bench drives ``PKT`` with 1 ns edges, so no bench edge
-  makes the ramp.
-* The crosstalk bench has a case with 1.5 V across one electrode and fails when a power-switch junction
-  conducts. The power switches get wells and off-state gate levels that block the resulting rail excursion.
+The ramp costs about 4 uA from ``C_S``: the ladder and the ramp current, which flows through a clamp when
+``STEER`` rests.
+
+``cramp`` is sized by the ramp rule ``t_R >= 40*k*R_s*C_P`` of the stimulator paper (Section III-G, review
+findings R2 and S2). The probe ``templates/probes/ramp_probe.sp.j2`` runs the sink and the ramp generator with
+``OUT`` held at both ends of its range (the headroom left by 1.5 V across the electrode, and ``vdd - 0.2 V``) at
+every process with the supply and temperature at both ends (20 crossings), and prints the 10 to 90 % times,
+the peak slope within them, the delays and the quiescent current. ``k`` is the peak slope times ``t_R`` over the
+packet amplitude, with ``t_R`` the 10 to 90 % time over 0.8, so the rule holds when the peak slope is at most
+``A'/(40*R_s*C_P)``. The peak slope is read between the 10 % and 90 % points, which leaves out the sub-nanosecond
+feedthrough of the switches' gates at the edges of ``PKT``.
+
+H-bridge
+--------
+
+``stim_bridge`` holds a PMOS supply-side switch for each electrode and a sink-side switch of an NMOS and a PMOS
+in parallel, because the sink side must pass the current from 0.9 V up to ``VDDI - 0.2 V``. All four switches
+are open while ``BRIDGE`` is low (second review S1), and ``PHASE`` selects the diagonal while it is high.
+
+``BRIDGE`` is delayed by an ``rppd`` and ``cap_cmim`` stage (about 60 ns, ``BD``). The pre-connects (2 um
+PMOS in parallel with each switch position) close on ``BRIDGE or BD`` and the main switches on ``BRIDGE and BD``,
+so the pre-connects close first and open last. Each gate is driven through its own current-starved stage, so
+the gates take 20 to 40 ns. Weak keepers (a minimum PMOS switch in series with a 0.3/10 um PMOS) hold both
+electrodes and ``OUT`` near ``VDDI`` while neither pre-connect may be closed (third review T1). A PMOS dummy
+on ``OUT``, driven in antiphase, gives back the channel charge of the sink-side PMOS. Capacitors of 1.5 pF on
+``E1`` and ``E2`` and 0.5 pF on ``OUT``, each to ``VDDI``, slow the steps that the gates' charge makes on those
+nodes. They also delay the current into a high-impedance electrode: with 15 kOhm the time constant is about
+35 ns, which is why the packet current is averaged from 300 ns after the bridge is on.
+
+kolpak scales the four switches together until the drop of the closed diagonal at the packet current, with
+``VDDI`` at its lowest (3.0 V less the droop budget) and ``OUT`` swept from 0.9 V to ``VDDI - 0.2 V``, is within
+``budget.bridge_drop_v`` over ``margin.bridge`` at every process and temperature. The drawn sizes already meet
+it (62.9 mV at ss and 85 °C against 66.7 mV). The same probe (``templates/probes/bridge_probe.sp.j2``) times the
+connect (``BRIDGE`` to the main gates within 10 % of their rail) and the open (``BRIDGE`` falling to the
+pre-connects and main gates off) with the delay stage at res and cap ``wcs``. The slowest of each sets the
+bridge-on and bridge-off intervals. The bridge's logic draws below 2 nA from ``VDDI``, and the storage bound
+carries 0.1 uA for it.
+
+Power section
+-------------
+
+``stim_power`` sits on ``VDDH`` and ``GND``. ``S_VDDH`` is one PMOS with its n-well on ``VMAX``, the higher of
+``VDDH`` and ``VDDI``; ``S_GND`` and ``S_REF`` are NMOS devices with their isolated p-well on ``GMIN``, the lower
+of ``GND`` and ``GNDI``. Cross-coupled pairs select ``VMAX``, ``GMIN`` and their counterparts, and the off-state
+gates sit at ``VMAX`` and ``GMIN``, so that the switches stay off, channel and junctions, with the isolated
+rails 0.75 V beyond the global rails either way (second review S5). A back-to-back pair for each switch would
+have needed four times the gate area and twice the off capacitance for the same on-resistance. Each pick device
+of a pair takes its gate from a diode one threshold below ``VMAX`` (or above ``GMIN``), biased with a few nA
+through a cascode from a bias string on ``VDDH`` (0.4 to 1 uA), so the device on the higher rail conducts at any
+offset and the wells never float, even when the rails are less than a threshold apart. The one on the lower rail
+then carries 20 to 30 nA between the isolated and the global nets. The diode's node rides on its well through a
+7 um ``cap_cmim``, because its nA bias alone lags a fast move of the well and the transient benches stalled
+there. An RC one-shot
+of about 20 ns drives strong pull-ups and pull-downs at each turn-off; after it, weak keepers whose gates sit
+on ``GMAX`` or ``VMIN`` hold the gates, and the pull-downs that face gates above ``VDDH`` are cascoded, so no
+device sees more than 3.6 V between two terminals. While isolated, ``IREF`` flows through ``sdummy`` into a
+10/2 um diode-connected NMOS.
+
+The switches are sized by the deficit rule (review findings R3 and R4). The static current of the isolated
+section flows through both switches while connected, and ``IREF`` through ``S_GND`` as well, so at every
+crossing ``W_sgnd = I_GND*rho_n/(s*B)`` and ``W_svddh = I_VDDH*rho_p/((1 - s)*B)``, with ``rho`` the tabulated
+on-resistance times width at ``Vgs = vdd``, ``B = budget.recharge_mv/margin.recharge``, and ``s`` the share of
+``S_GND`` (``power.sgnd_share``). The exponential recovery is negligible, because ``(R_p + R_n)*C_S`` is about
+20 ns against 0.4 us of recovery. ``s`` must exceed ``margin.recharge - 1``, so that an ``S_GND`` of half the
+width spends ``B*(1 + s)``, more than the row; kolpak refuses a specification without it. The drivers and the
+selection pairs' ties scale with the switches from the sizes drawn for 28 and 5.5 fingers.
+
+Storage capacitor and C_sub
+---------------------------
+
+``C_S`` is drawn as equal square ``cap_cmim`` plates of at most 75 um (MIM.g). Its bound is the chopped bound of
+the stimulator paper (Section III-E, eq. (2)) over the whole isolated window: the quiescent current of the
+isolated section (the sink's dump and bias currents and the ramp generator, 127.8 uA at its worst crossing, read
+by the ramp probe) plus the bridge's, times the isolated window, over ``budget.droop_v/margin.droop``, at cap
+``bcs`` (third review T3).
+
+``C_sub`` is the bottom plates of ``C_S`` (7.782 aF/um2, the largest of the kit's Magic extraction styles, over
+the plate plus 0.65 um of metal5 each side) plus the capacitance from the isolated nets to ``VDDH`` and ``GND``
+of the power section and the isolated wells. The latter is simulated by ``templates/probes/csub_probe.sp.j2``:
+the isolated nets are moved together by 1 V at 1 MHz with the switches off, and the wells are one ``isolbox`` of
+``layout.tub_um2`` (6000 um2, an estimate until the channel is laid out). ``C_P`` is the series combination of
+two channels' ``C_sub``.
+
+``C_S``, ``C_sub``, ``C_P``, ``cramp`` and the ramp's tail depend on each other. kolpak measures the ramp once
+with a trial ``cramp``, then iterates: ``C_P`` sets ``cramp`` by the ramp rule (the slope taken to scale with
+``1/cramp``, aiming 5 % inside the rule), the tail and the delays scale with ``cramp``, the window sets ``C_S``,
+and ``C_S`` sets ``C_sub``. Once it has settled, the ramp is probed again at the solved ``cramp`` at all 20
+crossings; the window and ``C_S`` are taken from that probe, and the rule must hold there without a tolerance.
+
+Sizing results
+--------------
+
+From ``python3 -m kolpak size specs/stim_channel.toml`` at the commit of this document:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size
+     - set by
+     - worst crossing
+   * - ``C_S``
+     - 39 plates of 74.6 um, 325.6 pF
+     - chopped bound over a window of 1042 ns at 127.8 uA, cap ``bcs``, margin 1.1
+     - fs, 3.6 V, 85 °C (longest ramp tail)
+   * - ``cramp``
+     - 10 by 14.2 um NMOS gate
+     - ramp rule with ``C_P`` = 1.065 pF
+     - sf, 3.6 V, -20 °C
+   * - ``S_VDDH``
+     - 31 fingers of 10 um (310 um)
+     - deficit rule, 0.4 of 7.7 mV at 128 uA
+     - ss, 3.0 V, 85 °C
+   * - ``S_GND``
+     - 6 fingers of 10 um (60 um)
+     - deficit rule, 0.6 of 7.7 mV at 138 uA
+     - ss, 3.0 V, 85 °C
+   * - bridge switches
+     - 30 um supply side, 30 um NMOS and 50 um PMOS sink side
+     - 62.9 mV drop against 66.7 mV
+     - ss, 85 °C
+   * - bridge on, bridge off
+     - 120 ns, 86 ns
+     - slowest connect and open, delay stage at res and cap ``wcs``
+     - ss and sf, 85 °C
+   * - ramp tail, ``lead``, ``early``
+     - 329 ns, 35 ns, 8 ns
+     - ramp probe at the solved ``cramp``
+     - every crossing
+
+``C_sub`` comes to 2.13 pF (1.75 pF of bottom plates and 0.38 pF from the power section and the wells, worst at
+slow), ``C_P`` to 1.07 pF, and the channel's predicted isolation to -37.5 dB, which ``kolpak size`` marks as a
+predicted miss. It predicts 2.5 % of crosstalk for the packet ramps, half the row as the ramp rule intends.
+
+The fixed point lands well above the plan's indicative 150 to 175 pF. The quiescent current is 28 % above the
+sink's 100 uA, and the window is about 1.04 us: the ramp's tail (330 ns from ``PKT`` falling to 1 % of the
+current at the slowest crossing, most of it the fall from the upper clamp to the transfer window), and the
+bridge's connect and open (120 ns and 86 ns). ``C_sub`` is 2.1 pF against the 1.0 pF budget, and kolpak
+predicts -37.5 dB of isolation against the -40 dB row. That miss is printed by ``kolpak size``; the isolation
+row stays open until its bench is built.
+
+Channel benches
+---------------
+
+Every channel bench drives ``CONN`` from ``GND`` and the isolated inputs from ``GNDI`` with 1 ns edges, feeds
+``IREF`` from a PMOS mirror on ``VDDH`` (with 1 pF of output capacitance, so the reference has the compliance of
+a real source while ``S_REF`` and the dummy load change over), and starts connected and sampling with ``SINK_EN``
+rising at 100 ns and the first hold ``pulse.first_settle_ns`` later. The transient benches run with gear and a
+1 TOhm shunt on every node, because the power switches' wells float between the selection pairs' thresholds
+and the trapezoidal method stopped with "Timestep too small" there. The packet current is the current through
+the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``PKT`` falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stimulus
+     - figures
+   * - ``packet``
+     - one isolated packet into the electrode model (2 kOhm and 47 nF), then the same packet with ``CONN`` and
+       ``SAMPLE`` held high so that the bias tracks ``IREF``
+     - ``i_packet_ua``, ``i_tracking_ua``, ``hold_error_pct``
+   * - ``compliance``
+     - one isolated packet for each load voltage of 0.1 V to 1.5 V in steps of 0.2 V, a resistor of that voltage
+       over 100 uA in series with 47 nF, in one deck
+     - ``i_low_ua``, ``i_dev_pct``
+   * - ``droop``
+     - four packets at the shortest period into the electrode model
+     - ``droop_v`` (largest fall of ``VDDI - GNDI`` over an isolated window), ``recharge_deficit_mv`` (``VDDH``
+       less the storage rail as the fourth window opens)
+   * - ``switch_leak``
+     - switches off, the isolated rails held ``vdd`` apart and swept together from 0.75 V inside to 0.75 V
+       beyond the global rails (DC, 0.05 V steps)
+     - ``switch_leak_ua``, the largest current between the isolated and the global nets
+
+``switch_leak`` is a row of the project's own configuration, at most 1 uA at every corner.
+
+Channel results
+---------------
+
+{RESULTS_TABLE}
+
+Predictions
+-----------
+
+``kolpak predict`` writes ``build/stim_channel/predictions.json``. Each prediction is held against a separate
+ngspice run in ``tests/test_predict.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - prediction
+     - held against
+     - tolerance
+   * - storage capacitance
+     - plates times 1.5 fF/um2
+     - ``.ac`` of the ``cap_cmim`` instance at 1 MHz
+     - 5 %
+   * - droop
+     - quiescent current times the isolated window over ``C_S`` at the corner's cap end
+     - droop bench, standalone, at fast and slow
+     - 20 %
+   * - recharge deficit
+     - static drop with tabulated on-resistance, plus the droop left after ``(R_p + R_n)*C_S``
+     - the same droop runs
+     - factor 1.5
+
+At the commit of this document the predictions were, at tt, slow and fast: droop 0.409, 0.454 and 0.454 V,
+and recharge deficit 5.18, 7.40 and 3.83 mV (``kolpak predict``). The droop bench gave 0.428, 0.456 and 0.495 V
+and 5.14, 7.28 and 3.83 mV in the ``signoff run`` recorded under Channel results, so the droop prediction reads
+9 % low at fast.
+
+The power switches are also held against the deficit rule by simulation: ``tests/test_power.py`` runs the
+rendered ``stim_power`` at the crossing that set ``S_GND``, with the isolated section's static current through
+both switches, and requires the drop within ``budget.recharge_mv/margin.recharge`` (review finding R4).
+
+Runs outside CI
+---------------
+
+``studies/channel_crossings.py`` runs the droop bench at ss, 3.0 V, 85 °C with cap ``wcs`` (the worst end of
+the recharge deficit) and the compliance bench at ss, 3.0 V, -20 °C (the sink's headroom is worst cold).
+
+Run once for this document (``python3 studies/channel_crossings.py``, 4.3 minutes on the 8-core machine): the
+droop bench at ss, 3.0 V, 85 °C, cap ``wcs`` gave a droop of 0.376 V and a recharge deficit of 7.28 mV (row
+10 mV), and the compliance bench at ss, 3.0 V, -20 °C gave 0.38 % (row 2 %) with 100.3 uA at 0.1 V.
+
+Open items of the channel
+-------------------------
+
+* The channel is not laid out. Its rows are met on the schematic only and stay in ``signoff/pending``.
+* The train, crosstalk and isolation benches, the two-channel train of 20 packets, the ``C_dl`` offset sweep
+  and the excursion case with a 15 kOhm load are not built. They are listed in ``signoff/pending``.
+* ``C_sub`` is over its budget and the predicted isolation misses its row (above).
+* With 1.3 V on ``C_dl`` the bridge moves an electrode at 28 to 58 V/us at connect, because the keepers park
+  the electrodes at ``VDDI`` plus or minus half that voltage. Holding only the supply-side electrode of the
+  selected diagonal, or a current-limited pre-connect, would remove it. The crosstalk bench will measure it.
+* The keepers' current makes an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
+  of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.

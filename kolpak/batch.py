@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import os
 import re
@@ -11,6 +13,7 @@ KIT = "ihp-sg13g2"
 DEFAULT_TIMEOUT = 600.0
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
+VALUES_NAME = "values.json"
 
 # appended to the run's copy of the kit's .spiceinit
 SPICEINIT_EXTRA = "set num_threads=1\nset rndseed=1\n"
@@ -139,8 +142,37 @@ def _prepare(run, folder):
             target.write_text(content)
 
 
+def fingerprint(run):
+    """What a run's result depends on: its deck, its files and the start-up file it gets."""
+    digest = hashlib.sha256()
+    for part in [run.deck, SPICEINIT_EXTRA, spiceinit_path().read_text()] + \
+            [f"{name}\0{content!r}" for name, content in sorted(run.files.items())]:
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()
+
+
+def stored(run, folder):
+    """The result of an earlier run of exactly this deck in folder, or None."""
+    folder = Path(folder)
+    try:
+        data = json.loads((folder / VALUES_NAME).read_text())
+        key = fingerprint(run)
+    except (OSError, ValueError, KitError):
+        return None
+    if not isinstance(data, dict) or data.get("fingerprint") != key or not isinstance(data.get("values"), dict):
+        return None
+    values = data["values"]
+    if not values or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                         for value in values.values()):
+        return None
+    if any(name not in values for name in run.expect):
+        return None
+    return Result(run.name, folder, "", {name: float(value) for name, value in values.items()})
+
+
 def run_one(run, folder, timeout=DEFAULT_TIMEOUT):
     folder = Path(folder)
+    (folder / VALUES_NAME).unlink(missing_ok=True)
     try:
         _prepare(run, folder)
     except KitError as problem:
@@ -190,6 +222,7 @@ def run_one(run, folder, timeout=DEFAULT_TIMEOUT):
     if missing:
         raise BatchError(run.name, folder, f"expected values not printed: {', '.join(missing)}")
 
+    (folder / VALUES_NAME).write_text(json.dumps({"fingerprint": fingerprint(run), "values": values}))
     return Result(run.name, folder, log, values)
 
 
@@ -200,7 +233,9 @@ def core_count():
         return os.cpu_count() or 1
 
 
-def run_many(runs, root, jobs=None, timeout=DEFAULT_TIMEOUT):
+def run_many(runs, root, jobs=None, timeout=DEFAULT_TIMEOUT, reuse=False):
+    """Results of the runs in order, each in root/<name>; with reuse, a run whose deck and files are unchanged
+    since its last good run there is not run again."""
     runs = list(runs)
     root = Path(root)
 
@@ -217,14 +252,16 @@ def run_many(runs, root, jobs=None, timeout=DEFAULT_TIMEOUT):
     # os.cpu_count() under taskset
     workers = min(jobs or core_count(), core_count(), len(runs))
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_one, run, root / run.name, timeout) for run in runs]
-        results = []
-        try:
-            for future in futures:
-                results.append(future.result())
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results
+    found = {run.name: stored(run, root / run.name) for run in runs} if reuse else {}
+    pending = [run for run in runs if found.get(run.name) is None]
+    if pending:
+        with ThreadPoolExecutor(max_workers=min(workers, len(pending))) as pool:
+            futures = [pool.submit(run_one, run, root / run.name, timeout) for run in pending]
+            try:
+                for run, future in zip(pending, futures):
+                    found[run.name] = future.result()
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+    return [found[run.name] for run in runs]

@@ -47,7 +47,7 @@ def probes(spec, crossings, folder, jobs=None):
             switch_l=sink["switch_l_um"], headroom_drop=headroom_drop(spec), droop=budget["droop_v"],
             bias_widths=BIAS_WIDTHS, sample_w=2 * WIDTH_MIN)
         runs.append(batch.Run(f"probe_{corner.process}_{corner.vdd:g}v_{corner.temp:g}c", deck))
-    results = batch.run_many(runs, folder, jobs=jobs)
+    results = batch.run_many(runs, folder, jobs=jobs, reuse=True)
     return {key: result.values for key, result in zip(conditions, results)}
 
 
@@ -226,7 +226,7 @@ def ramp_probes(spec, sink_netlist, ramp_netlist, crossings, folder, jobs=None):
         deck = render.render("probes/ramp_probe.sp.j2", corner=corner, iref=spec["pulse"]["iref_ua"] * 1e-6,
                              out_levels=levels, **ramp_timing(spec))
         runs.append(batch.Run(f"ramp_{corner.process}_{corner.vdd:g}v_{corner.temp:g}c", deck, files=files))
-    results = batch.run_many(runs, folder, jobs=jobs)
+    results = batch.run_many(runs, folder, jobs=jobs, reuse=True)
     found = {}
     for key, result in zip(conditions, results):
         values = result.values
@@ -366,7 +366,7 @@ def fixed_coupling(spec, power_netlist, figures, signoff_corners, folder, jobs=N
         deck = render.render("probes/csub_probe.sp.j2", corner=corner, iref=spec["pulse"]["iref_ua"] * 1e-6,
                              iref_node=round(figures[key]["vgs_ref"], 4), tub_side=round(side, 3), frequency=CSUB_FREQUENCY)
         runs.append(batch.Run(f"csub_{corner.name}", deck, files={"stim_power.spice": power_netlist}, expect=("c_fixed_pf",)))
-    results = batch.run_many(runs, folder, jobs=jobs)
+    results = batch.run_many(runs, folder, jobs=jobs, reuse=True)
     found = {corner: result.values["c_fixed_pf"] * 1e-12 for corner, result in zip(signoff_corners, results)}
     return corners.worst(found, "max")
 
@@ -612,7 +612,7 @@ def bridge_probes(spec, devices, crossings, folder, jobs=None):
         "probes/bridge_probe.sp.j2", corner=corner, vddi=vddi, current=spec["pulse"]["packet_current_ua"] * 1e-6,
         loads=loads, t_on=BRIDGE_TIMES[0], t_off=BRIDGE_TIMES[1]), files={"stim_bridge.spice": netlist},
         expect=("drop_mv", "connect", "open")) for (process, temp), corner in conditions.items()]
-    results = batch.run_many(runs, folder, jobs=jobs)
+    results = batch.run_many(runs, folder, jobs=jobs, reuse=True)
     return {key: result.values for key, result in zip(conditions, results)}
 
 

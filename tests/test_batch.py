@@ -215,3 +215,42 @@ def test_run_many_refuses_zero_jobs(tmp_path):
 
 def test_run_many_of_nothing_is_empty(tmp_path):
     assert batch.run_many([], tmp_path) == []
+
+
+# reuse of earlier runs
+
+def test_reuse_skips_an_unchanged_run_and_reruns_a_changed_one(tmp_path, monkeypatch):
+    first = batch.run_many([counting(3, 1)], tmp_path, reuse=True)[0]
+    assert first.values["tag"] == 1
+    monkeypatch.setattr(batch.shutil, "which", lambda name: None)
+    again = batch.run_many([counting(3, 1)], tmp_path, reuse=True)[0]
+    assert again.values == first.values
+    changed = counting(4, 1)
+    with pytest.raises(batch.BatchError, match="not on the PATH"):
+        batch.run_many([changed], tmp_path, reuse=True)
+    with pytest.raises(batch.BatchError, match="not on the PATH"):
+        batch.run_many([counting(3, 1)], tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"fingerprint": "x", "values": {"tag": 1}}', "[1, 2]"])
+def test_reuse_ignores_a_garbled_or_foreign_record(tmp_path, monkeypatch, text):
+    run = counting(3, 2)
+    batch.run_many([run], tmp_path, reuse=True)
+    record = tmp_path / run.name / batch.VALUES_NAME
+    stamp = batch.json.loads(record.read_text())["fingerprint"]
+    record.write_text(text.replace('"x"', f'"{stamp}"') if "values" in text else text)
+    if "values" in text:
+        # the record lacks an expected figure, so the run is made again
+        assert batch.stored(run, tmp_path / run.name) is None
+    monkeypatch.setattr(batch.shutil, "which", lambda name: None)
+    with pytest.raises(batch.BatchError, match="not on the PATH"):
+        batch.run_many([run], tmp_path, reuse=True)
+
+
+def test_a_failed_run_leaves_no_record(tmp_path):
+    run = counting(3, 3)
+    batch.run_many([run], tmp_path, reuse=True)
+    broken = batch.Run(run.name, run.deck.replace("rload in 0 1k", "xbad in 0 nokit_device"), expect=run.expect)
+    with pytest.raises(batch.BatchError):
+        batch.run_many([broken], tmp_path, reuse=True)
+    assert not (tmp_path / run.name / batch.VALUES_NAME).exists()
