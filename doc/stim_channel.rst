@@ -255,8 +255,8 @@ largest droop with 1.5 V across the electrode and the bridge drop, which is ``vd
 Results
 ~~~~~~~
 
-The sink's rows after extraction with resistance, from ``signoff run signoff/stim_channel.toml`` in the CI run
-recorded in ``doc/ci_budget.rst``. The cell measures 5569 um2 and carries 387 fF of wiring.
+The sink's rows after extraction with resistance, from the same ``signoff run``. The cell measures 5569 um2
+and carries 374 fF of wiring. Its benches now drive the steering pair through ``stim_ramp``.
 
 .. list-table::
    :header-rows: 1
@@ -268,18 +268,20 @@ recorded in ``doc/ci_budget.rst``. The cell measures 5569 um2 and carries 387 fF
      - fast
    * - ``sink_hold_error`` (%)
      - at most 0.5
-     - 0.006
-     - 0.009
-     - 0.024
+     - 0.044
+     - 0.155
+     - 0.058
    * - ``sink_headroom_current`` (%)
      - at most 5
-     - 0.016
-     - 0.041
-     - 0.017
+     - 0.030
+     - 0.091
+     - 0.020
 
-On the schematic the hold error reads 0.08 % at tt and 0.11 % at fast (``signoff sim`` with ``--schematic``).
-The extracted figure is lower. The cause has not been found. The comparison of the hold rule with this bench is
-still to come with the channel's predictions.
+In that run the sink bench averaged the packet from 150 ns after ``PKT`` rose, before the ramp had ended at
+slow, so it printed 96.6 uA there against 100.4 uA from the channel; the comparison of held and tracking takes
+the same window for both. The bench now averages from 300 ns, like the channel's. With the inverter-driven
+steering of the previous release the hold error read 0.006 to 0.024 %; the hold rule's comparison with the
+bench is still to come.
 
 Ramp generator
 --------------
@@ -476,7 +478,51 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
 Channel results
 ---------------
 
-{RESULTS_TABLE}
+On the channel's schematic, with ``stim_sink`` extracted with resistance, from the ``signoff run
+signoff/stim_channel.toml`` that ended in ``SIGNOFF OPEN`` on the commit that added the selection capacitors of
+the power section (8-core machine, 11 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ``packet_current`` (uA)
+     - 95 to 105
+     - 100.44
+     - 100.42
+     - 100.48
+   * - ``compliance`` (%)
+     - at most 2
+     - 0.25
+     - 0.22
+     - 0.08
+   * - ``droop`` (V)
+     - at most 0.5
+     - 0.428
+     - 0.456
+     - 0.495
+   * - ``recharge`` (mV)
+     - at most 10
+     - 5.14
+     - 7.28
+     - 3.83
+   * - ``switch_leak`` (uA)
+     - at most 1
+     - 0.044
+     - 0.037
+     - 0.061
+
+The packet bench's held-against-tracking figure reads 0.19, 0.09 and 0.29 % at tt, slow and fast. The droop at
+fast leaves 1 % of the row: the quiescent current there is as kolpak takes it, but the rail falls about 9 % more
+than the charge drawn over ``C_S`` predicts. The cause has not been found; it is not the leakage of the power
+switches, which was mended in the same run without moving the figure.
+
+The faults ``storage_quartered`` and ``sgnd_halved`` are caught by ``spec:droop`` (1.64 to 1.88 V) and
+``spec:recharge`` (11.6 mV at slow), and ``sgnd_halved_sizing_test`` by ``tests/test_power.py``, in that run.
 
 Predictions
 -----------
@@ -535,3 +581,11 @@ Open items of the channel
   selected diagonal, or a current-limited pre-connect, would remove it. The crosstalk bench will measure it.
 * The keepers' current makes an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
   of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.
+* The droop at fast leaves 1 % of its row, and the droop prediction reads 9 % low there (Channel results).
+* With ``S_VDDH`` drawn at 310 um, its drain current falls below 1 % of its on value 21 to 28 ns after ``CONN``
+  falls (the turn-off pulse, then the well refilling), against the 25 ns isolate interval, in a run of the power
+  section alone.
+* The ramp probe runs the supply and temperature at their ends only (20 crossings), not at 3.3 V and 27 °C; the
+  slopes measured over the 45 crossings of an earlier probe were largest at the ends.
+* ``sink_packet`` starts with ``SAMPLE`` low, so its operating point holds a floating gate, and signoff notes
+  that the point converged only by ngspice's transient fallback.

@@ -42,7 +42,7 @@ def sink_timing(spec):
     packet_end = packet + pulse["packet_ns"] * nano
     return {
         "t_enable": enable, "t_sample": sample, "t_hold": hold, "t_isolate": isolate, "t_packet": packet,
-        "t_packet_end": packet_end, "t_from": packet + 150 * nano, "t_to": packet_end - 20 * nano,
+        "t_packet_end": packet_end, "t_from": packet + SETTLE, "t_to": packet_end - 20 * nano,
         "t_stop": packet_end + pulse["reconnect_ns"] * nano + 100 * nano, "step": 1 * nano,
     }
 

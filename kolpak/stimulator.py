@@ -328,18 +328,17 @@ def ramp_tail(figures):
 def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial):
     """C_S, C_sub, C_P and the ramp capacitor that agree with each other.
 
-    ramp_figures were measured with a ramp capacitor of c_ramp_trial (um2 of gate) and C_P = c_p_trial.
-    The peak slope is taken to scale with 1/C and the ramp tail with C. Returns a dict of the solution
-    with the crossing that set each part.
+    ramp_figures were measured with c_ramp_trial um2 of ramp capacitor. The peak slope is taken to scale with
+    1/C and the ramp's delays with C. Returns a dict of the solution with the crossings that set the ramp.
     """
+    tail_key, tail = ramp_tail(ramp_figures)
+    _, lead = ramp_lead(ramp_figures)
+    _, early = ramp_start(ramp_figures)
     c_p = spec["budget"]["c_sub_pf"] * 1e-12 / 2
     for _ in range(FIXED_POINT_STEPS):
         need_key, ratio = ramp_need(spec, ramp_figures, c_p)
         area = max(c_ramp_trial * ratio * RAMP_AIM, c_ramp_trial / 4)
         scale = area / c_ramp_trial
-        tail_key, tail = ramp_tail(ramp_figures)
-        _, lead = ramp_lead(ramp_figures)
-        _, early = ramp_start(ramp_figures)
         window_now = Window(window.bridge_on, window.bridge_off, tail * scale, lead * scale, early * scale, window.current)
         side, count, t_iso = storage_for(spec, window_now)
         c_sub = c_fixed + bottom_plate(side, count)
@@ -349,9 +348,8 @@ def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial):
         c_p = c_p_new
     else:
         raise ValueError("C_S, C_sub and the ramp time did not settle; budget.droop_v or the ramp must change")
-    return {"cs": (side, count), "capacitance": count * side**2 * MIM_PER_AREA * 1e-12, "c_sub": c_sub, "c_p": c_p_new,
-            "ramp_area": area, "ramp_crossing": need_key, "tail_crossing": tail_key, "t_iso": t_iso,
-            "window": window_now}
+    return {"cs": (side, count), "c_sub": c_sub, "c_p": c_p_new, "ramp_area": area, "ramp_crossing": need_key,
+            "tail_crossing": tail_key, "t_iso": t_iso, "window": window_now}
 
 
 CSUB_FREQUENCY = 1e6
@@ -494,11 +492,11 @@ def ramp_crossings(spec):
                              res=("typ",), caps=("typ",))
 
 
-def crosstalk_estimate(spec, figures, c_p, scale=1.0):
+def crosstalk_estimate(spec, figures, c_p):
     """Quasi-static eq. (3): C_P*R_s times the peak slope of the packet current, over the packet amplitude."""
     r_s = spec["electrode"]["r_s_kohm"] * 1e3
     worst = max(max(case["rise_slope"], case["fall_slope"]) / case["amplitude"] for cases in figures.values() for case in cases)
-    return 100 * c_p * r_s * worst / scale
+    return 100 * c_p * r_s * worst
 
 
 def size_channel(spec, folder, jobs=None):

@@ -189,3 +189,20 @@ def test_ramp_devices_follow_the_ladder():
     assert devices["cramp"]["w"] * devices["cramp"]["l"] == pytest.approx(142.0, abs=stimulator.GRID * 10)
     # the ladder source mirrors the sink's 10 uA unit down to the ramp current
     assert devices["src"]["w"] == pytest.approx(CHANNEL["sink"]["unit_w_um"] * ramp["current_ua"] / CHANNEL["pulse"]["iref_ua"])
+
+
+def estimates(**changes):
+    found = {"c_sub_pf": 0.9, "c_fixed_pf": 0.3, "c_fixed_corner": "slow", "c_bottom_pf": 0.6, "c_p_pf": 0.45,
+             "isolation_db": -40.5, "crosstalk_ramp_pct": 2.5, "t_iso_ns": 800.0, "static_ua": 125.0}
+    return found | changes
+
+
+def test_predicted_misses_are_marked_just_past_their_rows():
+    text = "\n".join(stimulator.estimate_lines(CHANNEL, estimates()))
+    assert "MISS" not in text and "OVER" not in text
+    text = "\n".join(stimulator.estimate_lines(CHANNEL, estimates(isolation_db=-39.99, crosstalk_ramp_pct=5.01,
+                                                                  c_sub_pf=1.001)))
+    assert text.count("PREDICTED MISS") == 2 and "OVER BUDGET" in text
+    text = "\n".join(stimulator.estimate_lines(CHANNEL, estimates(isolation_db=-40.0, crosstalk_ramp_pct=5.0,
+                                                                  c_sub_pf=1.0)))
+    assert "MISS" not in text and "OVER" not in text
