@@ -210,9 +210,10 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        current-limited pre-connect ahead of each bridge switch. Weak keepers hold idle electrodes near
        ``VDDI`` and turn off while ``BRIDGE`` is high. The crosstalk row is judged on the project's electrode
        model, and the datasheet characterises a ``C_dl`` offset of up to 1.3 V outside sign-off.
-     - Partly built. The keepers and the pre-connects are in ``stim_bridge``. Run on the bridge alone with
-       21 mV on ``C_dl``, the electrodes move at most 1.7 V/us averaged over 2 ns at connect and open; with
-       1.3 V they move 28 to 58 V/us at connect, because the keepers park both electrodes near ``VDDI``.
+     - Partly built. The keepers and the pre-connects are in ``stim_bridge``. Run on the bridge alone, with
+       3 pF on each electrode and 1 pF on ``OUT`` (since halved for the compliance row, and not run again),
+       the electrodes moved at most 1.7 V/us averaged over 2 ns at connect and open with 21 mV on ``C_dl``, and
+       28 to 58 V/us at connect with 1.3 V, because the keepers park both electrodes near ``VDDI``.
        ``crosstalk_bridge_pct`` of the crosstalk bench and the offset sweep are listed in
        ``signoff/pending`` (``kolpak:review:T1``, ``kolpak:bench:crosstalk_bridge_pct``,
        ``kolpak:bench:cdl_offset_sweep``).

@@ -295,7 +295,7 @@ bias two clamps on ``STEER``: an NMOS follower from ``VT`` holds ``STEER`` 0.4 t
 Between the clamps, a PMOS mirror of ``BIASP`` charges, and an NMOS mirror of the diode discharges, the ramp
 capacitor ``cramp`` (an NMOS gate) with ``ramp.current_ua``. The transfer from ``dump`` to ``steer`` happens while
 ``STEER`` crosses about 0.33 V around ``DUMP``, so the current ramps linearly apart from the rounding of that
-window. The dump branch's drain then sits at 0.5 to 0.55 V, which keeps the sink's cascode in saturation, and
+window. The dump branch's drain then sits at 0.49 to 0.55 V, which keeps the sink's cascode in saturation, and
 the pair is a differential pair whose window does not move with the electrode voltage.
 
 The ramp costs about 4 uA from ``C_S``: the ladder and the ramp current, which flows through a clamp when
@@ -576,11 +576,14 @@ Open items of the channel
 * The train, crosstalk and isolation benches, the two-channel train of 20 packets, the ``C_dl`` offset sweep
   and the excursion case with a 15 kOhm load are not built. They are listed in ``signoff/pending``.
 * ``C_sub`` is over its budget and the predicted isolation misses its row (above).
-* With 1.3 V on ``C_dl`` the bridge moves an electrode at 28 to 58 V/us at connect, because the keepers park
+* With 1.3 V on ``C_dl`` the bridge moved an electrode at 28 to 58 V/us at connect, because the keepers park
   the electrodes at ``VDDI`` plus or minus half that voltage. Holding only the supply-side electrode of the
   selected diagonal, or a current-limited pre-connect, would remove it. The crosstalk bench will measure it.
-* The keepers' current makes an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
+* The keepers' current made an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
   of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.
+* The two figures above were run on the bridge alone with 3 pF on each electrode and 1 pF on ``OUT``. Those
+  capacitors were halved afterwards, because with them a 15 kOhm electrode had not settled within the packet
+  (8 % on the compliance row), and the bridge-alone runs were not repeated.
 * The droop at fast leaves 1 % of its row, and the droop prediction reads 9 % low there (Channel results).
 * With ``S_VDDH`` drawn at 310 um, its drain current falls below 1 % of its on value 21 to 28 ns after ``CONN``
   falls (the turn-off pulse, then the well refilling), against the 25 ns isolate interval, in a run of the power
