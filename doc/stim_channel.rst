@@ -255,8 +255,10 @@ largest droop with 1.5 V across the electrode and the bridge drop, which is ``vd
 Results
 ~~~~~~~
 
-The sink's rows after extraction with resistance, from the same ``signoff run``. The cell measures 5569 um2
-and carries 374 fF of wiring. Its benches now drive the steering pair through ``stim_ramp``.
+The sink's rows after extraction with resistance, from the ``signoff run`` inside the two-core CI run recorded
+in ``doc/ci_budget.rst`` (commit 96dc538). The cell measures 5569 um2 and carries 374 fF of wiring. Its benches
+drive the steering pair through ``stim_ramp`` and average the packet from 300 ns after ``PKT`` rises, past the
+ramp at every corner (100.1 uA held at tt, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -268,20 +270,17 @@ and carries 374 fF of wiring. Its benches now drive the steering pair through ``
      - fast
    * - ``sink_hold_error`` (%)
      - at most 0.5
-     - 0.044
-     - 0.155
-     - 0.058
+     - 0.096
+     - 0.192
+     - 0.068
    * - ``sink_headroom_current`` (%)
      - at most 5
      - 0.030
      - 0.091
      - 0.020
 
-In that run the sink bench averaged the packet from 150 ns after ``PKT`` rose, before the ramp had ended at
-slow, so it printed 96.6 uA there against 100.4 uA from the channel; the comparison of held and tracking takes
-the same window for both. The bench now averages from 300 ns, like the channel's. With the inverter-driven
-steering of the previous release the hold error read 0.006 to 0.024 %; the hold rule's comparison with the
-bench is still to come.
+With the inverter-driven steering of the previous release the hold error read 0.006 to 0.024 %. The comparison
+of the hold rule with this bench is still to come.
 
 Ramp generator
 --------------
@@ -479,8 +478,8 @@ Channel results
 ---------------
 
 On the channel's schematic, with ``stim_sink`` extracted with resistance, from the ``signoff run
-signoff/stim_channel.toml`` that ended in ``SIGNOFF OPEN`` on the commit that added the selection capacitors of
-the power section (8-core machine, 11 minutes).
+signoff/stim_channel.toml`` inside the two-core CI run recorded in ``doc/ci_budget.rst`` (commit 96dc538), which
+ended in ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -521,8 +520,9 @@ fast leaves 1 % of the row: the quiescent current there is as kolpak takes it, b
 than the charge drawn over ``C_S`` predicts. The cause has not been found; it is not the leakage of the power
 switches, which was mended in the same run without moving the figure.
 
-The faults ``storage_quartered`` and ``sgnd_halved`` are caught by ``spec:droop`` (1.64 to 1.88 V) and
-``spec:recharge`` (11.6 mV at slow), and ``sgnd_halved_sizing_test`` by ``tests/test_power.py``, in that run.
+All six faults were caught in that run. An earlier 8-core ``signoff run -v`` of the same circuits printed the
+figures: ``storage_quartered`` failed ``spec:droop`` with 1.64 to 1.88 V, ``sgnd_halved`` failed
+``spec:recharge`` with 11.6 mV at slow, and ``sgnd_halved_sizing_test`` failed ``tests/test_power.py``.
 
 Predictions
 -----------
@@ -552,8 +552,8 @@ ngspice run in ``tests/test_predict.py``.
 
 At the commit of this document the predictions were, at tt, slow and fast: droop 0.409, 0.454 and 0.454 V,
 and recharge deficit 5.18, 7.40 and 3.83 mV (``kolpak predict``). The droop bench gave 0.428, 0.456 and 0.495 V
-and 5.14, 7.28 and 3.83 mV in the ``signoff run`` recorded under Channel results, so the droop prediction reads
-9 % low at fast.
+and 5.14, 7.28 and 3.83 mV in the run recorded under Channel results, so the droop prediction reads 9 % low at
+fast.
 
 The power switches are also held against the deficit rule by simulation: ``tests/test_power.py`` runs the
 rendered ``stim_power`` at the crossing that set ``S_GND``, with the isolated section's static current through
