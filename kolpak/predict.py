@@ -49,7 +49,7 @@ def recharge_deficit(spec, sizes, corner, folder, droop_v):
     current = channel["estimates"]["static_ua"] * 1e-6
     iref = spec["pulse"]["iref_ua"] * 1e-6
     requests = [(name, stimulator.SWITCH_LENGTH[name], corner.process, corner.vdd, corner.temp)
-                for name in ("sg13_hv_pmos", "sg13_hv_nmos")]
+                for name in (stimulator.PMOS, stimulator.NMOS)]
     pmos, nmos = devices.tables(requests, cache_dir=Path(folder) / "devices")
     r_p = pmos.r_on(corner.vdd) / (power["svddh"]["w"] * power["svddh"]["m"])
     r_n = nmos.r_on(corner.vdd) / (power["sgnd"]["w"] * power["sgnd"]["m"])

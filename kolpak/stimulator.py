@@ -14,6 +14,23 @@ MIM_PER_AREA = 1.5e-3
 WIDTH_MIN = rules.MIN_W / 1000
 GRID = 0.05
 BIAS_WIDTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
+NMOS, PMOS, MIM, RPPD = "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd"
+
+
+def device(model, width, length, count=1):
+    return {"model": model, "w": width, "l": length, "m": count}
+
+
+def label(key):
+    """A (process, vdd, temp) crossing as text."""
+    return f"{key[0]} {key[1]:g} V {key[2]:g} C"
+
+
+def sizing_crossings(spec):
+    """Every process at both ends and the middle of the supply and temperature ranges, typical res."""
+    supply, temperature = spec["supply"], spec["temperature"]
+    return corners.crossings(vdds=(supply["vdd_min"], supply["vdd_nom"], supply["vdd_max"]),
+                             temps=(temperature["min"], 27.0, temperature["max"]), res=("typ",))
 
 
 @dataclass
@@ -55,7 +72,7 @@ def mirror_vdsat(spec, keys, folder, jobs=None):
     """Saturation voltage of a mirror unit at the unit current, from the device tables."""
     sink = spec["sink"]
     density = spec["pulse"]["iref_ua"] * 1e-6 / sink["unit_w_um"]
-    found = devices.tables([("sg13_hv_nmos", sink["unit_l_um"], *key) for key in keys], cache_dir=folder, jobs=jobs)
+    found = devices.tables([(NMOS, sink["unit_l_um"], *key) for key in keys], cache_dir=folder, jobs=jobs)
     return {key: table.vdsat(table.vgs_for(density)) for key, table in zip(keys, found)}
 
 
@@ -120,11 +137,9 @@ def hold_parts(spec, figures, crossings):
 
 def size_sink(spec, folder, jobs=None):
     sink, pulse, margin = spec["sink"], spec["pulse"], spec["margin"]
-    crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
-                                  temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
+    crossings = sizing_crossings(spec)
     figures = probes(spec, crossings, Path(folder) / "probes", jobs)
     vdsat = mirror_vdsat(spec, list(figures), Path(folder) / "devices", jobs)
-    label = {key: f"{key[0]} {key[1]:g} V {key[2]:g} C" for key in figures}
 
     ratio = mirror_ratio(spec)
     bias_width, bias_key, mirror_drain = cascode_bias(spec, figures, vdsat)
@@ -133,11 +148,7 @@ def size_sink(spec, folder, jobs=None):
 
     unit, cascode = (sink["unit_w_um"], sink["unit_l_um"]), (sink["unit_w_um"], sink["cascode_l_um"])
     switch, inverter = sink["switch_l_um"], (sink["inverter_n_w_um"], sink["inverter_p_w_um"])
-    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
-
-    def device(model, width, length, count=1):
-        return {"model": model, "w": width, "l": length, "m": count}
-
+    nmos, pmos = NMOS, PMOS
     devices = {
         "ref": device(nmos, *unit), "bo": device(nmos, *unit), "out": device(nmos, *unit, ratio),
         "casr": device(nmos, *cascode), "cas": device(nmos, *cascode, ratio),
@@ -146,13 +157,13 @@ def size_sink(spec, folder, jobs=None):
         "en": device(nmos, 1.0, switch), "off": device(nmos, 1.0, switch),
         "inv_n": device(nmos, inverter[0], switch), "inv_p": device(pmos, inverter[1], switch),
         "dump": device(nmos, steer, switch), "steer": device(nmos, steer, switch),
-        "ch": {"model": "cap_cmim", "w": sink["hold_plate_um"], "l": sink["hold_plate_um"], "m": plates},
+        "ch": device(MIM, sink["hold_plate_um"], sink["hold_plate_um"], plates),
     }
     bounds = [
         Bound("out", "mirror ratio, packet current over IREF", ratio, "", "all", 1.0),
         Bound("cb", f"widest bias diode keeping the mirror drain ({mirror_drain:.3f} V) above "
-              f"Vdsat ({vdsat[bias_key]:.3f} V) times the margin", bias_width, "um", label[bias_key], margin["headroom"]),
-        Bound("steer", "steering drop at the packet current within budget.steer_drop_v", steer, "um", label[steer_key],
+              f"Vdsat ({vdsat[bias_key]:.3f} V) times the margin", bias_width, "um", label(bias_key), margin["headroom"]),
+        Bound("steer", "steering drop at the packet current within budget.steer_drop_v", steer, "um", label(steer_key),
               margin["steer"]),
         Bound("sh", f"first sample settles in {settle * 1e9:.0f} ns", sample, "um", settle_corner.name, margin["settle"]),
         Bound("ch", f"hold rule needs {capacitance * 1e12:.2f} pF", plates, "plates", hold_corner.name, margin["hold"]),
@@ -183,20 +194,16 @@ def ramp_devices(spec, cramp_area):
     """Sizes of stim_ramp with a ramp capacitor of cramp_area um2 of gate."""
     sink, ramp = spec["sink"], spec["ramp"]
     ratio = ramp["current_ua"] / spec["pulse"]["iref_ua"]
-    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    nmos, pmos = NMOS, PMOS
     switch = sink["switch_l_um"]
-
-    def device(model, width, length, count=1):
-        return {"model": model, "w": width, "l": length, "m": count}
-
     current = ramp["current_ua"] * 1e-6
     mirror = on_grid(sink["unit_w_um"] * ratio)
     length = on_grid(max(cramp_area / RAMP_CAP_LENGTH, WIDTH_MIN))
     return {
         "inv_n": device(nmos, sink["inverter_n_w_um"], switch), "inv_p": device(pmos, sink["inverter_p_w_um"], switch),
         "src": device(pmos, mirror, sink["unit_l_um"]), "up": device(pmos, mirror, sink["unit_l_um"]),
-        "ra": device("rppd", RPPD_WIDTH, rppd_length(ramp["above_v"] / current), 1),
-        "rb": device("rppd", RPPD_WIDTH, rppd_length(ramp["below_v"] / current), 1),
+        "ra": device(RPPD, RPPD_WIDTH, rppd_length(ramp["above_v"] / current)),
+        "rb": device(RPPD, RPPD_WIDTH, rppd_length(ramp["below_v"] / current)),
         "diode": device(nmos, ramp["diode_w_um"], ramp["diode_l_um"]),
         "down": device(nmos, ramp["diode_w_um"], ramp["diode_l_um"]),
         "dcap": device(nmos, 10.0, 10.0),
@@ -372,43 +379,43 @@ def fixed_coupling(spec, power_netlist, figures, signoff_corners, folder, jobs=N
 # power switches
 
 FINGER = 10.0
-SWITCH_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
+SWITCH_LENGTH = {NMOS: 0.45, PMOS: 0.4}
 # drivers, rail selection and the IREF path of stim_power, as drawn for 28 fingers of S_VDDH and 5.5 of S_GND
 POWER_DEVICES = {
-    "sref": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
-    "sdummy": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
-    "dummy": {"model": "sg13_hv_nmos", "w": 10.0, "l": 2.0, "m": 1},
-    "vmax_pick": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
-    "vmax_tie": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
-    "vmin_pick": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
-    "gmin_pick": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
-    "gmin_tie": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
-    "gmax_pick": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
-    "inv_n": {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.45, "m": 1},
-    "inv_p": {"model": "sg13_hv_pmos", "w": 4.0, "l": 0.4, "m": 1},
-    "nor_p": {"model": "sg13_hv_pmos", "w": 8.0, "l": 0.4, "m": 1},
-    "delay": {"model": "rppd", "w": 0.5, "l": 100.0, "m": 1},
-    "delay_cap": {"model": "cap_cmim", "w": 20.0, "l": 20.0, "m": 1},
-    "pull_n": {"model": "sg13_hv_nmos", "w": 20.0, "l": 0.45, "m": 1},
-    "pull_p": {"model": "sg13_hv_pmos", "w": 10.0, "l": 0.4, "m": 1},
-    "kick_p": {"model": "sg13_hv_pmos", "w": 20.0, "l": 0.4, "m": 1},
-    "kick_n": {"model": "sg13_hv_nmos", "w": 8.0, "l": 0.45, "m": 1},
-    "keep_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
-    "keep_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 10.0, "m": 1},
-    "kick_keep_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 1.0, "m": 1},
-    "kick_keep_n": {"model": "sg13_hv_nmos", "w": 0.5, "l": 1.0, "m": 1},
-    "kick_pull_n": {"model": "sg13_hv_nmos", "w": 4.0, "l": 0.45, "m": 1},
-    "kick_pull_p": {"model": "sg13_hv_pmos", "w": 8.0, "l": 0.4, "m": 1},
-    "sel_diode_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
-    "sel_diode_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
-    "sel_cascode_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
-    "sel_cascode_p": {"model": "sg13_hv_pmos", "w": 1.0, "l": 0.4, "m": 1},
-    "sel_sink_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 10.0, "m": 1},
-    "sel_source_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
-    "bias_p": {"model": "sg13_hv_pmos", "w": 5.0, "l": 1.0, "m": 1},
-    "bias_load": {"model": "sg13_hv_pmos", "w": 0.3, "l": 20.0, "m": 1},
-    "bias_n": {"model": "sg13_hv_nmos", "w": 5.0, "l": 1.0, "m": 1},
-    "sel_cap": {"model": "cap_cmim", "w": 7.0, "l": 7.0, "m": 1},
+    "sref": device(NMOS, 2.0, 0.45),
+    "sdummy": device(NMOS, 2.0, 0.45),
+    "dummy": device(NMOS, 10.0, 2.0),
+    "vmax_pick": device(PMOS, 4.0, 0.4),
+    "vmax_tie": device(PMOS, 4.0, 0.4),
+    "vmin_pick": device(NMOS, 1.0, 0.45),
+    "gmin_pick": device(NMOS, 4.0, 0.45),
+    "gmin_tie": device(NMOS, 4.0, 0.45),
+    "gmax_pick": device(PMOS, 1.0, 0.4),
+    "inv_n": device(NMOS, 2.0, 0.45),
+    "inv_p": device(PMOS, 4.0, 0.4),
+    "nor_p": device(PMOS, 8.0, 0.4),
+    "delay": device(RPPD, 0.5, 100.0),
+    "delay_cap": device(MIM, 20.0, 20.0),
+    "pull_n": device(NMOS, 20.0, 0.45),
+    "pull_p": device(PMOS, 10.0, 0.4),
+    "kick_p": device(PMOS, 20.0, 0.4),
+    "kick_n": device(NMOS, 8.0, 0.45),
+    "keep_p": device(PMOS, 0.3, 10.0),
+    "keep_n": device(NMOS, 0.3, 10.0),
+    "kick_keep_p": device(PMOS, 1.0, 1.0),
+    "kick_keep_n": device(NMOS, 0.5, 1.0),
+    "kick_pull_n": device(NMOS, 4.0, 0.45),
+    "kick_pull_p": device(PMOS, 8.0, 0.4),
+    "sel_diode_p": device(PMOS, 1.0, 0.4),
+    "sel_diode_n": device(NMOS, 1.0, 0.45),
+    "sel_cascode_n": device(NMOS, 1.0, 0.45),
+    "sel_cascode_p": device(PMOS, 1.0, 0.4),
+    "sel_sink_n": device(NMOS, 0.3, 10.0),
+    "sel_source_p": device(PMOS, 0.3, 10.0),
+    "bias_p": device(PMOS, 5.0, 1.0),
+    "bias_load": device(PMOS, 0.3, 20.0),
+    "bias_n": device(NMOS, 5.0, 1.0),
+    "sel_cap": device(MIM, 7.0, 7.0),
 }
 POWER_REFERENCE = {"svddh": 28, "sgnd": 5.5}
 SCALE_WITH = {"svddh": ("kick_p", "pull_n", "vmax_tie"), "sgnd": ("kick_n", "pull_p", "gmin_tie")}
@@ -440,13 +447,13 @@ def size_power(spec, crossings, static, folder, jobs=None):
     """
     iref = spec["pulse"]["iref_ua"] * 1e-6
     keys = sorted({(corner.process, corner.vdd, corner.temp) for corner in crossings})
-    requests = [(model, SWITCH_LENGTH[model], *key) for key in keys for model in ("sg13_hv_pmos", "sg13_hv_nmos")]
+    requests = [(model, SWITCH_LENGTH[model], *key) for key in keys for model in (PMOS, NMOS)]
     found = devices.tables(requests, cache_dir=Path(folder) / "devices", jobs=jobs)
     tables = {(request[0], request[2:]): table for request, table in zip(requests, found)}
 
     needs_p, needs_n = {}, {}
     for key in keys:
-        r_on = (tables[("sg13_hv_pmos", key)].r_on(key[1]), tables[("sg13_hv_nmos", key)].r_on(key[1]))
+        r_on = (tables[(PMOS, key)].r_on(key[1]), tables[(NMOS, key)].r_on(key[1]))
         needs_p[key], needs_n[key] = switch_widths(spec, (static, static + iref), r_on)
     p_key, p_width = corners.worst(needs_p, "max")
     n_key, n_width = corners.worst(needs_n, "max")
@@ -457,9 +464,8 @@ def size_power(spec, crossings, static, folder, jobs=None):
         for name in names:
             if scale[switch] > 1:
                 found[name]["w"] = on_grid(found[name]["w"] * scale[switch])
-    found["svddh"] = {"model": "sg13_hv_pmos", "w": FINGER, "l": SWITCH_LENGTH["sg13_hv_pmos"], "m": fingers(p_width)}
-    found["sgnd"] = {"model": "sg13_hv_nmos", "w": FINGER, "l": SWITCH_LENGTH["sg13_hv_nmos"], "m": fingers(n_width)}
-    label = lambda key: f"{key[0]} {key[1]:g} V {key[2]:g} C"
+    found["svddh"] = device(PMOS, FINGER, SWITCH_LENGTH[PMOS], fingers(p_width))
+    found["sgnd"] = device(NMOS, FINGER, SWITCH_LENGTH[NMOS], fingers(n_width))
     bounds = [
         Bound("svddh", f"deficit rule, {1 - spec['power']['sgnd_share']:.2f} of the budget at {static * 1e6:.0f} uA",
               FINGER * fingers(p_width), "um", label(p_key), spec["margin"]["recharge"]),
@@ -505,8 +511,7 @@ def size_channel(spec, folder, jobs=None):
     sink_cell, bounds, figures = size_sink(spec, folder, jobs)
     sink_netlist = render.sink_netlist(sink_cell["devices"])
 
-    crossings = corners.crossings(vdds=(spec["supply"]["vdd_min"], spec["supply"]["vdd_nom"], spec["supply"]["vdd_max"]),
-                                  temps=(spec["temperature"]["min"], 27.0, spec["temperature"]["max"]), res=("typ",))
+    crossings = sizing_crossings(spec)
     bridge, bridge_bounds, bridge_window, bridge_static = size_bridge(spec, crossings, folder, jobs)
     bounds += bridge_bounds
 
@@ -536,7 +541,6 @@ def size_channel(spec, folder, jobs=None):
     if ratio > 1.0:
         raise ValueError(f"the ramp at {solution['ramp_area']:.0f} um2 still needs {ratio:.2f} times the capacitance "
                          f"at {check_key}")
-    label = lambda key: f"{key[0]} {key[1]:g} V {key[2]:g} C"
     bounds += [
         Bound("cramp", f"ramp rule t_R >= 40*k*R_s*C_P with C_P = {solution['c_p'] * 1e12:.3f} pF",
               ramp["cramp"]["l"] * ramp["cramp"]["w"], "um2", label(solution["ramp_crossing"]), 1.0),
@@ -555,7 +559,7 @@ def size_channel(spec, folder, jobs=None):
         "stim_ramp": {"devices": ramp},
         "stim_bridge": {"devices": bridge, "window": bridge_window},
         "stim_power": {"devices": power_devices, "crossing": list(power_keys[1]), "static_ua": static * 1e6},
-        "stim_channel": {"devices": {"cs": {"model": "cap_cmim", "w": side, "l": side, "m": count}},
+        "stim_channel": {"devices": {"cs": device(MIM, side, side, count)},
                          "window": {name: value for name, value in solution["window"].__dict__.items() if name != "current"},
                          "estimates": estimates},
     }
@@ -567,23 +571,23 @@ def size_channel(spec, folder, jobs=None):
 # H-bridge: switches by the drop rule, the rest of the cell as drawn for 30 um switches
 
 BRIDGE_DEVICES = {
-    "supply": {"model": "sg13_hv_pmos", "w": 30.0, "l": 0.4, "m": 1},
-    "sink_n": {"model": "sg13_hv_nmos", "w": 30.0, "l": 0.45, "m": 1},
-    "sink_p": {"model": "sg13_hv_pmos", "w": 50.0, "l": 0.4, "m": 1},
-    "sink_dummy": {"model": "sg13_hv_pmos", "w": 50.0, "l": 0.4, "m": 1},
-    "pre": {"model": "sg13_hv_pmos", "w": 2.0, "l": 0.4, "m": 1},
-    "keep": {"model": "sg13_hv_pmos", "w": 0.3, "l": 10.0, "m": 1},
-    "keep_switch": {"model": "sg13_hv_pmos", "w": 0.3, "l": 0.4, "m": 1},
-    "ce": {"model": "cap_cmim", "w": 31.6, "l": 31.6, "m": 1},
-    "co": {"model": "cap_cmim", "w": 18.3, "l": 18.3, "m": 1},
-    "rd": {"model": "rppd", "w": 0.5, "l": 150.0, "m": 1},
-    "cd": {"model": "cap_cmim", "w": 27.0, "l": 27.0, "m": 1},
-    "logic_n": {"model": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "m": 1},
-    "logic_p": {"model": "sg13_hv_pmos", "w": 2.0, "l": 0.4, "m": 1},
-    "slew_n": {"model": "sg13_hv_nmos", "w": 0.3, "l": 0.45, "m": 1},
-    "slew_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 0.4, "m": 1},
-    "starve_n": {"model": "sg13_hv_nmos", "w": 0.15, "l": 8.0, "m": 1},
-    "starve_p": {"model": "sg13_hv_pmos", "w": 0.3, "l": 4.0, "m": 1},
+    "supply": device(PMOS, 30.0, 0.4),
+    "sink_n": device(NMOS, 30.0, 0.45),
+    "sink_p": device(PMOS, 50.0, 0.4),
+    "sink_dummy": device(PMOS, 50.0, 0.4),
+    "pre": device(PMOS, 2.0, 0.4),
+    "keep": device(PMOS, 0.3, 10.0),
+    "keep_switch": device(PMOS, 0.3, 0.4),
+    "ce": device(MIM, 31.6, 31.6),
+    "co": device(MIM, 18.3, 18.3),
+    "rd": device(RPPD, 0.5, 150.0),
+    "cd": device(MIM, 27.0, 27.0),
+    "logic_n": device(NMOS, 1.0, 0.45),
+    "logic_p": device(PMOS, 2.0, 0.4),
+    "slew_n": device(NMOS, 0.3, 0.45),
+    "slew_p": device(PMOS, 0.3, 0.4),
+    "starve_n": device(NMOS, 0.15, 8.0),
+    "starve_p": device(PMOS, 0.3, 4.0),
 }
 BRIDGE_SWITCHES = ("supply", "sink_n", "sink_p", "sink_dummy")
 BRIDGE_TIMES = (200e-9, 1000e-9)
@@ -629,10 +633,10 @@ def size_bridge(spec, crossings, folder, jobs=None):
                          f"budget.bridge_drop_v = {spec['budget']['bridge_drop_v']:g} can't be met")
     on_key, connect = corners.worst({key: values["connect"] for key, values in figures.items()}, "max")
     off_key, release = corners.worst({key: values["open"] for key, values in figures.items()}, "max")
-    label = lambda key: f"{key[0]} {key[1]:g} C"
     bounds = [Bound("supply", f"drop of the closed diagonal {drop:.1f} mV at 100 uA, OUT from 0.9 V to VDDI - 0.2 V",
-                    devices["supply"]["w"], "um", label(drop_key), spec["margin"]["bridge"])]
-    window = {"bridge_on": connect, "bridge_off": release, "on_crossing": label(on_key), "off_crossing": label(off_key)}
+                    devices["supply"]["w"], "um", f"{drop_key[0]} {drop_key[1]:g} C", spec["margin"]["bridge"])]
+    window = {"bridge_on": connect, "bridge_off": release, "on_crossing": f"{on_key[0]} {on_key[1]:g} C",
+              "off_crossing": f"{off_key[0]} {off_key[1]:g} C"}
     return devices, bounds, window, BRIDGE_STATIC
 
 
