@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import batch, render, spec, stimulator
+from . import batch, extracted, render, spec, stimulator
 
 BUILD = Path("build")
 
@@ -57,7 +57,14 @@ def render_views(arguments):
     for cell in render.CELLS:
         written.append(render.write(folder / f"{cell}.spice", render.cell_netlist(cell, _devices(sizes, cell))))
     written.append(render.write(folder / "stim_channel.spice", render.channel_netlist(_devices(sizes, "stim_channel")["cs"])))
-    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes))
+    coupling = None
+    if arguments.extracted:
+        try:
+            sink_coupling = extracted.coupling(arguments.extracted)
+            coupling = render.substrate_coupling(channel, sizes["stim_channel"]["estimates"], sink_coupling)
+        except KeyError:
+            raise SystemExit("kolpak: the sizes have no stim_channel estimates; run 'kolpak size' again") from None
+    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes), coupling)
     for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
     for path in written:
@@ -97,6 +104,9 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("spec", help="the block's specification, e.g. specs/stim_channel.toml")
         command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable cores)")
+        if name == "render":
+            command.add_argument("--extracted", help="the sink's extracted netlist; adds the benches of two channels "
+                                                     "and of the isolation, which carry its substrate coupling")
         command.set_defaults(action=action)
     arguments = parser.parse_args(argv)
     try:
@@ -104,7 +114,7 @@ def main(argv=None):
     except spec.SpecError as error:
         print(f"kolpak: {error}", file=sys.stderr)
         return 2
-    except (ValueError, batch.BatchError) as error:
+    except (ValueError, batch.BatchError) as error:   # ExtractedError is a ValueError
         print(f"kolpak {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import jinja2
@@ -167,8 +168,23 @@ def _packet_span(slot):
     return slot["closed"] + SETTLE, slot["packet_end"] - 20e-9
 
 
-def channel_benches(spec, window):
-    """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds."""
+def substrate_coupling(spec, estimates, sink_coupling):
+    """Bench elements of one channel for the substrate coupling that its schematic lacks, in F and um.
+
+    The bottom plates of C_S are kolpak's estimate. The sink's extracted coupling stands for its wiring, except on
+    VDDI, whose junction to the substrate the isolbox element over the estimated well area carries instead.
+    """
+    wiring = sum(value for net, value in sink_coupling.items() if net != "VDDI")
+    return {"bottom": estimates["c_bottom_pf"] * 1e-12, "wiring": wiring,
+            "tub": round(math.sqrt(spec["layout"]["tub_um2"]), 3)}
+
+
+def channel_benches(spec, window, coupling=None):
+    """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds.
+
+    The benches of two channels and of the isolation need coupling, from substrate_coupling, and are left out
+    without it.
+    """
     pulse = spec["pulse"]
     common = {"vdd_default": spec["supply"]["vdd_nom"], "iref": pulse["iref_ua"] * 1e-6, **_electrode(spec),
               "iref_mirror": {"w": spec["sink"]["unit_w_um"], "l": spec["sink"]["unit_l_um"]}, "step_max": STEP_MAX}
