@@ -36,8 +36,8 @@ $(OUT)/benches/coupled.stamp: $(EXTRACTED) $(OUT)/stim_channel.spice
 	@touch $@
 
 predict: $(OUT)/predictions.json
-$(OUT)/predictions.json: $(OUT)/stim_channel.spice
-	$(PYTHON) -m kolpak predict $(SPEC)
+$(OUT)/predictions.json: $(OUT)/stim_channel.spice $(EXTRACTED)
+	$(PYTHON) -m kolpak predict $(SPEC) --extracted $(EXTRACTED)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -41,7 +41,8 @@ First review
        S-shaped case of k near 4. ``stim_ramp`` makes the ramp on the steering pair, and kolpak sizes its
        capacitor by the rule with ``k`` measured on the generated current at 20 crossings
        (``tests/test_channel.py`` holds the rule at a case just inside and just past it). The crosstalk bench
-       is not built yet.
+       prints ``crosstalk_ramp_pct`` at tt, slow and fast, and ``tests/test_predict.py`` holds eq. (3) applied
+       to the bench's own packet current within 30 % of it (2.17 % against 2.19 % at tt).
    * - R3
      - major
      - The recharge rule was evaluated with ``cap = bcs``, although the deficit grows with capacitance, and
@@ -67,24 +68,34 @@ First review
        ``C_S`` and the buried-layer junction, so it was 28 to 40 dB off.
      - One quantity, ``C_sub``, feeds the isolation and the crosstalk predictions, with the well junctions
        computed from the drawn areas. nBuLay is drawn only under the NMOS devices.
-     - Partly now: ``stim_sink`` draws nBuLay only under its NMOS tub, and kolpak estimates ``C_sub`` from
-       the bottom plates of ``C_S`` and a simulation of the power section off with an ``isolbox`` of the
-       estimated tub, and marks a total over budget. The reader of the extracted
-       netlist, the junction term held against extraction and the isolation bench are not built yet.
+     - Covered on the schematic. ``stim_sink`` draws nBuLay only under its NMOS tub. ``kolpak/extracted.py``
+       reads the capacitance from every isolated net to the global nets of an extracted netlist, and
+       ``kolpak/junctions.py`` computes the well junction from the drawn area and perimeter with the kit's
+       ``isolbox`` (the sink's tub: 121 fF at tt against 5.4 fF that extraction carries). ``C_sub`` is the
+       sink's extracted wiring plus kolpak's estimate of the rest, and the benches add the bottom plates, that
+       wiring and the ``isolbox`` of the estimated wells. The isolation bench reads -37.6 dB at tt, slow and
+       fast, and ``tests/test_isolation.py`` holds the prediction within 3 dB of it (-37.57 dB from the
+       bench's parts, -37.32 dB from the whole ``C_sub``). The row is missed (``stim_channel:spec:isolation``).
    * - R6
      - major
      - With both switches off and ``C_dl`` in the termination, the isolation bench had no DC path to the
        isolated rails and read -36 to -40 dB.
      - The isolated rails are biased through 100 H inductors and the deck checks the operating point.
-     - Waits for the isolation bench.
+     - The isolation bench fails its measure when the operating-point rail is more than 10 mV from ``vdd``
+       (``tests/test_isolation.py`` at 9.5 and 10.5 mV either way). Biased through 1 GOhm instead, it agrees
+       within 0.1 dB at tt and slow (26 mV and 28 mV of rail lost to leakage). At fast no operating point is
+       found through 1 GOhm, a listed miss of that test; 200 MOhm, reached by stepping outside pytest, gave
+       -37.643 dB against -37.639 dB.
    * - R7
      - major
      - The crosstalk prediction took one channel's capacitance to ``GND`` as ``C_P`` and was twice the bench.
      - ``C_P`` is the series combination of the two channels' ``C_sub``, and the tissue path joins A's
        sink-side electrode to B's supply-side electrode.
-     - Partly now: ``tests/test_equations.py`` holds the crosstalk response against ``scipy.signal.lsim``
-       with unequal channel capacitances, tightly enough to catch a factor of 2 or swapped taus. The bench
-       waits for the channel.
+     - Covered on the schematic. ``tests/test_equations.py`` holds the crosstalk response against
+       ``scipy.signal.lsim`` with unequal channel capacitances. The crosstalk bench joins A's sink-side to B's
+       supply-side electrode, and ``tests/test_predict.py`` holds the prediction with ``C_P`` the series
+       combination of both channels' ``C_sub`` within 30 % of ``crosstalk_ramp_pct``. The fault
+       ``tau_swapped`` fails that test (0.000 % predicted against 2.19 %).
    * - R8
      - major
      - A ``trnoise`` source on every sampling switch made one FFT record take most of a day.
@@ -128,12 +139,12 @@ FFT record of R9.
      - major
      - No circuit makes the steering ramp, so a bench with a slow ``PKT`` edge would pass the crosstalk row
        while a user's 1 ns edge gives about 40 %.
-     - Not run: the crosstalk bench is not built yet.
-     - Partly built. ``stim_ramp`` sits on the isolated rails between ``PKT`` and the steering gates, and
+     - Crosstalk bench at tt, slow and fast with 1 ns edges on ``PKT``.
+     - Built. ``stim_ramp`` sits on the isolated rails between ``PKT`` and the steering gates, and
        its capacitor is sized by the ramp rule at 20 crossings with ``k`` measured on the generated current.
-       Every bench drives ``PKT`` with 1 ns edges. kolpak predicts 2.5 % for the packet ramps. The crosstalk
-       bench is listed in ``signoff/pending`` as ``stim_channel:spec:crosstalk`` and
-       ``kolpak:bench:crosstalk_ramp_pct``.
+       Every bench drives ``PKT`` with 1 ns edges. The crosstalk bench, driven so, reads 2.20, 1.96 and
+       2.39 % for the packet ramps at tt, slow and fast on the schematic. The row waits for the channel's
+       layout (``stim_channel:spec:crosstalk``).
    * - S3
      - major
      - At an oversampling ratio of 64 the one-bit quantisation noise alone breaks both modulator rows.
@@ -162,25 +173,21 @@ FFT record of R9.
        global rails with the switches off, at tt, slow and fast on the channel's schematic.
      - Partly built. ``S_VDDH``, ``S_GND`` and ``S_REF`` are single devices with their wells and off-state
        gates on the higher and the lower of each rail pair, and the project's row ``switch_leak`` holds the
-       sweep at 1 uA or less. The crosstalk bench's excursion case is not built yet. The design intent:
-       ``S_VDDH``, ``S_GND`` and ``S_REF`` must stay off, channel and junctions, for 0.75 V of
-       excursion of the isolated rails beyond the global rails at every corner, and no device may see more
-       than 3.6 V between any two terminals. An excursion case of the crosstalk bench puts 1.5 V across A's
-       electrode with a 15 kOhm load and prints ``rail_excursion_v``, ``switch_leak_ua`` and
-       ``crosstalk_15k_pct``. The project's own row holds ``switch_leak_ua`` at 1 uA or less at every
-       corner. Listed in ``signoff/pending`` as ``kolpak:bench:excursion`` and
-       ``kolpak:bench:switch_leak_ua``.
+       sweep at 1 uA or less. The excursion case of the crosstalk bench puts 1.5 V across A's electrode with
+       a 15 kOhm load. The rails move 0.64 V beyond the global rails, and ``switch_leak_ua`` reads 0.26, 0.31
+       and 0.24 uA at tt, slow and fast (the project's row ``switch_leak_excursion``, at most 1 uA). The
+       largest voltage across any device in that case is not printed yet
+       (``kolpak:bench:excursion_device_voltage``).
    * - B1
      - major
      - When the bridge closes after isolation, the tissue joins two floating sections whose electrode nodes
        differ by the voltage on A's ``C_dl``, and ``C_P`` times that voltage moves through the tissue within
        ``tau2`` of about 2 ns. The 21 mV that a phase of 20 packets leaves on a 47 nF ``C_dl`` gives about
        5 uA with a hard switch, the whole allowance. A crosstalk figure taken over the packet alone misses it.
-     - Not run: the crosstalk bench is not built yet.
-     - Partly built: the bridge closes and opens through pre-connects (``stim_bridge``). The crosstalk
-       figure is the peak over the whole
-       period, as T1 and T2 correct. The crosstalk bench prints the bridge peak as ``crosstalk_bridge_pct``
-       at three corners. Listed in ``signoff/pending`` as ``kolpak:bench:crosstalk_bridge_pct``.
+     - Crosstalk bench at tt, slow and fast, ``crosstalk_bridge_pct``.
+     - Built: the bridge closes and opens through pre-connects (``stim_bridge``), and the crosstalk figure is
+       the peak over the whole period. ``crosstalk_bridge_pct`` reads 0.98, 0.84 and 1.62 % at tt, slow and
+       fast over 4 packets from an uncharged ``C_dl``.
 
 Third review
 ------------
@@ -224,10 +231,10 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        49 uA for a 2 ns and 22 uA for a 10 ns switch ramp, and 0.5 to 1.1 uA on the model.
      - The peak is taken over the whole period, from isolation to the end of reconnect settling, and the
        bridge opens softly.
-     - Partly built. The bridge opens its main switches before its pre-connects. The figures
-       ``crosstalk_bridge_pct`` and ``crosstalk_reconnect_pct`` of the crosstalk bench are listed in
-       ``signoff/pending`` (``kolpak:review:T2``,
-       ``kolpak:bench:crosstalk_bridge_pct``, ``kolpak:bench:crosstalk_reconnect_pct``).
+     - Built. The bridge opens its main switches before its pre-connects, and the crosstalk bench takes its
+       peaks from isolation to the next isolation. Over 4 packets ``crosstalk_reconnect_pct`` reads 1.99,
+       1.83 and 2.15 % at tt, slow and fast, but it grows by about 0.5 uA a packet and reached 10.0 uA at
+       the 20th packet at tt, twice the row (``kolpak:crosstalk:long_train``).
    * - T3
      - major
      - The storage bound counted the dump current over the isolate and reconnect intervals only, although
@@ -262,9 +269,9 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        prediction test by a factor of 2.
      - The bench prints the packet-ramp, bridge and reconnect peaks as figures of their own. The prediction
        is held against the packet-ramp peak, and ``crosstalk_pct`` is the largest of the three.
-     - Partly now. ``tests/test_equations.py`` holds the response of eq. (3) against ``scipy.signal.lsim``
-       and against eq. (8) for a linear rise (R7). The prediction test against ``crosstalk_ramp_pct`` waits
-       for the crosstalk bench (``kolpak:bench:crosstalk_ramp_pct``, ``kolpak:fault:tau_swapped``).
+     - Covered on the schematic. The crosstalk bench prints ``crosstalk_ramp_pct``, ``crosstalk_bridge_pct``
+       and ``crosstalk_reconnect_pct`` and their largest as ``crosstalk_pct``, and ``tests/test_predict.py``
+       holds the prediction against ``crosstalk_ramp_pct`` alone.
 
 The reviewer also measured the charge that a power-switch pair of a 200 um PMOS and a 40 um NMOS injects at
 the isolate edge. It moved a section by 74 mV at tt, which is small against the 0.75 V of S5 and needs no

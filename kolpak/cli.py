@@ -85,10 +85,13 @@ def predict_figures(arguments):
 
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
-    found = predict.predictions(channel, _read_sizes(channel["block"]), folder)
+    if not arguments.extracted:
+        raise SystemExit("kolpak predict: --extracted, the sink's extracted netlist, is needed for C_sub")
+    found = predict.predictions(channel, _read_sizes(channel["block"]), folder, extracted.coupling(arguments.extracted))
     for name, value in found["corners"].items():
         print(f"{name:<5} droop {value['droop_v']:.3f} V, recharge deficit {value['recharge_deficit_mv']:.2f} mV")
-    print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF, isolation {found['isolation_db']:.1f} dB, "
+    print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF with {found['c_sink_pf']:.3f} pF of the "
+          f"sink's extracted wiring, isolation {found['isolation_db']:.1f} dB, "
           f"crosstalk of the packet ramps {found['crosstalk_ramp_pct']:.2f} %")
     path = render.write(folder / "predictions.json", json.dumps(found, indent=1) + "\n")
     print(f"wrote {path}")
@@ -107,6 +110,8 @@ def main(argv=None):
         if name == "render":
             command.add_argument("--extracted", help="the sink's extracted netlist; adds the benches of two channels "
                                                      "and of the isolation, which carry its substrate coupling")
+        if name == "predict":
+            command.add_argument("--extracted", help="the sink's extracted netlist, whose coupling C_sub includes")
         command.set_defaults(action=action)
     arguments = parser.parse_args(argv)
     try:

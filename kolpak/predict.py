@@ -1,7 +1,9 @@
 import math
 from pathlib import Path
 
-from . import batch, corners, devices, render, stimulator
+import numpy as np
+
+from . import batch, corners, devices, equations, render, stimulator
 
 CELL_FILES = ("stim_sink", "stim_ramp", "stim_bridge", "stim_power", "stim_channel")
 
@@ -60,13 +62,54 @@ def recharge_deficit(spec, sizes, corner, folder, droop_v):
     return 1000 * (static + droop_v * math.exp(-recovery / tau))
 
 
-def predictions(spec, sizes, folder):
-    """The figures kolpak predicts for the channel, at the typical, slow and fast ends of the specification."""
+def coupling_capacitance(sizes, sink_coupling):
+    """C_sub of one channel: kolpak's estimate of the parts not laid out, and the sink's extracted wiring.
+
+    The sink's VDDI is left out of its extracted part, because the estimate's isolbox carries that junction.
+    """
+    wiring = sum(value for net, value in sink_coupling.items() if net != "VDDI")
+    return sizes["stim_channel"]["estimates"]["c_sub_pf"] * 1e-12 + wiring
+
+
+def crosstalk_ramp(spec, time, current, c_p, windows):
+    """Eq. (3) applied to the simulated packet current: the peak tissue current within the windows, in % of the
+    packet amplitude, with the tissue path as one electrode's series resistance.
+
+    current is taken positive while the packet flows; its amplitude is the mean over the middle half of the packet.
+    """
+    r_s = spec["electrode"]["r_s_kohm"] * 1e3
+    response = equations.crosstalk_response(time, current, r_s, r_s, spec["electrode"]["c_dl_nf"] * 1e-9, c_p)
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not windows:
+        raise ValueError("no ramp windows to take the peak in")
+    peaks = []
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if not inside.any():
+            raise ValueError(f"no sample between {start:.4g} s and {end:.4g} s")
+        peaks.append(np.max(np.abs(response[inside])))
+    flowing = current > 0.5 * current.max()
+    middle = time[flowing]
+    span = (middle >= middle[0] + (middle[-1] - middle[0]) / 4) & (middle <= middle[-1] - (middle[-1] - middle[0]) / 4)
+    amplitude = current[flowing][span].mean()
+    return 100 * max(peaks) / amplitude
+
+
+def predictions(spec, sizes, folder, sink_coupling):
+    """The figures kolpak predicts for the channel, at the typical, slow and fast ends of the specification.
+
+    sink_coupling is {net: F} of the sink's extracted netlist, from extracted.coupling.
+    """
     channel = sizes["stim_channel"]
     found = {"storage_pf": storage_capacitance(channel["devices"]["cs"]) * 1e12, "corners": {}}
     for corner in stimulator.signoff_like_corners(spec):
         droop_v = droop(sizes, corner)
         found["corners"][corner.name] = {"droop_v": droop_v,
                                          "recharge_deficit_mv": recharge_deficit(spec, sizes, corner, folder, droop_v)}
-    found |= {name: channel["estimates"][name] for name in ("c_sub_pf", "isolation_db", "crosstalk_ramp_pct")}
+    c_sub = coupling_capacitance(sizes, sink_coupling)
+    scale = c_sub / (channel["estimates"]["c_sub_pf"] * 1e-12)
+    found |= {"c_sub_pf": c_sub * 1e12, "c_sink_pf": (c_sub * 1e12 - channel["estimates"]["c_sub_pf"]),
+              "isolation_db": stimulator.isolation_estimate(c_sub, spec),
+              "crosstalk_ramp_pct": channel["estimates"]["crosstalk_ramp_pct"] * scale}
     return found

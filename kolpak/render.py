@@ -147,6 +147,31 @@ def channel_drive(slots, phase_high=False, track_low="0"):
     }
 
 
+def train_timing(spec, window):
+    """Slots of the cathodic and anodic phases of pulse.train_packets each, and the time PHASE rises.
+
+    The phases are channel_timing's slots with one slot left out between them as the inter-phase gap. PHASE
+    changes in the middle of the gap, while the channel is connected and the bridge is open.
+    """
+    packets = spec["pulse"]["train_packets"]
+    if isinstance(packets, bool) or not isinstance(packets, int) or packets < 1:
+        raise ValueError(f"pulse.train_packets must be a whole number of at least 1, got {packets!r}")
+    slots = channel_timing(spec, window, 2 * packets + 1)
+    cathodic, anodic = slots[:packets], slots[packets + 1:]
+    return cathodic, anodic, (cathodic[-1]["sample"] + anodic[0]["hold"]) / 2
+
+
+def train_values(spec, window):
+    """Drive, charge windows and stop time of the train bench."""
+    cathodic, anodic, flip = train_timing(spec, window)
+    drive = channel_drive(cathodic + anodic) | {"phase": _pwl([(0, False), (flip, True)], "{vdd}")}
+    reconnect = spec["pulse"]["reconnect_ns"] * 1e-9
+    windows = {name: (slots[0]["isolate"], slots[-1]["reconnect"] + reconnect)
+               for name, slots in (("cathodic", cathodic), ("anodic", anodic))}
+    return {"drive": drive, "windows": windows, "packets": len(cathodic), "step": 1e-9,
+            "t_stop": anodic[-1]["sample"] + 50e-9}
+
+
 COMPLIANCE_LOADS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 DROOP_PACKETS = 4
 EXCURSION_V = 0.75
@@ -179,6 +204,63 @@ def substrate_coupling(spec, estimates, sink_coupling):
             "tub": round(math.sqrt(spec["layout"]["tub_um2"]), 3)}
 
 
+CROSSTALK_PACKETS = DROOP_PACKETS
+# 1.5 V across the electrode at the packet current
+EXCURSION_R_S = 15e3
+# where both channels' turn-off kicks end together, the solver stalls at STEP_MAX in some decks (timestep too
+# small, blamed on the well diodes), so these decks step at most 2 ns, at which both ran at all three corners
+CROSSTALK_STEP_MAX = 2e-9
+
+
+def crosstalk_spans(spec, slots):
+    """Windows of the tissue-current peaks, the settled packet spans and the whole period of a two-channel train.
+
+    Each slot is cut into bridge closing (isolation to bridge on), ramps (bridge on to the end of the ramp-down),
+    bridge opening (to reconnect) and reconnect (to the next isolation). The last slot runs one whole period.
+    """
+    if not slots:
+        raise ValueError("the train has no packets, so the crosstalk windows are empty")
+    period = spec["pulse"]["period_ns"] * 1e-9
+    spans = {"ramp": [], "bridge": [], "reconnect": [], "packet": []}
+    for index, slot in enumerate(slots):
+        following = slots[index + 1]["isolate"] if index + 1 < len(slots) else slot["isolate"] + period
+        cuts = [slot["isolate"], slot["closed"], slot["bridge_end"], slot["reconnect"], following]
+        if any(later <= earlier for earlier, later in zip(cuts, cuts[1:])):
+            raise ValueError(f"packet {index + 1}: isolation, bridge on, ramp end, reconnect and the next isolation "
+                             f"are out of order: {', '.join(f'{cut:.6g}' for cut in cuts)}")
+        spans["bridge"] += [(cuts[0], cuts[1]), (cuts[2], cuts[3])]
+        spans["ramp"].append((cuts[1], cuts[2]))
+        spans["reconnect"].append((cuts[3], cuts[4]))
+        spans["packet"].append(_packet_span(slot))
+    spans["whole"] = (slots[0]["isolate"], spans["reconnect"][-1][1])
+    return spans
+
+
+def two_channel_drive(slots):
+    """Control sources of channel a, cathodic, and channel b, anodic, pulsing together on one CONN."""
+    return {"a": channel_drive(slots), "b": channel_drive(slots, phase_high=True)}
+
+
+def crosstalk_benches(spec, window, coupling, common, packets=CROSSTALK_PACKETS):
+    """The crosstalk deck and its excursion case, which has EXCURSION_R_S on channel a."""
+    slots = channel_timing(spec, window, packets)
+    spans = crosstalk_spans(spec, slots)
+    values = {**common, "coupling": coupling, "drive": two_channel_drive(slots), "spans": spans, "packets": packets,
+              "step": 1e-9, "step_max": CROSSTALK_STEP_MAX, "t_stop": spans["whole"][1]}
+    return {
+        "crosstalk.sp": render("benches/crosstalk.sp.j2", **values, bench="crosstalk", excursion=False,
+                               r_s_a=common["r_s"]),
+        "excursion.sp": render("benches/crosstalk.sp.j2", **values, bench="excursion", excursion=True,
+                               r_s_a=EXCURSION_R_S),
+    }
+
+
+def bench_common(spec):
+    """Values every channel bench takes: supply, reference, electrode and the solver's largest step."""
+    return {"vdd_default": spec["supply"]["vdd_nom"], "iref": spec["pulse"]["iref_ua"] * 1e-6, **_electrode(spec),
+            "iref_mirror": {"w": spec["sink"]["unit_w_um"], "l": spec["sink"]["unit_l_um"]}, "step_max": STEP_MAX}
+
+
 def channel_benches(spec, window, coupling=None):
     """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds.
 
@@ -186,14 +268,13 @@ def channel_benches(spec, window, coupling=None):
     without it.
     """
     pulse = spec["pulse"]
-    common = {"vdd_default": spec["supply"]["vdd_nom"], "iref": pulse["iref_ua"] * 1e-6, **_electrode(spec),
-              "iref_mirror": {"w": spec["sink"]["unit_w_um"], "l": spec["sink"]["unit_l_um"]}, "step_max": STEP_MAX}
+    common = bench_common(spec)
     one = channel_timing(spec, window, 1)
     first, last = _packet_span(one[0])
     stop = one[0]["sample"] + 100e-9
     train = channel_timing(spec, window, DROOP_PACKETS)
     windows = [(slot["isolate"], slot["reconnect"] + pulse["reconnect_ns"] * 1e-9) for slot in train]
-    return {
+    benches = {
         "packet.sp": render("benches/packet.sp.j2", **common, drive=channel_drive(one, track_low="{vdd*track}"),
                             step=1e-9, t_stop=stop, t_from=first, t_to=last),
         "compliance.sp": render("benches/compliance.sp.j2", **common, drive=channel_drive(one), step=1e-9, t_stop=stop,
@@ -201,7 +282,12 @@ def channel_benches(spec, window, coupling=None):
         "droop.sp": render("benches/droop.sp.j2", **common, drive=channel_drive(train), step=1e-9,
                            t_stop=train[-1]["sample"] + 50e-9, windows=windows, packets=DROOP_PACKETS),
         "switch_leak.sp": render("benches/switch_leak.sp.j2", **common, excursion=EXCURSION_V, excursion_step=0.05),
+        "train.sp": render("benches/train.sp.j2", **common, **train_values(spec, window)),
     }
+    if coupling is not None:
+        benches |= crosstalk_benches(spec, window, coupling, common)
+        benches["isolation.sp"] = render("benches/isolation.sp.j2", **common, coupling=coupling)
+    return benches
 
 
 def channel_netlist(cs):

@@ -289,13 +289,53 @@ def bottom_plate(side, count):
     return BOTTOM_PLATE * 1e-12 * count * (side + 2 * MIM_MARGIN) ** 2
 
 
-def isolation_estimate(c_sub, spec, frequency=1e6):
-    """Rail over supply at frequency for C_sub against both isolated rails' electrode terminations, in dB."""
+def isolation_estimate(c_sub, spec, frequency=1e6, c_storage=None):
+    """Larger isolated rail over 1 V on VDDH or on GND at frequency, the worse of the two cases, in dB.
+
+    Each isolated rail is terminated by the electrode model. c_sub is either the whole C_sub in F, taken against
+    whichever global rail is driven, or {(isolated rail, global rail): F} with the rails VDDI, GNDI and VDDH, GND,
+    whose parts on the quiet global rail load the isolated rails. c_storage joins VDDI and GNDI; without it the two
+    move together.
+    """
+    isolated, global_rails = ("VDDI", "GNDI"), ("VDDH", "GND")
+
+    def farads(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{what} must be a capacitance of at least 0 F, not {value!r}")
+        return float(value)
+
+    if isinstance(c_sub, dict):
+        parts = {(rail, other): 0.0 for rail in isolated for other in global_rails}
+        for key, value in c_sub.items():
+            if key not in parts:
+                raise ValueError(f"C_sub part {key!r} is not (VDDI or GNDI, VDDH or GND)")
+            parts[key] = farads(value, f"C_sub part {key!r}")
+        cases = {driven: parts for driven in global_rails}
+    else:
+        whole = farads(c_sub, "C_sub")
+        cases = {driven: {("VDDI", driven): whole} for driven in global_rails}
+    if sum(cases["GND"].values()) <= 0:
+        raise ValueError("C_sub is zero, so the isolation is unbounded")
+
     omega = 2 * math.pi * frequency
-    electrode = complex(spec["electrode"]["r_s_kohm"] * 1e3, -1 / (omega * spec["electrode"]["c_dl_nf"] * 1e-9))
-    termination = electrode / 2
-    coupling = complex(0, -1 / (omega * c_sub))
-    return 20 * math.log10(abs(termination / (termination + coupling)))
+    electrode = 1 / complex(spec["electrode"]["r_s_kohm"] * 1e3, -1 / (omega * spec["electrode"]["c_dl_nf"] * 1e-9))
+    worst = -math.inf
+    for driven, parts in cases.items():
+        load = {rail: electrode + 1j * omega * sum(value for (at, _), value in parts.items() if at == rail) for rail in isolated}
+        drive = {rail: 1j * omega * parts.get((rail, driven), 0.0) for rail in isolated}
+        if c_storage is None:
+            rail = sum(drive.values()) / sum(load.values())
+            largest = abs(rail)
+        else:
+            link = 1j * omega * farads(c_storage, "c_storage")
+            top, bottom = load["VDDI"] + link, load["GNDI"] + link
+            determinant = top * bottom - link * link
+            high = (drive["VDDI"] * bottom + link * drive["GNDI"]) / determinant
+            low = (top * drive["GNDI"] + link * drive["VDDI"]) / determinant
+            largest = max(abs(high), abs(low))
+        if largest > 0:
+            worst = max(worst, 20 * math.log10(largest))
+    return worst
 
 
 def storage_for(spec, window):

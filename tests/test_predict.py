@@ -2,9 +2,10 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kolpak import batch, corners, predict, render, spec, stimulator
+from kolpak import batch, corners, equations, predict, render, spec, stimulator
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -67,3 +68,80 @@ def test_droop_and_deficit_against_the_droop_bench(tmp_path):
         deficit = predict.recharge_deficit(CHANNEL, found, corner, BUILD, droop)
         bench = figures[corner.name]["recharge_deficit_mv"]
         assert bench / 1.5 <= deficit <= bench * 1.5
+
+
+def ramps(rise, fall, amplitude=100e-6):
+    """A packet current with linear ramps of rise and fall seconds, and the windows around them."""
+    start, flat = 100e-9, 500e-9
+    time = np.linspace(0, 1.2e-6, 24001)
+    up = np.clip((time - start) / rise, 0, 1)
+    down = np.clip((time - start - rise - flat) / fall, 0, 1)
+    end_of_rise = start + rise
+    windows = [(start - 50e-9, end_of_rise + 50e-9), (end_of_rise + flat - 50e-9, end_of_rise + flat + fall + 50e-9)]
+    return time, amplitude * (up - down), windows
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-9, 100e-9), (100e-9, 50e-9)])
+def test_crosstalk_ramp_takes_the_steeper_ramp_by_hand(rise, fall):
+    # quasi-static eq. (3): C_P*R_s times the slope, with tau2 = 4 kOhm * 0.5 pF far below the ramps
+    c_p = 0.5e-12
+    time, current, windows = ramps(rise, fall)
+    found = predict.crosstalk_ramp(CHANNEL, time, current, c_p, windows)
+    assert found == pytest.approx(100 * c_p * 2e3 / 50e-9, rel=0.05)
+
+
+def test_crosstalk_ramp_peak_only_inside_the_windows():
+    time, current, windows = ramps(50e-9, 100e-9)
+    both = predict.crosstalk_ramp(CHANNEL, time, current, 0.5e-12, windows)
+    slow_only = predict.crosstalk_ramp(CHANNEL, time, current, 0.5e-12, windows[1:])
+    assert slow_only == pytest.approx(both / 2, rel=0.05)
+
+
+def test_crosstalk_ramp_refuses_empty_windows():
+    time, current, windows = ramps(50e-9, 50e-9)
+    with pytest.raises(ValueError, match="no ramp windows"):
+        predict.crosstalk_ramp(CHANNEL, time, current, 0.5e-12, [])
+    with pytest.raises(ValueError, match="no sample between"):
+        predict.crosstalk_ramp(CHANNEL, time, current, 0.5e-12, [(2e-6, 3e-6)])
+    with pytest.raises(ValueError, match="i_pulse"):
+        predict.crosstalk_ramp(CHANNEL, time, current[:-1], 0.5e-12, windows)
+
+
+def test_coupling_capacitance_leaves_the_sinks_vddi_to_the_wells():
+    sizes = {"stim_channel": {"estimates": {"c_sub_pf": 2.0}}}
+    found = predict.coupling_capacitance(sizes, {"VDDI": 5e-15, "GNDI": 20e-15, "G": 10e-15})
+    assert found == pytest.approx(2.030e-12)
+
+
+def coupled_window(found):
+    from kolpak import extracted
+
+    netlist = ROOT / "build" / "extracted" / "stim_sink.spice"
+    sink_coupling = extracted.coupling(netlist)
+    coupling = render.substrate_coupling(CHANNEL, found["stim_channel"]["estimates"], sink_coupling)
+    return found["stim_channel"]["window"], coupling, sink_coupling
+
+
+@pytest.mark.ngspice
+def test_crosstalk_prediction_against_the_crosstalk_bench(tmp_path):
+    # one packet of the crosstalk bench at tt, its packet current written out and passed through eq. (3)
+    found = sizes()
+    window, coupling, sink_coupling = coupled_window(found)
+    common = render.bench_common(CHANNEL)
+    deck = render.crosstalk_benches(CHANNEL, window, coupling, common, packets=1)["crosstalk.sp"]
+    deck = deck.replace("\n.endc", "\nwrdata packet.txt i(vea)\n.endc")
+    slots = render.channel_timing(CHANNEL, window, 1)
+    ramps = render.crosstalk_spans(CHANNEL, slots)["ramp"]
+
+    text, files = predict.standalone(deck, predict.cells_text(BUILD), corners.Corner("tt", 3.3, 27.0, name="tt"))
+    result = batch.run_one(batch.Run("crosstalk_one", text, files=files, expect=("crosstalk_ramp_pct",)),
+                           tmp_path / "crosstalk_one", timeout=900)
+    data = np.loadtxt(result.folder / "packet.txt")
+    time, current = np.unique(data[:, 0], return_index=True)[0], data[np.unique(data[:, 0], return_index=True)[1], 1]
+    current = current * np.sign(current[np.argmax(np.abs(current))])
+
+    c_sub = predict.coupling_capacitance(found, sink_coupling)
+    c_p = equations.series_capacitance(c_sub, c_sub)
+    predicted = predict.crosstalk_ramp(CHANNEL, time, current, c_p, ramps)
+    print(f"crosstalk of the packet ramps: {predicted:.3f} % predicted, {result.values['crosstalk_ramp_pct']:.3f} % bench")
+    assert predicted == pytest.approx(result.values["crosstalk_ramp_pct"], rel=0.3)

@@ -22,7 +22,7 @@ def changed(section, key, value):
 def test_the_project_spec_reads():
     channel = spec.load(ROOT / "specs" / "stim_channel.toml")
     assert channel["pulse"]["packet_current_ua"] == 100.0
-    assert channel["pulse"]["train_packets"] == 8
+    assert channel["pulse"]["train_packets"] == 1
 
 
 @pytest.mark.parametrize("section, key, value, words", [
