@@ -128,13 +128,15 @@ FFT record of R9.
      - The H-bridge has no off state, so between packets both channels' supply-side electrodes sit on
        ``VDDH`` and the charge left on ``C_dl`` leaks round the tissue path, about 5 % of the phase charge
        over a train of 20.
-     - Not run: the two-channel train is not built yet.
+     - ``studies/channel_trains.py``: two channels running 20 cathodic packets, a gap and 20 anodic packets in
+       opposite phases at tt on the schematic.
      - Built. ``stim_bridge`` takes a ``BRIDGE`` input referenced to ``GNDI``; all four switches are open
        while it is low, and the benches raise it only while the channel is isolated. Weak keepers hold both
        electrodes near ``VDDI`` between packets and turn off while the pre-connects may be closed, and the
-       bridge closes and opens through pre-connects (T1, T2). The two-channel train of 20 packets that would
-       record each electrode's net charge is not run. Listed in ``signoff/pending`` as ``kolpak:review:S1``
-       and ``kolpak:bench:train_two_channels``.
+       bridge closes and opens through pre-connects (T1, T2). The two-channel train left 2.886 pC on A's
+       electrode and -2.687 pC on B's, 0.26 % and 0.24 % of a phase, against about 5 % before. The same run
+       found the reconnect peak growing with the charge on ``C_dl`` to 10 % of the packet at the 20th packet
+       (``kolpak:crosstalk:long_train``, ``doc/stim_channel.rst``).
    * - S2
      - major
      - No circuit makes the steering ramp, so a bench with a slow ``PKT`` edge would pass the crosstalk row
@@ -217,13 +219,12 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        current-limited pre-connect ahead of each bridge switch. Weak keepers hold idle electrodes near
        ``VDDI`` and turn off while ``BRIDGE`` is high. The crosstalk row is judged on the project's electrode
        model, and the datasheet characterises a ``C_dl`` offset of up to 1.3 V outside sign-off.
-     - Partly built. The keepers and the pre-connects are in ``stim_bridge``. Run on the bridge alone, with
-       3 pF on each electrode and 1 pF on ``OUT`` (since halved for the compliance row, and not run again),
-       the electrodes moved at most 1.7 V/us averaged over 2 ns at connect and open with 21 mV on ``C_dl``, and
-       28 to 58 V/us at connect with 1.3 V, because the keepers park both electrodes near ``VDDI``.
-       ``crosstalk_bridge_pct`` of the crosstalk bench and the offset sweep are listed in
-       ``signoff/pending`` (``kolpak:review:T1``, ``kolpak:bench:crosstalk_bridge_pct``,
-       ``kolpak:bench:cdl_offset_sweep``).
+     - Built, and covered on the model. The keepers and the pre-connects are in ``stim_bridge``. The
+       crosstalk bench reads ``crosstalk_bridge_pct`` of 0.98, 0.84 and 1.62 % at tt, slow and fast, and the
+       20-packet two-channel train peaks at 1.45 uA at the bridge. The offset sweep (``doc/stim_channel.rst``)
+       gives 13.7 % at 0.3 V and 57.7 % at 1.3 V at tt for the bridge, because the keepers park both
+       electrodes half the offset either side of ``VDDI``, and far more at reconnect. That case is outside the
+       electrode model and judged by no row.
    * - T2
      - critical
      - The crosstalk window ended at bridge opening. With a 2 ns opening edge the tissue peak was 5.5 uA on

@@ -373,12 +373,26 @@ isolated section (the sink's dump and bias currents and the ramp generator, 127.
 by the ramp probe) plus the bridge's, times the isolated window, over ``budget.droop_v/margin.droop``, at cap
 ``bcs`` (third review T3).
 
-``C_sub`` is the bottom plates of ``C_S`` (7.782 aF/um2, the largest of the kit's Magic extraction styles, over
-the plate plus 0.65 um of metal5 each side) plus the capacitance from the isolated nets to ``VDDH`` and ``GND``
-of the power section and the isolated wells. The latter is simulated by ``templates/probes/csub_probe.sp.j2``:
-the isolated nets are moved together by 1 V at 1 MHz with the switches off, and the wells are one ``isolbox`` of
-``layout.tub_um2`` (6000 um2, an estimate until the channel is laid out). ``C_P`` is the series combination of
-two channels' ``C_sub``.
+``C_sub`` is the capacitance from every isolated net to ``VDDH`` and ``GND``. Until the channel is laid out it
+is the sink's extracted part plus kolpak's estimate of the rest:
+
+* the bottom plates of ``C_S`` (7.782 aF/um2, the largest of the kit's Magic extraction styles, over the plate
+  plus 0.65 um of metal5 each side);
+* the power section off and the isolated wells, simulated by ``templates/probes/csub_probe.sp.j2`` with the
+  isolated nets moved together by 1 V at 1 MHz, the wells as one ``isolbox`` of ``layout.tub_um2`` (6000 um2);
+* the sink's wiring, read from its extracted netlist by ``kolpak/extracted.py`` (every capacitor between an
+  isolated net and ``GND``, ``VDDH`` or the substrate), leaving out ``VDDI``, whose junction the ``isolbox``
+  carries.
+
+``kolpak/junctions.py`` computes a well's junction from its drawn nBuLay and n-well outline with the kit's
+``isolbox`` model, reverse biased by the supply, and holds it against what extraction carries between the same
+nets. For the sink's tub (2234 um2, 197.5 um of perimeter, read from the layout writer) the model gives 120.8,
+119.5 and 112.9 fF at tt, slow and fast, and extraction carries 5.4 fF from ``VDDI`` to the substrate, so the
+model stands in for it. The benches of two channels and of the isolation add to each channel what its
+schematic lacks (``templates/benches/coupling.sp.j2``): the bottom plates and the sink's wiring from ``GNDI`` to
+``GND``, and the ``isolbox`` of ``layout.tub_um2`` between ``GNDI``, ``VDDI`` and ``GND``. ``kolpak render
+--extracted`` and ``kolpak predict --extracted`` take the sink's extracted netlist, which ``make`` writes with
+``signoff extract``. ``C_P`` is the series combination of two channels' ``C_sub``.
 
 ``C_S``, ``C_sub``, ``C_P``, ``cramp`` and the ramp's tail depend on each other. kolpak measures the ramp once
 with a trial ``cramp``, then iterates: ``C_P`` sets ``cramp`` by the ramp rule (the slope taken to scale with
@@ -472,7 +486,40 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
        beyond the global rails (DC, 0.05 V steps)
      - ``switch_leak_ua``, the largest current between the isolated and the global nets
 
-``switch_leak`` is a row of the project's own configuration, at most 1 uA at every corner.
+   * - ``train``
+     - a cathodic phase of ``pulse.train_packets`` packets, one empty period, and an anodic phase of as many,
+       with ``SINK_EN`` high throughout and ``PHASE`` changed in the gap while the channel is connected
+     - ``q_cathodic_nc`` and ``q_anodic_nc`` (charge through the electrode from the first isolation of a phase
+       to the end of its last reconnect, each in its own phase's direction), ``charge_mismatch_pct``
+   * - ``crosstalk``
+     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, 4 packets together from an
+       uncharged ``C_dl``, each with its own ``IREF`` mirror, electrode model and substrate coupling, and a
+       tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
+     - peaks of the tissue current as a share of A's packet current: ``crosstalk_ramp_pct`` (bridge on to the
+       end of the ramp-down), ``crosstalk_bridge_pct`` (isolation to bridge on, and ramp end to reconnect),
+       ``crosstalk_reconnect_pct`` (reconnect to the next isolation), ``crosstalk_pct``
+   * - ``excursion``
+     - the crosstalk bench with 15 kOhm in A's electrode
+     - ``rail_excursion_v`` (isolated rails beyond the global rails), ``switch_leak_ua`` (largest current out
+       of either channel's isolated side, other than the tissue path, over the settled packets),
+       ``crosstalk_15k_pct``
+   * - ``isolation``
+     - switches off and the sink off, 1 V at 1 MHz on ``VDDH`` and then on ``GND``, each isolated rail
+       terminated by the electrode model, biased through 100 H to ``VDDH`` and ``GND``, the substrate coupling
+       added
+     - ``isolation_db`` (the larger isolated rail in the worse case), ``rail_op_v``
+
+``switch_leak`` and ``switch_leak_excursion`` are rows of the project's own configuration, at most 1 uA at every
+corner. The excursion bench measures the leak on the isolated side, because ngspice joins every net named
+``GND`` to node 0, so a source in series with a cell's ``GND`` port reads nothing. Each channel's rails reach
+its substrate coupling through 0 V sources, and its control sources return to its ``GNDI`` port, so the two rail
+sources and the tissue path carry every current that leaves the isolated side.
+
+The benches of two channels run with a largest step of 2 ns, because at 5 ns ngspice stopped with "Timestep too
+small" about 19 ns after an isolation, where both channels' turn-off kicks end. The isolation bench fails its
+measure when the operating-point rail is more than 10 mV from ``vdd``. The sign-off train is one packet a
+phase: 40 mismatch samples of an 8-packet train would take about 53 minutes on 2 cores. Longer trains are run
+outside CI (below).
 
 Channel results
 ---------------
@@ -549,11 +596,28 @@ ngspice run in ``tests/test_predict.py``.
      - static drop with tabulated on-resistance, plus the droop left after ``(R_p + R_n)*C_S``
      - the same droop runs
      - factor 1.5
+   * - crosstalk of the packet ramps
+     - eq. (3) of the stimulator paper (Section III-G) applied to the bench's own packet current of A, with
+       ``C_P`` the series combination of two channels' ``C_sub`` and the tissue path as one ``R_s``, its peak
+       over the ramp windows
+     - ``crosstalk_ramp_pct`` of a one-packet crosstalk bench at tt
+     - 30 %
+   * - isolation
+     - divider of ``C_sub`` against each isolated rail's electrode termination, worse of ``VDDH`` and ``GND``
+     - isolation bench at tt
+     - 3 dB
 
 At the commit of this document the predictions were, at tt, slow and fast: droop 0.409, 0.454 and 0.454 V,
 and recharge deficit 5.18, 7.40 and 3.83 mV (``kolpak predict``). The droop bench gave 0.428, 0.456 and 0.495 V
 and 5.14, 7.28 and 3.83 mV in the run recorded under Channel results, so the droop prediction reads 9 % low at
 fast.
+
+The crosstalk prediction read 2.17 % against 2.19 % of the one-packet bench at tt, in the pytest run of
+commit 532ba0f on this machine, and 0.000 % with ``tau_swapped`` planted, which fails the test. ``kolpak predict``
+prints 2.53 % from its quasi-static estimate (``C_P`` times ``R_s`` times the steepest slope of the ramp probe).
+The isolation prediction read -37.57 dB from the bench's own parts of ``C_sub`` (the power section split by
+rail from an ``.ac`` run of ``stim_power`` alone, the coupling elements on their rails, ``C_S`` between the
+rails) and -37.32 dB from kolpak's single ``C_sub`` of 2.169 pF, against -37.58 dB of the bench at tt.
 
 The power switches are also held against the deficit rule by simulation: ``tests/test_power.py`` runs the
 rendered ``stim_power`` at the crossing that set ``S_GND``, with the isolated section's static current through
@@ -569,16 +633,129 @@ Run once for this document (``python3 studies/channel_crossings.py``, 4.3 minute
 droop bench at ss, 3.0 V, 85 °C, cap ``wcs`` gave a droop of 0.376 V and a recharge deficit of 7.28 mV (row
 10 mV), and the compliance bench at ss, 3.0 V, -20 °C gave 0.38 % (row 2 %) with 100.3 uA at 0.1 V.
 
+``studies/channel_trains.py`` (run as ``python3 -m studies.channel_trains FOLDER`` from the project's root)
+runs the long trains, the two-channel train of the second review's S1 and the ``C_dl`` offset sweep of the
+third review's T1, all at tt on the schematic. The figures below are from its run at commit 4f20e69, 11 of 12
+runs, about 40 minutes with two runs at a time.
+
+.. list-table:: One channel, train bench
+   :header-rows: 1
+
+   * - packets a phase
+     - largest step
+     - ``q_cathodic_nc``
+     - ``q_anodic_nc``
+     - ``charge_mismatch_pct``
+   * - 8
+     - 5 ns
+     - 0.44696
+     - 0.44721
+     - 0.0574
+   * - 8
+     - 2 ns
+     - 0.44705
+     - 0.44730
+     - 0.0565
+   * - 20
+     - 5 ns
+     - stopped with "Timestep too small" 1 ns after ``BRIDGE`` fell on the 13th anodic packet
+     -
+     -
+   * - 20
+     - 2 ns
+     - 1.1173
+     - 1.1189
+     - 0.147
+
+The 8-packet train, run on the schematic with ``signoff sim`` while the bench was written, gave 0.0574, 0.0503
+and 0.0652 % at tt, slow and fast, and 0.0534 and 0.0582 % in two mismatch samples at tt. The mismatch grows
+with the count (0.0057 % for one packet a phase). Each packet carries 55.8 pC against 50 pC for 100 uA over
+500 ns. The cause was not run down; ``lead`` aligns only the half-height points, so the ramp's slow tail is the
+likely part.
+
+Two channels running 20 cathodic packets, a gap and 20 anodic packets in opposite phases left 2.886 pC on A's
+electrode (0.26 % of a phase), -2.687 pC on B's, and -2.150 pC through the tissue path, against about 5 % that
+S1 found with one diagonal left on. Half of A's net charge is the channel's own phase mismatch (1.6 pC in the
+20-packet train alone).
+
+The same run shows the reconnect peak growing with the charge on ``C_dl``: 0.68, 2.49, 4.98, 7.49 and 10.01 uA
+at packets 1, 5, 10, 15 and 20, and back to 1.07 uA at packet 40, while the ramp peak stays at 2.2 uA and the
+bridge peaks below 1.5 uA. Before each reconnect the two floating sections sit apart by the voltage on A's
+``C_dl`` (1.35, 12.03 and 23.86 mV at packets 1, 10 and 20, against 1.19, 11.89 and 23.76 mV on ``C_dl``), the
+tissue path holding A's ``E1`` and B's ``E1`` together. The power switches pull both sections onto the supply
+within about 1 ns, and the peak follows 1.0 to 1.3 ns after ``CONN`` rises at 0.415 uA per mV of offset. The
+inference is that each electrode follows its own ``VDDI`` through the bridge's node capacitors, so the offset
+appears across the tissue resistance; no run with a slower reconnect was made. At the 20th packet the peak is
+10.0 % of the packet, twice the crosstalk row, which the 4-packet sign-off bench does not reach.
+
+.. list-table:: Crosstalk bench (4 packets) with an offset on A's ``C_dl``
+   :header-rows: 1
+
+   * - offset
+     - corner
+     - ramp (%)
+     - bridge (%)
+     - reconnect (%)
+   * - 0
+     - tt
+     - 2.196
+     - 0.976
+     - 1.993
+   * - 0.3 V
+     - tt
+     - 2.247
+     - 13.73
+     - 129.0
+   * - 0.65 V
+     - tt
+     - 2.253
+     - 28.55
+     - 280.3
+   * - 1.0 V
+     - tt
+     - 2.261
+     - 43.96
+     - 432.8
+   * - 1.3 V
+     - tt
+     - 2.262
+     - 57.65
+     - 564.3
+   * - 1.3 V
+     - slow
+     - 2.025
+     - 44.36
+     - 539.4
+   * - 1.3 V
+     - fast
+     - 2.465
+     - 74.62
+     - 564.4
+
+The offset is a bench source in series with A's ``C_dl``, rising from 0.2 to 1.2 us while the channel is still
+connected, with ``E2`` above the plate as a cathodic phase leaves it. It is outside the electrode model and no
+row judges it. The reconnect peak follows the same 0.42 uA per mV, and the bridge peak grows because the keepers
+park the electrodes half the offset either side of ``VDDI``.
+
 Open items of the channel
 -------------------------
 
 * The channel is not laid out. Its rows are met on the schematic only and stay in ``signoff/pending``.
-* The train, crosstalk and isolation benches, the two-channel train of 20 packets, the ``C_dl`` offset sweep
-  and the excursion case with a 15 kOhm load are not built. They are listed in ``signoff/pending``.
-* ``C_sub`` is over its budget and the predicted isolation misses its row (above).
-* With 1.3 V on ``C_dl`` the bridge moved an electrode at 28 to 58 V/us at connect, because the keepers park
-  the electrodes at ``VDDI`` plus or minus half that voltage. Holding only the supply-side electrode of the
-  selected diagonal, or a current-limited pre-connect, would remove it. The crosstalk bench will measure it.
+* The isolation row is missed by 2.4 dB on the schematic. ``C_sub`` is 2.2 pF against the 1.6 pF that
+  -40 dB allows with two 2 kOhm terminations, and 1.75 pF of it is the bottom plates of ``C_S``. Lowering the
+  sink's bias branches from 20 uA to a few uA, shortening the ramp's tail and speeding the bridge within its
+  crosstalk allowance would each take 5 to 14 % off ``C_S``, about 2 dB together, which is not yet enough.
+  None of these was tried.
+* The power switches reconnect in about 1 ns, so any offset that ``C_dl`` leaves between two channels crosses
+  the tissue path at 0.42 uA per mV (``kolpak:crosstalk:long_train``). A reconnect whose speed is limited, as
+  the bridge's connect is, would be needed.
+* With 1.3 V on ``C_dl`` the bridge peak is 58 % and the reconnect peak 564 % of the packet at tt, because the
+  keepers park the electrodes at ``VDDI`` plus or minus half that voltage.
+* The two-channel benches need a largest step of 2 ns, and a 20-packet train stops at 5 ns. The transient
+  benches stall at larger steps and with the trapezoidal method at some corners, so their run time is bound
+  to the step (about 5 s a microsecond of one channel).
+* The excursion case moves the rails 0.64 V, not 0.75 V, and does not yet print the largest voltage across a
+  device.
 * The keepers' current made an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
   of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.
 * The two figures above were run on the bridge alone with 3 pF on each electrode and 1 pF on ``OUT``. Those

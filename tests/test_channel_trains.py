@@ -101,6 +101,29 @@ def test_per_packet_names_a_missing_peak_and_needs_one_packet():
     assert len(study.per_packet(values, 1)) == 1
 
 
+def test_tissue_figures_take_the_packet_magnitude_of_both_phases():
+    values = values_for(2, reconnect=(4e-6, 6e-6)) | {"packet_1": -100e-6, "packet_2": 102e-6}
+    found = study.tissue_figures(values, 2)
+    assert found["i_packet_ua"] == pytest.approx(101.0)
+    assert found["crosstalk_reconnect_pct"] == pytest.approx(600 / 101)
+    assert found["crosstalk_bridge_pct"] == pytest.approx(300 / 101)
+    assert found["crosstalk_pct"] == found["crosstalk_reconnect_pct"]
+
+
+@pytest.mark.parametrize("reconnect", [(6e-6, 4e-6), (4e-6, 6e-6)])
+def test_tissue_figures_take_the_largest_packet_in_either_order(reconnect):
+    values = values_for(2, reconnect=reconnect) | {"packet_1": -100e-6, "packet_2": 100e-6}
+    assert study.tissue_figures(values, 2)["crosstalk_reconnect_pct"] == pytest.approx(6.0)
+
+
+def test_tissue_figures_refuse_a_missing_or_zero_packet_current():
+    values = values_for(2) | {"packet_1": -100e-6}
+    with pytest.raises(ValueError, match="packet_2 was not printed"):
+        study.tissue_figures(values, 2)
+    with pytest.raises(ValueError, match="packet current of a is zero"):
+        study.tissue_figures(values | {"packet_1": 0.0, "packet_2": 0.0}, 2)
+
+
 def charge_values():
     return {"q_net_a": -2e-11, "q_net_b": 3e-11, "q_net_tissue": 1e-12, "q_phase_a_1": -1e-9, "q_phase_b_1": 0.8e-9}
 
@@ -175,6 +198,8 @@ def test_one_channel_train_has_the_asked_packets():
     deck = study.one_channel_train(CHANNEL, WINDOW, 8)
     assert deck.splitlines()[0].startswith("* train: 8 cathodic and 8 anodic packets")
     assert CHANNEL["pulse"]["train_packets"] != 8
+    assert re.search(r"^tran \S+ \S+ 0 5e-09$", deck, re.M)
+    assert re.search(r"^tran \S+ \S+ 0 2e-09$", study.one_channel_train(CHANNEL, WINDOW, 20, step_max=2e-9), re.M)
 
 
 def test_an_unknown_group_is_refused(tmp_path):
