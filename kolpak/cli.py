@@ -53,10 +53,9 @@ def render_views(arguments):
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
     sizes = _read_sizes(channel["block"])
-    written = []
-    for cell in render.CELLS:
-        written.append(render.write(folder / f"{cell}.spice", render.cell_netlist(cell, _devices(sizes, cell))))
-    written.append(render.write(folder / "stim_channel.spice", render.channel_netlist(_devices(sizes, "stim_channel")["cs"])))
+    netlists = {cell: render.cell_netlist(cell, _devices(sizes, cell)) for cell in render.CELLS}
+    netlists["stim_channel"] = render.channel_netlist(_devices(sizes, "stim_channel")["cs"])
+    written = [render.write(folder / f"{cell}.spice", text) for cell, text in netlists.items()]
     coupling = None
     if arguments.extracted:
         try:
@@ -64,7 +63,7 @@ def render_views(arguments):
             coupling = render.substrate_coupling(channel, sizes["stim_channel"]["estimates"], sink_coupling)
         except KeyError:
             raise SystemExit("kolpak: the sizes have no stim_channel estimates; run 'kolpak size' again") from None
-    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes), coupling)
+    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes), coupling, "".join(netlists.values()))
     for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
     for path in written:

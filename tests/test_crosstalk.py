@@ -19,8 +19,12 @@ CROSSTALK_FIGURES = ("i_packet_ua", "crosstalk_ramp_pct", "crosstalk_bridge_pct"
 EXCURSION_FIGURES = ("i_packet_ua", "rail_excursion_v", "switch_leak_ua", "crosstalk_15k_pct")
 
 
+# a small written channel, so that the excursion deck's device measure has nodes the stand-in holds
+DEVICE_CASES = ROOT / "tests" / "cases" / "device_voltage"
+
+
 def decks(window=WINDOW, coupling=COUPLING):
-    benches = render.channel_benches(CHANNEL, window, coupling)
+    benches = render.channel_benches(CHANNEL, window, coupling, (DEVICE_CASES / "cells.spice").read_text())
     return benches["crosstalk.sp"], benches["excursion.sp"]
 
 
@@ -210,7 +214,9 @@ def middle(span, width=2e-9):
 
 def run_standin(tmp_path, name, deck, waveforms, figures):
     standin = (CASES / "standin.sp").read_text().format(**waveforms)
-    text = "\n".join([f"* {name}", standin, control_block(deck), ".end", ""])
+    levels = {f"{node}_{channel}": "dc 1" for node in ("e1", "mid", "knot") for channel in "ab"}
+    devices = (DEVICE_CASES / "standin.sp").read_text().format(**levels)
+    text = "\n".join([f"* {name}", standin, devices, control_block(deck), ".end", ""])
     return batch.run_one(batch.Run(name, text, expect=figures), tmp_path / name).values
 
 
