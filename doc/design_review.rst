@@ -105,8 +105,10 @@ First review
      - critical
      - The sign-off benches did not fit in 60 minutes on 2 cores.
      - Short bench records, each bench timed on 2 cores and given its ``minutes``.
-     - Partly now: ``doc/ci_budget.rst`` records the measured stages of this release. The channel and
-       modulator benches wait for their parts.
+     - Partly now: ``doc/ci_budget.rst`` records the measured stages of this release, 36.6 minutes on 2
+       cores with every channel bench on the schematic and 40 samples of a one-packet train. The train was
+       shortened from 8 packets a phase for the budget, with the measurement as the reason. The channel's
+       extracted netlist and the modulator wait for their parts.
 
 Second review
 -------------
@@ -178,8 +180,9 @@ FFT record of R9.
        sweep at 1 uA or less. The excursion case of the crosstalk bench puts 1.5 V across A's electrode with
        a 15 kOhm load. The rails move 0.64 V beyond the global rails, and ``switch_leak_ua`` reads 0.26, 0.31
        and 0.24 uA at tt, slow and fast (the project's row ``switch_leak_excursion``, at most 1 uA). The
-       largest voltage across any device in that case is not printed yet
-       (``kolpak:bench:excursion_device_voltage``).
+       largest voltage across any device in that case is 3.94 V at tt and 4.35 V at fast, across a keeper of
+       the power section's gate drive just after the isolation edge, against 3.6 V
+       (``stim_channel:spec:device_voltage``, missed).
    * - B1
      - major
      - When the bridge closes after isolation, the tissue joins two floating sections whose electrode nodes

@@ -444,13 +444,15 @@ From ``python3 -m kolpak size specs/stim_channel.toml`` at the commit of this do
 ``C_sub`` comes to 2.13 pF (1.75 pF of bottom plates and 0.38 pF from the power section and the wells, worst at
 slow), ``C_P`` to 1.07 pF, and the channel's predicted isolation to -37.5 dB, which ``kolpak size`` marks as a
 predicted miss. It predicts 2.5 % of crosstalk for the packet ramps, half the row as the ramp rule intends.
+``kolpak predict`` adds the sink's extracted wiring (0.039 pF), which brings ``C_sub`` to 2.169 pF and the
+isolation to -37.3 dB.
 
 The fixed point lands well above the plan's indicative 150 to 175 pF. The quiescent current is 28 % above the
 sink's 100 uA, and the window is about 1.04 us: the ramp's tail (330 ns from ``PKT`` falling to 1 % of the
 current at the slowest crossing, most of it the fall from the upper clamp to the transfer window), and the
 bridge's connect and open (120 ns and 86 ns). ``C_sub`` is 2.1 pF against the 1.0 pF budget, and kolpak
-predicts -37.5 dB of isolation against the -40 dB row. That miss is printed by ``kolpak size``; the isolation
-row stays open until its bench is built.
+predicts -37.5 dB of isolation against the -40 dB row. That miss is printed by ``kolpak size``, and the isolation
+bench confirms it (Channel results).
 
 Channel benches
 ---------------
@@ -502,7 +504,8 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
      - the crosstalk bench with 15 kOhm in A's electrode
      - ``rail_excursion_v`` (isolated rails beyond the global rails), ``switch_leak_ua`` (largest current out
        of either channel's isolated side, other than the tissue path, over the settled packets),
-       ``crosstalk_15k_pct``
+       ``crosstalk_15k_pct``, ``device_v_max`` (largest voltage between two terminals of any device of either
+       channel, the device named in the log)
    * - ``isolation``
      - switches off and the sink off, 1 V at 1 MHz on ``VDDH`` and then on ``GND``, each isolated rail
        terminated by the electrode model, biased through 100 H to ``VDDH`` and ``GND``, the substrate coupling
@@ -513,7 +516,10 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
 corner. The excursion bench measures the leak on the isolated side, because ngspice joins every net named
 ``GND`` to node 0, so a source in series with a cell's ``GND`` port reads nothing. Each channel's rails reach
 its substrate coupling through 0 V sources, and its control sources return to its ``GNDI`` port, so the two rail
-sources and the tissue path carry every current that leaves the isolated side.
+sources and the tissue path carry every current that leaves the isolated side. ``device_v_max`` takes every pair
+of terminals of every device in both channels, read by kolpak from the netlists it renders (an unknown device
+or cell stops the render), and ``device_voltage`` is the project's row, at most 3.6 V, the top of the supply
+range (second review S5).
 
 The benches of two channels run with a largest step of 2 ns, because at 5 ns ngspice stopped with "Timestep too
 small" about 19 ns after an isolation, where both channels' turn-off kicks end. The isolation bench fails its
@@ -525,7 +531,7 @@ Channel results
 ---------------
 
 On the channel's schematic, with ``stim_sink`` extracted with resistance, from the ``signoff run
-signoff/stim_channel.toml`` inside the two-core CI run recorded in ``doc/ci_budget.rst`` (commit 96dc538), which
+signoff/stim_channel.toml`` inside the two-core CI run recorded in ``doc/ci_budget.rst`` (commit e169105), which
 ended in ``SIGNOFF OPEN``.
 
 .. list-table::
@@ -561,6 +567,48 @@ ended in ``SIGNOFF OPEN``.
      - 0.044
      - 0.037
      - 0.061
+   * - ``charge_mismatch`` (%)
+     - at most 1
+     - 0.0057
+     - 0.0082
+     - 0.0117
+   * - ``charge_mismatch_mc`` (%), worst of 40 samples at tt
+     - at most 1
+     - 0.0149
+     -
+     -
+   * - ``crosstalk`` (%)
+     - at most 5
+     - 2.20
+     - 1.96
+     - 2.39
+   * - ``isolation`` (dB)
+     - at most -40
+     - -37.58
+     - -37.57
+     - -37.64
+   * - ``switch_leak_excursion`` (uA)
+     - at most 1
+     - 0.265
+     - 0.314
+     - 0.236
+   * - ``device_voltage`` (V)
+     - at most 3.6
+     - 3.94
+     - 3.51
+     - 4.35
+
+The crosstalk bench's three peaks are 2.20, 0.98 and 1.99 % at tt (ramp, bridge, reconnect), 1.96, 0.84 and
+1.83 % at slow, and 2.39, 1.62 and 2.15 % at fast. In the excursion case the isolated rails move 0.64 V beyond
+the global rails at every corner, and the tissue peak with 15 kOhm on A is 25.4, 14.3 and 32.7 % (judged by no
+row). The 40 mismatch samples of the one-packet train lie between 0.0013 and 0.0149 %.
+
+The isolation row is missed at every corner, by the 2.2 pF of ``C_sub`` (Open items). The device voltage row is
+missed at tt and fast: about 1 ns after the second isolation edge, ``xgnkeepa`` of the power section sees its
+gate on ``VMIN`` and its body on ``GMIN`` 3.94 V apart at tt and 4.35 V apart at fast, while the turn-off kick
+of the switches' gates runs beyond the rails. Eight more node pairs of the power section and two of the
+bridge's pre-connect gates against ``GNDI`` exceed 3.6 V at tt in the same case (a copy of the deck run outside
+signoff). At slow the largest is 3.51 V, across ``xgmaxs``.
 
 The packet bench's held-against-tracking figure reads 0.19, 0.09 and 0.29 % at tt, slow and fast. The droop at
 fast leaves 1 % of the row: the quiescent current there is as kolpak takes it, but the rail falls about 9 % more
@@ -754,8 +802,10 @@ Open items of the channel
 * The two-channel benches need a largest step of 2 ns, and a 20-packet train stops at 5 ns. The transient
   benches stall at larger steps and with the trapezoidal method at some corners, so their run time is bound
   to the step (about 5 s a microsecond of one channel).
-* The excursion case moves the rails 0.64 V, not 0.75 V, and does not yet print the largest voltage across a
-  device.
+* The excursion case moves the rails 0.64 V, not 0.75 V, so the switches are judged at that excursion.
+* Devices of the power section's gate drive and the bridge's pre-connect gates exceed 3.6 V at tt and fast in the
+  excursion case (``stim_channel:spec:device_voltage``). The drivers whose output swings beyond the supply are
+  not yet stacked.
 * The keepers' current made an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
   of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.
 * The two figures above were run on the bridge alone with 3 pF on each electrode and 1 pF on ``OUT``. Those
