@@ -4,8 +4,9 @@ kolpak turns the specification of an implantable stimulator channel into device 
 renders ngspice netlists and testbenches from Jinja2 templates, runs ngspice in batch, and writes Magic Tcl
 for the layout. The channel is power-isolated: every packet of a chopped pulse is drawn from a storage
 capacitor on its own rails. This release holds the whole channel's schematic (`stim_channel`, with the cells
-`stim_sink`, `stim_ramp`, `stim_bridge` and `stim_power`), its packet, compliance, droop and switch-leakage
-benches, and the layout of the sink. Everything not built yet is listed in `signoff/pending`.
+`stim_sink`, `stim_ramp`, `stim_bridge` and `stim_power`), its packet, compliance, droop, switch-leakage and
+train benches, the crosstalk bench of two channels with its excursion case, the isolation bench, and the layout
+of the sink. Everything not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +15,7 @@ and `signoff` on the path), from the top of the repository:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sizes the channel from `specs/stim_channel.toml`, renders its netlists and benches, builds the sink's layout and writes the predictions into `build/` |
+| `make` | installs the Python packages, sizes the channel from `specs/stim_channel.toml`, renders its netlists and benches, builds the sink's layout, extracts it with `signoff extract` for the benches that carry its coupling, and writes the predictions into `build/` |
 | `make test` | prints `signoff/pending`, runs pytest, then `signoff run signoff/stim_channel.toml` |
 
 `make test` fails when pytest fails or when signoff ends in SIGNOFF FAIL or ERROR.
@@ -39,4 +40,4 @@ is an open row of `signoff/pending`.
 | `signoff/` | sign-off configuration, the locked limits files and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted bugs |
 | `doc/` | block descriptions, the design review table and the CI budget |
-| `studies/` | short studies behind design decisions |
+| `studies/` | short studies behind design decisions, and the channel's runs outside CI (`python3 -m studies.channel_trains FOLDER` from the top of the repository) |
