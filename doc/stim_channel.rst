@@ -386,9 +386,9 @@ is the sink's extracted part plus kolpak's estimate of the rest:
 
 ``kolpak/junctions.py`` computes a well's junction from its drawn nBuLay and n-well outline with the kit's
 ``isolbox`` model, reverse biased by the supply, and holds it against what extraction carries between the same
-nets. For the sink's tub (2234 um2, 197.5 um of perimeter, read from the layout writer) the model gives 120.8,
-119.5 and 112.9 fF at tt, slow and fast, and extraction carries 5.4 fF from ``VDDI`` to the substrate, so the
-model stands in for it. The benches of two channels and of the isolation add to each channel what its
+nets. ``kolpak predict`` prints both for the sink's tub (2234 um2, 197.5 um of perimeter, read from the layout
+writer): the model gives 120.8, 119.5 and 112.9 fF at tt, slow and fast, and extraction carries 5.4 fF from
+``VDDI`` to the substrate, so the model stands in for it. The benches of two channels and of the isolation add to each channel what its
 schematic lacks (``templates/benches/coupling.sp.j2``): the bottom plates and the sink's wiring from ``GNDI`` to
 ``GND``, and the ``isolbox`` of ``layout.tub_um2`` between ``GNDI``, ``VDDI`` and ``GND``. ``kolpak render
 --extracted`` and ``kolpak predict --extracted`` take the sink's extracted netlist, which ``make`` writes with

@@ -84,11 +84,11 @@ def predict_figures(arguments):
 
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
-    if not arguments.extracted:
-        raise SystemExit("kolpak predict: --extracted, the sink's extracted netlist, is needed for C_sub")
     found = predict.predictions(channel, _read_sizes(channel["block"]), folder, extracted.coupling(arguments.extracted))
     for name, value in found["corners"].items():
-        print(f"{name:<5} droop {value['droop_v']:.3f} V, recharge deficit {value['recharge_deficit_mv']:.2f} mV")
+        print(f"{name:<5} droop {value['droop_v']:.3f} V, recharge deficit {value['recharge_deficit_mv']:.2f} mV, "
+              f"sink's well junction {value['sink_well_ff']:.1f} fF by isolbox against "
+              f"{value['sink_well_extracted_ff']:.2f} fF extracted")
     print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF with {found['c_sink_pf']:.3f} pF of the "
           f"sink's extracted wiring, isolation {found['isolation_db']:.1f} dB, "
           f"crosstalk of the packet ramps {found['crosstalk_ramp_pct']:.2f} %")
@@ -110,7 +110,8 @@ def main(argv=None):
             command.add_argument("--extracted", help="the sink's extracted netlist; adds the benches of two channels "
                                                      "and of the isolation, which carry its substrate coupling")
         if name == "predict":
-            command.add_argument("--extracted", help="the sink's extracted netlist, whose coupling C_sub includes")
+            command.add_argument("--extracted", required=True,
+                                 help="the sink's extracted netlist, whose coupling C_sub includes")
         command.set_defaults(action=action)
     arguments = parser.parse_args(argv)
     try:

@@ -2,6 +2,10 @@ import math
 import re
 from pathlib import Path
 
+from . import netlist
+
+# the net of the isolated wells' ring and buried layer, whose junction to the substrate is modelled, not extracted
+RING_NET = "VDDI"
 # nets of the global section as Magic names them; untied_substrate is the substrate of a cell without a GND tap
 GLOBAL_NETS = ("GND", "VDDH", "untied_substrate", "VSUBS", "0")
 SCALE = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -35,12 +39,10 @@ def capacitors(path):
     path = Path(path)
     if not path.is_file():
         raise ExtractedError(f"{path}: extracted netlist missing; run 'signoff extract' first")
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw.strip()))
+    try:
+        lines = netlist.cards(path.read_text())
+    except netlist.NetlistError as error:
+        raise ExtractedError(f"{path}: {error}") from None
     opened = [number for number, text in lines if text.lower().startswith(".subckt")]
     if not opened:
         raise ExtractedError(f"{path}: no .subckt line; not an extracted netlist")
@@ -84,3 +86,9 @@ def coupling(path, global_nets=GLOBAL_NETS):
         name = spelling.setdefault(isolated.lower(), isolated)
         found[name] = found.get(name, 0.0) + value
     return found
+
+
+def wiring(coupling):
+    """The part of {net: F} from extracted.coupling that is wiring: all but the ring net, whose junction the
+    isolbox model carries."""
+    return sum(value for net, value in coupling.items() if net != RING_NET)

@@ -9,7 +9,6 @@ WELL_LAYERS = ("dnwell", "nwell")
 FREQUENCY = 1e6
 # isolbox draws its p-well 1.05 um inside the box on each side, so a narrower box has none
 ISOLBOX_MIN_SIDE = 2.1
-RING_NET = "VDDI"
 
 
 class JunctionError(ValueError):
@@ -106,7 +105,7 @@ def well_capacitance(tubs, corner, folder, bias=None, jobs=None):
     return {tub.name: result.values[name] * 1e-15 for tub, name in zip(tubs, names)}
 
 
-def against_extraction(model, coupling, net=RING_NET):
+def against_extraction(model, coupling, net=extracted.RING_NET):
     """The well junction by the model and what extraction carries from net to the global nets, in F, and the
     difference that a bench adds where the model is larger."""
     if net not in coupling:
@@ -115,9 +114,9 @@ def against_extraction(model, coupling, net=RING_NET):
     return {"model": model, "extracted": carried, "added": max(model - carried, 0.0)}
 
 
-def sink_wells(sizes, extracted_path, corner, folder, jobs=None):
-    """The sink's drawn tub, its junction to the substrate by the model at the corner, and the extracted value."""
+def sink_wells(sizes, coupling, corner, folder, jobs=None):
+    """The sink's drawn tub, its junction to the substrate by the model at the corner, and what its extracted
+    coupling, from extracted.coupling, carries on the same net."""
     tub = sink_tub(sizes)
-    coupling = extracted.coupling(extracted_path)
     model = well_capacitance([tub], corner, Path(folder), jobs=jobs)[tub.name]
     return {"tub": tub, **against_extraction(model, coupling)}

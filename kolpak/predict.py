@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, corners, devices, equations, render, stimulator
+from . import batch, corners, devices, equations, extracted, junctions, render, stimulator
 
 CELL_FILES = ("stim_sink", "stim_ramp", "stim_bridge", "stim_power", "stim_channel")
 
@@ -67,8 +67,7 @@ def coupling_capacitance(sizes, sink_coupling):
 
     The sink's VDDI is left out of its extracted part, because the estimate's isolbox carries that junction.
     """
-    wiring = sum(value for net, value in sink_coupling.items() if net != "VDDI")
-    return sizes["stim_channel"]["estimates"]["c_sub_pf"] * 1e-12 + wiring
+    return sizes["stim_channel"]["estimates"]["c_sub_pf"] * 1e-12 + extracted.wiring(sink_coupling)
 
 
 def crosstalk_ramp(spec, time, current, c_p, windows):
@@ -105,11 +104,14 @@ def predictions(spec, sizes, folder, sink_coupling):
     found = {"storage_pf": storage_capacitance(channel["devices"]["cs"]) * 1e12, "corners": {}}
     for corner in stimulator.signoff_like_corners(spec):
         droop_v = droop(sizes, corner)
+        wells = junctions.sink_wells(sizes, sink_coupling, corner, Path(folder) / "wells")
         found["corners"][corner.name] = {"droop_v": droop_v,
-                                         "recharge_deficit_mv": recharge_deficit(spec, sizes, corner, folder, droop_v)}
+                                         "recharge_deficit_mv": recharge_deficit(spec, sizes, corner, folder, droop_v),
+                                         "sink_well_ff": wells["model"] * 1e15,
+                                         "sink_well_extracted_ff": wells["extracted"] * 1e15}
     c_sub = coupling_capacitance(sizes, sink_coupling)
     scale = c_sub / (channel["estimates"]["c_sub_pf"] * 1e-12)
-    found |= {"c_sub_pf": c_sub * 1e12, "c_sink_pf": (c_sub * 1e12 - channel["estimates"]["c_sub_pf"]),
+    found |= {"c_sub_pf": c_sub * 1e12, "c_sink_pf": extracted.wiring(sink_coupling) * 1e12,
               "isolation_db": stimulator.isolation_estimate(c_sub, spec),
               "crosstalk_ramp_pct": channel["estimates"]["crosstalk_ramp_pct"] * scale}
     return found

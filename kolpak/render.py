@@ -1,10 +1,9 @@
-import itertools
 import math
-import re
 from pathlib import Path
 
 import jinja2
 
+from . import extracted, netlist
 from .spec import headroom_drop
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -167,9 +166,7 @@ def train_values(spec, window):
     """Drive, charge windows and stop time of the train bench."""
     cathodic, anodic, flip = train_timing(spec, window)
     drive = channel_drive(cathodic + anodic) | {"phase": _pwl([(0, False), (flip, True)], "{vdd}")}
-    reconnect = spec["pulse"]["reconnect_ns"] * 1e-9
-    windows = {name: (slots[0]["isolate"], slots[-1]["reconnect"] + reconnect)
-               for name, slots in (("cathodic", cathodic), ("anodic", anodic))}
+    windows = {name: (slots[0]["isolate"], slots[-1]["sample"]) for name, slots in (("cathodic", cathodic), ("anodic", anodic))}
     return {"drive": drive, "windows": windows, "packets": len(cathodic), "step": 1e-9,
             "t_stop": anodic[-1]["sample"] + 50e-9}
 
@@ -201,8 +198,7 @@ def substrate_coupling(spec, estimates, sink_coupling):
     The bottom plates of C_S are kolpak's estimate. The sink's extracted coupling stands for its wiring, except on
     VDDI, whose junction to the substrate the isolbox element over the estimated well area carries instead.
     """
-    wiring = sum(value for net, value in sink_coupling.items() if net != "VDDI")
-    return {"bottom": estimates["c_bottom_pf"] * 1e-12, "wiring": wiring,
+    return {"bottom": estimates["c_bottom_pf"] * 1e-12, "wiring": extracted.wiring(sink_coupling),
             "tub": round(math.sqrt(spec["layout"]["tub_um2"]), 3)}
 
 
@@ -243,141 +239,10 @@ def two_channel_drive(slots):
     return {"a": channel_drive(slots), "b": channel_drive(slots, phase_high=True)}
 
 
-# terminals of the kit's devices, in the order of their subcircuit pins
-DEVICE_PINS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus"),
-               "rppd": ("1", "2", "bn")}
-CHANNEL_INSTANCES = ("xdut_a", "xdut_b")
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def _positional(words):
-    return [word for word in words if "=" not in word]
-
-
-def subcircuits(text):
-    """{cell: (ports, [(line, instance, nets, target)])} of a netlist of subcircuits, names in lower case.
-
-    Only subcircuit instances are accepted inside a subcircuit and nothing but subcircuits outside one, so that no
-    device of the channel goes unlisted.
-    """
-    cells, current, cards = {}, None, []
-    for number, line in enumerate(text.splitlines(), start=1):
-        card = line.strip()
-        if not card or card.startswith("*"):
-            continue
-        if card.startswith("+"):
-            if not cards:
-                raise NetlistError(f"line {number}: continuation with no card before it: {card!r}")
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + card[1:])
-        else:
-            cards.append((number, card))
-
-    for number, card in cards:
-        words = card.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            names = _positional(words[1:])
-            if current is not None or not names:
-                raise NetlistError(f"line {number}: unexpected .subckt: {card!r}")
-            current = names[0].lower()
-            if current in cells:
-                raise NetlistError(f"line {number}: cell {current} is defined twice")
-            cells[current] = ([name.lower() for name in names[1:]], [])
-        elif keyword == ".ends" and current is not None:
-            current = None
-        elif keyword.startswith("x") and current is not None and len(_positional(words[1:])) >= 2:
-            nets = _positional(words[1:])
-            cells[current][1].append((number, keyword, [net.lower() for net in nets[:-1]], nets[-1].lower()))
-        else:
-            raise NetlistError(f"line {number}: cannot read {card!r}" + ("" if current else " outside a subcircuit"))
-    if current is not None:
-        raise NetlistError(f"cell {current} has no .ends")
-    return cells
-
-
-def _ground(net):
-    # ngspice joins every net named GND to node 0 at any depth, whatever node the instance gives the port
-    return "0" if net in ("0", "gnd") else None
-
-
-def device_terminals(cells_text, bench, instances=CHANNEL_INSTANCES):
-    """[(device, {pin: node})] of every device under the bench's instances, with ngspice's flattened names.
-
-    An inner net of xpower in xdut_a is xdut_a.xpower.vmax, a port takes the net that the instance gives it, and
-    GND is 0.
-    """
-    cells = subcircuits(cells_text)
-    found = []
-
-    def expand(prefix, cell, ports, above):
-        for number, name, nets, target in cells[cell][1]:
-            nodes = [_ground(net) or ports.get(net) or f"{prefix}.{net}" for net in nets]
-            if target in DEVICE_PINS:
-                expected = len(DEVICE_PINS[target])
-            elif target in cells:
-                expected = len(cells[target][0])
-            else:
-                raise NetlistError(f"{cell}, line {number}: {name} is an instance of the unknown cell {target}")
-            if len(nodes) != expected:
-                raise NetlistError(f"{cell}, line {number}: {name} has {len(nodes)} nodes, {target} takes {expected}")
-            if target in DEVICE_PINS:
-                found.append((f"{prefix}.{name}", dict(zip(DEVICE_PINS[target], nodes))))
-            elif target in above:
-                raise NetlistError(f"{cell}, line {number}: {name} places {target} inside itself")
-            else:
-                expand(f"{prefix}.{name}", target, dict(zip(cells[target][0], nodes)), above + (target,))
-
-    for instance in instances:
-        lines = re.findall(rf"^{re.escape(instance)}\s+(.*)$", bench, re.M | re.I)
-        if len(lines) != 1:
-            raise NetlistError(f"the bench places instance {instance} {len(lines)} times, not once")
-        words = _positional(lines[0].split())
-        cell = words[-1].lower()
-        if cell not in cells:
-            raise NetlistError(f"instance {instance} is of the unknown cell {cell}")
-        nets = [_ground(word.lower()) or word.lower() for word in words[:-1]]
-        if len(nets) != len(cells[cell][0]):
-            raise NetlistError(f"instance {instance} has {len(nets)} nodes, {cell} takes {len(cells[cell][0])}")
-        expand(instance.lower(), cell, dict(zip(cells[cell][0], nets)), (cell,))
-    if not found:
-        raise NetlistError(f"no devices under {', '.join(instances)}")
-    return found
-
-
-def terminal_pairs(devices):
-    """Every pair of a device's terminals on two different nodes, once for each pair of nodes.
-
-    A pair of nodes is listed with the first device that joins them. Ground, if present, is the second node.
-    """
-    pairs = {}
-    for device, terminals in devices:
-        for (pin, node), (other_pin, other) in itertools.combinations(terminals.items(), 2):
-            if node == other:
-                continue
-            if node == "0":
-                pin, node, other_pin, other = other_pin, other, pin, node
-            pairs.setdefault(frozenset((node, other)), {"device": device, "pins": (pin, other_pin),
-                                                         "nodes": (node, other), "terminals": terminals})
-    return list(pairs.values())
-
-
-def rendered_cells(folder):
-    """The rendered netlists of the channel and its cells, as one text."""
-    folder = Path(folder)
-    paths = [folder / f"{cell}.spice" for cell in (*CELLS, "stim_channel")]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise FileNotFoundError(f"{', '.join(missing)} missing; run 'kolpak render'")
-    return "".join(path.read_text() for path in paths)
-
-
-def crosstalk_benches(spec, window, coupling, common, packets=CROSSTALK_PACKETS, cells=None):
+def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_PACKETS):
     """The crosstalk deck and its excursion case, which has EXCURSION_R_S on channel a.
 
-    cells is the channel's netlist with its cells; without it the netlists rendered into build are read.
+    cells is the channel's netlist with its cells, which the excursion case reads its devices from.
     """
     slots = channel_timing(spec, window, packets)
     spans = crosstalk_spans(spec, slots)
@@ -386,10 +251,8 @@ def crosstalk_benches(spec, window, coupling, common, packets=CROSSTALK_PACKETS,
     excursion = {**values, "bench": "excursion", "excursion": True, "r_s_a": EXCURSION_R_S}
 
     # the channel instances' nets are read back from a first rendering, so that they follow the template
-    if cells is None:
-        cells = rendered_cells(Path("build") / spec["block"])
     draft = render("benches/crosstalk.sp.j2", **excursion, pairs=[])
-    pairs = terminal_pairs(device_terminals(cells, draft))
+    pairs = netlist.terminal_pairs(netlist.device_terminals(cells, draft))
     return {
         "crosstalk.sp": render("benches/crosstalk.sp.j2", **values, bench="crosstalk", excursion=False,
                                r_s_a=common["r_s"]),
@@ -406,9 +269,8 @@ def bench_common(spec):
 def channel_benches(spec, window, coupling=None, cells=None):
     """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds.
 
-    The benches of two channels and of the isolation need coupling, from substrate_coupling, and are left out
-    without it. cells is the channel's netlist with its cells, which the excursion case reads its devices from;
-    without it the netlists rendered into build are read.
+    The benches of two channels and of the isolation need coupling, from substrate_coupling, and cells, the
+    channel's netlist with its cells; they are left out without coupling.
     """
     pulse = spec["pulse"]
     common = bench_common(spec)
@@ -416,7 +278,7 @@ def channel_benches(spec, window, coupling=None, cells=None):
     first, last = _packet_span(one[0])
     stop = one[0]["sample"] + 100e-9
     train = channel_timing(spec, window, DROOP_PACKETS)
-    windows = [(slot["isolate"], slot["reconnect"] + pulse["reconnect_ns"] * 1e-9) for slot in train]
+    windows = [(slot["isolate"], slot["sample"]) for slot in train]
     benches = {
         "packet.sp": render("benches/packet.sp.j2", **common, drive=channel_drive(one, track_low="{vdd*track}"),
                             step=1e-9, t_stop=stop, t_from=first, t_to=last),
@@ -428,7 +290,9 @@ def channel_benches(spec, window, coupling=None, cells=None):
         "train.sp": render("benches/train.sp.j2", **common, **train_values(spec, window)),
     }
     if coupling is not None:
-        benches |= crosstalk_benches(spec, window, coupling, common, cells=cells)
+        if cells is None:
+            raise ValueError("the benches of two channels need the channel's netlist with its cells")
+        benches |= crosstalk_benches(spec, window, coupling, common, cells)
         benches["isolation.sp"] = render("benches/isolation.sp.j2", **common, coupling=coupling)
     return benches
 

@@ -187,15 +187,15 @@ def two_channel_train(channel, window, coupling, packets):
     deck = with_title(deck, f"* two-channel train: a and b in opposite phases, {packets} cathodic and {packets} "
                             "anodic packets each, joined by the tissue path")
     reconnect = channel["pulse"]["reconnect_ns"] * 1e-9
-    windows = [(part[0]["isolate"], part[-1]["reconnect"] + reconnect) for part in (cathodic, anodic)]
+    windows = [(part[0]["isolate"], part[-1]["sample"]) for part in (cathodic, anodic)]
     extra = charge_lines(spans["whole"][1], windows) + probe_lines(probe_times(slots, spans, reconnect))
     return before_endc(deck, extra), [slot["reconnect"] for slot in slots]
 
 
-def offset_crosstalk(channel, window, coupling, offset):
+def offset_crosstalk(channel, window, coupling, cells, offset):
     slots = render.channel_timing(channel, window, render.CROSSTALK_PACKETS)
     spans = render.crosstalk_spans(channel, slots)
-    deck = render.crosstalk_benches(channel, window, coupling, render.bench_common(channel))["crosstalk.sp"]
+    deck = render.crosstalk_benches(channel, window, coupling, render.bench_common(channel), cells)["crosstalk.sp"]
     deck = with_title(with_offset(deck, offset), f"* crosstalk: channels a (cathodic) and b (anodic), "
                                                  f"{render.CROSSTALK_PACKETS} packets each, {offset:g} V on the C_dl of a")
     reconnect = channel["pulse"]["reconnect_ns"] * 1e-9
@@ -208,7 +208,7 @@ def one_channel_train(channel, window, packets, step_max=render.STEP_MAX):
     return render.render("benches/train.sp.j2", **common, **render.train_values(changed, window))
 
 
-def cases(channel, window, coupling, groups):
+def cases(channel, window, coupling, cells, groups):
     """(group, name, deck, corner, reconnect times) of every run, in the order they start."""
     tt, slow, fast = stimulator.signoff_like_corners(channel)
     found = []
@@ -218,7 +218,7 @@ def cases(channel, window, coupling, groups):
         found.append(("s1", f"s1_{packets}_tt", deck, tt, marks))
     if "offset" in groups:
         for offset, corner in [(offset, tt) for offset in OFFSETS] + [(OFFSETS[-1], slow), (OFFSETS[-1], fast)]:
-            deck, marks = offset_crosstalk(channel, window, coupling, offset)
+            deck, marks = offset_crosstalk(channel, window, coupling, cells, offset)
             found.append(("offset", f"offset_{offset:g}v_{corner.name}", deck, corner, marks))
     if "train" in groups:
         # the deck of 20 packets stopped with "timestep too small" at a bridge opening of the anodic phase at the
@@ -300,7 +300,7 @@ def main(folder, groups=GROUPS):
     failures = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {}
-        for group, name, deck, corner, marks in cases(channel, window, coupling, groups):
+        for group, name, deck, corner, marks in cases(channel, window, coupling, cells, groups):
             text, files = predict.standalone(deck, cells, corner)
             run = batch.Run(name, text, files=files)
             futures[pool.submit(timed, run, folder / name, TIMEOUT[group])] = (group, name, marks)

@@ -185,8 +185,9 @@ def test_two_channel_train_runs_b_in_the_opposite_phase_throughout():
 
 
 def test_offset_deck_keeps_the_crosstalk_bench_and_adds_the_source():
-    bench = render.crosstalk_benches(CHANNEL, WINDOW, COUPLING, render.bench_common(CHANNEL))["crosstalk.sp"]
-    deck, marks = study.offset_crosstalk(CHANNEL, WINDOW, COUPLING, 0.65)
+    cells = (ROOT / "tests" / "cases" / "device_voltage" / "cells.spice").read_text()
+    bench = render.crosstalk_benches(CHANNEL, WINDOW, COUPLING, render.bench_common(CHANNEL), cells)["crosstalk.sp"]
+    deck, marks = study.offset_crosstalk(CHANNEL, WINDOW, COUPLING, cells, 0.65)
     assert len(marks) == render.CROSSTALK_PACKETS
     assert "0.65 V on the C_dl of a" in deck.splitlines()[0]
     kept = [line for line in bench.splitlines()[1:] if not line.startswith("cdl_a ")]

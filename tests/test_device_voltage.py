@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kolpak import batch, render, spec
+from kolpak import batch, netlist, predict, render, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -38,20 +38,20 @@ def excursion_deck(cells=CELLS):
 # device list
 
 def test_devices_of_a_written_netlist():
-    assert render.device_terminals(CELLS, BENCH) == written("a") + written("b")
-    assert render.device_terminals(CELLS, BENCH, ("xdut_b",)) == written("b")
+    assert netlist.device_terminals(CELLS, BENCH) == written("a") + written("b")
+    assert netlist.device_terminals(CELLS, BENCH, ("xdut_b",)) == written("b")
 
 
 def test_gnd_is_node_0_whatever_net_the_instance_gives():
     """xdut_b's GND port is on net sub, but ngspice grounds every net named GND."""
-    sources = [terminals["s"] for device, terminals in render.device_terminals(CELLS, BENCH, ("xdut_b",))
+    sources = [terminals["s"] for device, terminals in netlist.device_terminals(CELLS, BENCH, ("xdut_b",))
                if device.endswith(".xn")]
     assert sources == ["0"]
 
 
 def test_pairs_of_a_written_netlist():
     found = [(pair["device"], pair["pins"], pair["nodes"])
-             for pair in render.terminal_pairs(render.device_terminals(CELLS, BENCH, ("xdut_a",)))]
+             for pair in netlist.terminal_pairs(netlist.device_terminals(CELLS, BENCH, ("xdut_a",)))]
     n, p, r = "xdut_a.xsw.xn", "xdut_a.xsw.xp", "xdut_a.xsw.xr"
     assert found == [
         (n, ("d", "g"), ("e1_a", "xdut_a.mid")),
@@ -72,18 +72,18 @@ def test_pairs_of_a_written_netlist():
 def test_a_shared_pair_names_the_first_device_in_either_order(first, second):
     devices = [("xone", {"d": "x", "g": "y", "s": "0", "b": "0"}), ("xtwo", {"plus": "y", "minus": "x"})]
     ordered = [devices[first], devices[second]]
-    shared = [pair for pair in render.terminal_pairs(ordered) if set(pair["nodes"]) == {"x", "y"}]
+    shared = [pair for pair in netlist.terminal_pairs(ordered) if set(pair["nodes"]) == {"x", "y"}]
     assert [pair["device"] for pair in shared] == [ordered[0][0]]
 
 
 def test_every_device_of_the_rendered_channel_is_listed_once_for_each_channel():
-    cells = render.rendered_cells(BUILD)
+    cells = predict.cells_text(BUILD)
     kit = []
     for line in cells.splitlines():
         words = [word for word in line.split() if "=" not in word]
-        if words and words[0][0] in "xX" and words[-1] in render.DEVICE_PINS:
+        if words and words[0][0] in "xX" and words[-1] in netlist.DEVICE_PINS:
             kit.append(words[0].lower())
-    devices = render.device_terminals(cells, BENCH)
+    devices = netlist.device_terminals(cells, BENCH)
     for channel in ("a", "b"):
         names = sorted(name.rsplit(".", 1)[1] for name, _ in devices if name.startswith(f"xdut_{channel}."))
         assert names == sorted(kit)
@@ -106,8 +106,8 @@ def test_every_device_of_the_rendered_channel_is_listed_once_for_each_channel():
 def test_garbled_or_unknown_lines_are_refused_by_name(edit, message):
     old, new = edit
     assert old in CELLS
-    with pytest.raises(render.NetlistError, match=message):
-        render.device_terminals(CELLS.replace(old, new, 1), BENCH)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.device_terminals(CELLS.replace(old, new, 1), BENCH)
 
 
 @pytest.mark.parametrize("bench, message", [
@@ -117,20 +117,14 @@ def test_garbled_or_unknown_lines_are_refused_by_name(edit, message):
     (BENCH.replace("e1_a e2_a", "e1_a"), r"instance xdut_a has 12 nodes, stim_channel takes 13"),
 ])
 def test_bench_instances_are_checked(bench, message):
-    with pytest.raises(render.NetlistError, match=message):
-        render.device_terminals(CELLS, bench)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.device_terminals(CELLS, bench)
 
 
 def test_an_empty_list_is_refused():
-    with pytest.raises(render.NetlistError, match="no devices under xdut_a, xdut_b"):
-        render.device_terminals(".subckt stim_channel " + " ".join(f"p{index}" for index in range(13)) + "\n.ends\n",
+    with pytest.raises(netlist.NetlistError, match="no devices under xdut_a, xdut_b"):
+        netlist.device_terminals(".subckt stim_channel " + " ".join(f"p{index}" for index in range(13)) + "\n.ends\n",
                                 BENCH)
-
-
-def test_missing_rendered_cells_are_named(tmp_path):
-    (tmp_path / "stim_sink.spice").write_text(CELLS)
-    with pytest.raises(FileNotFoundError, match="stim_ramp.spice"):
-        render.rendered_cells(tmp_path)
 
 
 # rendered decks
@@ -140,7 +134,7 @@ def test_only_the_excursion_deck_measures_device_voltages():
     assert "device_v" not in decks["crosstalk.sp"]
     deck = decks["excursion.sp"]
     differences = re.findall(r"^let device_v_pair = vecmax\(abs\((.*)\)\*inside\)$", deck, re.M)
-    pairs = render.terminal_pairs(render.device_terminals(CELLS, deck))
+    pairs = netlist.terminal_pairs(netlist.device_terminals(CELLS, deck))
     assert len(differences) == len(pairs) == 22
     assert differences[1] == "v(e1_a)" and differences[0] == "v(e1_a) - v(xdut_a.mid)"
     assert differences[-1] == "v(xdut_b.xsw.knot) - v(gndi_port_b)"
@@ -150,7 +144,7 @@ def test_only_the_excursion_deck_measures_device_voltages():
 
 
 def test_deck_refuses_an_unknown_device():
-    with pytest.raises(render.NetlistError, match="unknown cell rppd_hv"):
+    with pytest.raises(netlist.NetlistError, match="unknown cell rppd_hv"):
         excursion_deck(CELLS.replace("rppd w=", "rppd_hv w="))
 
 

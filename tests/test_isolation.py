@@ -238,7 +238,7 @@ def built():
 @pytest.mark.ngspice
 def test_sink_wells_against_extraction(tmp_path):
     sizes, _ = built()
-    found = junctions.sink_wells(sizes, EXTRACTED, TT, tmp_path)
+    found = junctions.sink_wells(sizes, extracted.coupling(EXTRACTED), TT, tmp_path)
     tub = found["tub"]
     assert found["extracted"] == extracted.coupling(EXTRACTED)["VDDI"]
     assert found["model"] == pytest.approx(hand_capacitance(tub.area_um2, tub.perimeter_um, TT.vdd), rel=0.03)
@@ -272,7 +272,7 @@ def test_isolation_bench_only_with_coupling():
     sizes, coupling = built()
     window = sizes["stim_channel"]["window"]
     assert "isolation.sp" not in render.channel_benches(CHANNEL, window)
-    deck = render.channel_benches(CHANNEL, window, coupling)["isolation.sp"]
+    deck = render.channel_benches(CHANNEL, window, coupling, predict.cells_text(BUILD))["isolation.sp"]
     assert deck == bench(coupling)
     assert deck.splitlines()[0].startswith("* isolation:")
     assert "lbias_vddi vddi vddh 100" in deck and "lbias_gndi gndi 0 100" in deck
@@ -375,7 +375,7 @@ def power_parts(values):
 @pytest.mark.ngspice
 def test_isolation_prediction_within_3_db_of_the_bench(tmp_path):
     sizes, coupling = built()
-    deck = render.channel_benches(CHANNEL, sizes["stim_channel"]["window"], coupling)["isolation.sp"]
+    deck = render.channel_benches(CHANNEL, sizes["stim_channel"]["window"], coupling, predict.cells_text(BUILD))["isolation.sp"]
     probe = POWER_PROBE % {"libs": "\n".join(TT.lib_lines()), "temp": TT.temp, "vdd": TT.vdd,
                            "iref": CHANNEL["pulse"]["iref_ua"] * 1e-6}
     probe_files = {"stim_power.spice": (BUILD / "stim_power.spice").read_text()}

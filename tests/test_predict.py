@@ -128,12 +128,13 @@ def test_crosstalk_prediction_against_the_crosstalk_bench(tmp_path):
     found = sizes()
     window, coupling, sink_coupling = coupled_window(found)
     common = render.bench_common(CHANNEL)
-    deck = render.crosstalk_benches(CHANNEL, window, coupling, common, packets=1)["crosstalk.sp"]
+    cells = predict.cells_text(BUILD)
+    deck = render.crosstalk_benches(CHANNEL, window, coupling, common, cells, packets=1)["crosstalk.sp"]
     deck = deck.replace("\n.endc", "\nwrdata packet.txt i(vea)\n.endc")
     slots = render.channel_timing(CHANNEL, window, 1)
     ramps = render.crosstalk_spans(CHANNEL, slots)["ramp"]
 
-    text, files = predict.standalone(deck, predict.cells_text(BUILD), corners.Corner("tt", 3.3, 27.0, name="tt"))
+    text, files = predict.standalone(deck, cells, corners.Corner("tt", 3.3, 27.0, name="tt"))
     result = batch.run_one(batch.Run("crosstalk_one", text, files=files, expect=("crosstalk_ramp_pct",)),
                            tmp_path / "crosstalk_one", timeout=900)
     data = np.loadtxt(result.folder / "packet.txt")
