@@ -4,9 +4,9 @@ PYTHON ?= python3
 SPEC := specs/stim_channel.toml
 OUT := build/stim_channel
 DEPS := build/.deps
-EXTRACTED := build/extracted/stim_sink.spice
+EXTRACTED := build/extracted/stim_channel.spice
 
-.PHONY: all size render layout coupled predict test pytest signoff pending clean
+.PHONY: all size render layout guard-ring coupled predict test pytest signoff pending clean
 
 all: layout coupled predict
 
@@ -22,13 +22,17 @@ render: $(OUT)/stim_channel.spice
 $(OUT)/stim_channel.spice: $(OUT)/sizes.json $(wildcard templates/*.j2 templates/benches/*.j2)
 	$(PYTHON) -m kolpak render $(SPEC)
 
-layout: $(OUT)/stim_sink.gds
-$(OUT)/stim_sink.gds: $(OUT)/stim_channel.spice $(wildcard kolpak/layout/*.py templates/layout/*.j2)
+# the channel's cells are built first, into the same folder
+layout: $(OUT)/stim_channel.gds
+$(OUT)/stim_channel.gds: $(OUT)/stim_channel.spice $(wildcard kolpak/layout/*.py)
 	$(PYTHON) -m kolpak layout $(SPEC)
 
-# benches of two channels and of the isolation carry the sink's extracted coupling to the substrate
-$(EXTRACTED): $(OUT)/stim_sink.gds
-	signoff extract signoff/stim_channel.toml stim_sink
+guard-ring: $(OUT)/stim_channel.gds
+	$(PYTHON) -m kolpak.guard_ring $(OUT)/stim_channel.gds --cell stim_channel
+
+# benches of two channels and of the isolation add the well junction that the channel's extraction lacks
+$(EXTRACTED): $(OUT)/stim_channel.gds
+	signoff extract signoff/stim_channel.toml stim_channel
 
 coupled: $(OUT)/benches/coupled.stamp
 $(OUT)/benches/coupled.stamp: $(EXTRACTED) $(OUT)/stim_channel.spice
@@ -49,7 +53,7 @@ pytest: all
 signoff: all
 	signoff run signoff/stim_channel.toml
 
-test: pending pytest signoff
+test: pending pytest guard-ring signoff
 
 clean:
 	rm -rf build

@@ -7,9 +7,8 @@ way. Its global section sits on ``VDDH`` and ``GND``, its isolated section on ``
 sizing rules and the packet sequence are those of the stimulator paper (Sections II and III), as kolpak
 applies them from ``specs/stim_channel.toml``.
 
-The channel ``stim_channel`` is a schematic of four cells and the storage capacitor ``C_S``. Only ``stim_sink``
-is laid out so far, so the channel's rows are judged on its schematic and stay in ``signoff/pending`` until the
-channel's layout exists.
+The channel ``stim_channel`` is four cells and the storage capacitor ``C_S``. The whole channel is laid out
+(Channel layout), and sign-off judges its rows on the netlist that it extracts from the layout with resistance.
 
 .. list-table::
    :header-rows: 1
@@ -373,32 +372,89 @@ isolated section (the sink's dump and bias currents and the ramp generator, 127.
 by the ramp probe) plus the bridge's, times the isolated window, over ``budget.droop_v/margin.droop``, at cap
 ``bcs`` (third review T3).
 
-``C_sub`` is the capacitance from every isolated net to ``VDDH`` and ``GND``. Until the channel is laid out it
-is the sink's extracted part plus kolpak's estimate of the rest:
+``C_sub`` is the capacitance from every isolated net to ``VDDH`` and ``GND``. kolpak sizes the channel against
+its own estimate of it:
 
 * the bottom plates of ``C_S`` (7.782 aF/um2, the largest of the kit's Magic extraction styles, over the plate
   plus 0.65 um of metal5 each side);
 * the power section off and the isolated wells, simulated by ``templates/probes/csub_probe.sp.j2`` with the
-  isolated nets moved together by 1 V at 1 MHz, the wells as one ``isolbox`` of ``layout.tub_um2`` (6000 um2);
-* the sink's wiring, read from its extracted netlist by ``kolpak/extracted.py`` (every capacitor between an
-  isolated net and ``GND``, ``VDDH`` or the substrate), leaving out ``VDDI``, whose junction the ``isolbox``
-  carries.
+  isolated nets moved together by 1 V at 1 MHz, the wells as one ``isolbox`` of ``layout.tub_um2`` (6000 um2).
 
-``kolpak/junctions.py`` computes a well's junction from its drawn nBuLay and n-well outline with the kit's
-``isolbox`` model, reverse biased by the supply, and holds it against what extraction carries between the same
-nets. ``kolpak predict`` prints both for the sink's tub (2234 um2, 197.5 um of perimeter, read from the layout
-writer): the model gives 120.8, 119.5 and 112.9 fF at tt, slow and fast, and extraction carries 5.4 fF from
-``VDDI`` to the substrate, so the model stands in for it. The benches of two channels and of the isolation add to each channel what its
-schematic lacks (``templates/benches/coupling.sp.j2``): the bottom plates and the sink's wiring from ``GNDI`` to
-``GND``, and the ``isolbox`` of ``layout.tub_um2`` between ``GNDI``, ``VDDI`` and ``GND``. ``kolpak render
---extracted`` and ``kolpak predict --extracted`` take the sink's extracted netlist, which ``make`` writes with
-``signoff extract``. ``C_P`` is the series combination of two channels' ``C_sub``.
+Once the channel is laid out, ``C_sub`` is read from its extraction, and the benches add only the well junction
+that extraction lacks (see C_sub after extraction). ``C_P`` is the series combination of two channels'
+``C_sub``.
 
 ``C_S``, ``C_sub``, ``C_P``, ``cramp`` and the ramp's tail depend on each other. kolpak measures the ramp once
 with a trial ``cramp``, then iterates: ``C_P`` sets ``cramp`` by the ramp rule (the slope taken to scale with
 ``1/cramp``, aiming 5 % inside the rule), the tail and the delays scale with ``cramp``, the window sets ``C_S``,
 and ``C_S`` sets ``C_sub``. Once it has settled, the ramp is probed again at the solved ``cramp`` at all 20
 crossings; the window and ``C_S`` are taken from that probe, and the rule must hold there without a tolerance.
+
+Channel layout
+--------------
+
+``kolpak layout`` draws the whole channel from the rendered netlists and Magic builds it in batch, the cells
+first and the channel last. The writers read every device, its size and its nets from
+``build/stim_channel/<cell>.spice`` through ``kolpak/layout/table.py``, the same file that LVS compares
+against, and hold what they drew against it before Magic runs: a finger on a wrong net, a device drawn that the
+netlist lacks, a device left out or a port label that differs from the netlist's ports stops the build with the
+device or port named. The design-rule values that the writers use are in ``kolpak/layout/rules.py`` under the
+names of the kit's rules. Magic's GDS output lacks EXTBlock over ``rppd`` bodies, so ``kolpak/layout/marks.py``
+adds it over each body's salicide block after Magic has written the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - where
+     - drawn by
+   * - ``stim_sink``
+     - isolated
+     - ``kolpak/layout/sink.py``, as the sink was drawn before, in its own tub
+   * - ``stim_ramp``, ``stim_bridge``
+     - isolated
+     - ``kolpak/layout/block.py``: NMOS and ``rppd`` in one tub on ``GNDI`` ringed on ``VDDI``, PMOS in an
+       n-well on ``VDDI``, the bridge's MIM capacitors in a band above
+   * - gate part of ``C_S``
+     - isolated
+     - the same writer, 8 fingers 158 um tall in a tub of their own beside the plates, turned over so
+       that its ports face the buses
+   * - plates of ``C_S``
+     - isolated
+     - ``kolpak/layout/channel.py``, 28 plates of 75 um in a grid below the buses, strapped on Metal5 and
+       TopMetal1
+   * - ``stim_power``
+     - global
+     - ``kolpak/layout/block.py``, one band for each body net: the substrate on ``GND``, an n-well for each
+       PMOS body, and a tub ringed on ``VDDH`` for each NMOS body other than ``GND``
+
+The generic writer places each band's devices in rows over contacted tap strips on the band's body net. Every
+device's fingers are chained so that neighbours share a diffusion, and a device's units are drawn as fingers of
+about 20 um, because each finger is one device of the extracted netlist that every bench evaluates. Every net
+of a row rises to one Metal2 track above it, every net of the block has a Metal3 spine (three for the supplies
+and the electrode nets), and the ports' spines run down to the block's lower edge. In the channel the spines
+of every block meet Metal4 buses, one for each channel net, between the row of isolated blocks above and
+``C_S`` below; ``GNDI`` and ``VDDI`` are 10 um wide and lie next to ``C_S``, whose bottom and top plates reach
+them with Metal5 and TopMetal1 tabs and via arrays. The channel's ports are labelled on their buses.
+
+The isolated section (sink, ramp, bridge, both parts of ``C_S`` and the buses) lies inside a closed p+ ring on
+``GND``, 2 um wide and contacted all round, which meets the ``GND`` bus where the bus crosses it. Each isolated
+tub has its own closed n-well ring over the edge of its nBuLay, contacted on ``VDDI``; the plan's single shared
+p-well became three tubs on the same nets (sink, ramp and bridge, and the gate part of ``C_S``), because the
+sink keeps its own layout. The power switches, ``S_REF`` and its dummy load lie outside the ring.
+
+``C_S`` is 28 MIM plates (236 pF nominal) and 60 units of HV NMOS gate capacitance (117 pF at tt), because the
+kit's DRC deck limits the MIM area of a chip to 174800 um2 (MIM.gR) and 39 plates had needed 217040 um2. The
+channel's MIM area is now 164979 um2. The gate part's tub adds its junction to ``C_sub``, which is why the
+isolation row moved further from its limit (Channel results).
+
+The guard-ring check (``python3 -m kolpak.guard_ring``, run by ``make test``) reads the channel's GDS with
+KLayout and the kit's layer table. It traces nets from the text labels through the contacts and vias, and
+requires around every nBuLay whose p-well is tapped on ``GNDI`` a closed n-well ring at least 1.54 um wide
+(twice NW.e1 plus a contacted tie) with contacts on ``VDDI`` on every side, and around all of them and every
+n-well on ``VDDI`` a closed p+ ring at least 0.30 um wide (Cnt.a plus twice Cnt.c) with contacts on ``GND`` on
+every side. It fails on a missing side, a gap, a ring one grid step too narrow, a side without contacts,
+contacts on another net, and a missing or unreadable GDS.
 
 Sizing results
 --------------
@@ -444,8 +500,6 @@ From ``python3 -m kolpak size specs/stim_channel.toml`` at the commit of this do
 ``C_sub`` comes to 2.13 pF (1.75 pF of bottom plates and 0.38 pF from the power section and the wells, worst at
 slow), ``C_P`` to 1.07 pF, and the channel's predicted isolation to -37.5 dB, which ``kolpak size`` marks as a
 predicted miss. It predicts 2.5 % of crosstalk for the packet ramps, half the row as the ramp rule intends.
-``kolpak predict`` adds the sink's extracted wiring (0.039 pF), which brings ``C_sub`` to 2.169 pF and the
-isolation to -37.3 dB.
 
 The fixed point lands well above the plan's indicative 150 to 175 pF. The quiescent current is 28 % above the
 sink's 100 uA, and the window is about 1.04 us: the ramp's tail (330 ns from ``PKT`` falling to 1 % of the
@@ -453,6 +507,85 @@ current at the slowest crossing, most of it the fall from the upper clamp to the
 bridge's connect and open (120 ns and 86 ns). ``C_sub`` is 2.1 pF against the 1.0 pF budget, and kolpak
 predicts -37.5 dB of isolation against the -40 dB row. That miss is printed by ``kolpak size``, and the isolation
 bench confirms it (Channel results).
+
+C_sub after extraction
+----------------------
+
+Once the channel is laid out, ``C_sub`` is read from its extracted netlist (``signoff extract
+signoff/stim_channel.toml stim_channel``), which carries the wiring and the bottom plates of ``C_S``.
+``kolpak/extracted.py`` sorts the netlist's nets into the two sections by the rendered ``stim_channel``. The
+power section's instance and its inner nets are global, as are ``VDDH``, ``GND`` and the substrate. Every net
+that an isolated cell or ``C_S`` touches is isolated, and so are the isolated cells' inner nets. ``C_sub`` as
+extracted is the sum of the capacitors between the two sections. A net of neither section is refused, unless it
+reaches no device, because such floating metal couples only in series (four pieces at the figures below, 3 fF
+in series).
+
+The kit's Magic rules give no capacitance from a well to the substrate (``ihp-sg13g2-extract.tech`` leaves the
+well values to be found), so the extracted capacitance of ``VDDI`` is its wiring alone. ``kolpak/junctions.py``
+takes the wells from the drawn channel instead. Every nBuLay and n-well shape is grouped into wells that overlap
+or share an edge, and a well inside the guard ring's inner edge is on ``VDDI``, while one outside belongs to the
+power section and is not part of ``C_sub``. The junction of each ``VDDI`` well to the substrate is computed with
+the ``isolbox`` model from its area and perimeter, reverse biased by the corner's supply. The benches of two
+channels and of the isolation add to each channel the sum over the wells less what extraction carries on
+``VDDI``, and nothing where extraction carries more (``templates/benches/coupling.sp.j2``). The element is one
+``isolbox`` over the wells' summed area and perimeter with its p-well tied to its n-well, and its ``mf`` is the
+largest share over tt, slow and fast, so that it adds at least the missing junction at each. Note that the
+wiring of ``VDDI`` is counted against the junction, so the benches and the prediction can be short of
+``C_sub`` by up to that wiring. Decks rendered this way also run on the schematic (``signoff sim ...
+--schematic``), where they lack the wiring and the bottom plates.
+
+``kolpak predict`` adds the capacitance of the power section's devices, which the extracted netlist holds in
+their models rather than in its capacitors. It is taken from the sizing, as ``c_fixed_pf`` less the ``isolbox``
+junction of ``layout.tub_um2`` that ``c_fixed_pf`` includes. Its isolation and crosstalk predictions use the
+extracted ``C_sub``, the added junction and that part, at each corner, and report the corner with the largest
+``C_sub``.
+
+.. list-table:: ``C_sub`` of one channel, pF
+   :header-rows: 1
+
+   * - part
+     - kolpak's estimate
+     - after extraction
+   * - bottom plates of ``C_S``
+     - 1.269
+     - 1.397 (all of ``GNDI``)
+   * - wiring of the other isolated nets
+     - not estimated
+     - 0.133
+   * - wells as extracted
+     - not estimated
+     - 0.441 (all of ``VDDI``)
+   * - wells by ``isolbox``
+     - 1.590
+     - 2.993
+   * - wells added by the benches
+     - none
+     - 2.553
+   * - power section's devices
+     - 0.131
+     - 0.131
+   * - total
+     - 2.989
+     - 4.654
+
+The estimate is that of ``python3 -m kolpak size specs/stim_channel.toml``, whose wells are an ``isolbox`` of
+6000 um2 (0.252 pF at slow, the corner of its power section) and the tub of the gate part of ``C_S``, taken as
+39879 um2 (1.339 pF at tt, printed by ``kolpak size``). The extracted rows are from ``signoff extract
+signoff/stim_channel.toml stim_channel``. ``python3 -m kolpak predict specs/stim_channel.toml --extracted
+build/extracted/stim_channel.spice`` printed every figure of the table at tt, and a ``C_sub`` of 4.58 pF at slow
+and 4.43 pF at fast. The drawn wells are six wells on ``VDDI`` of 72951 um2 and 3354 um in all, and the gate
+part's tub alone is 44473 um2 (1.501 pF at tt, in the wells run that ``kolpak predict`` leaves in
+``build/stim_channel/wells``). ``kolpak render --extracted`` set the bench element's ``mf`` to 0.857, the
+share at tt.
+
+The drawn wells carry almost twice the estimate. The sink, the ramp and the bridge with their PMOS n-wells hold
+28478 um2 (1.49 pF) against the 6000 um2 of ``layout.tub_um2``, and ``C_sub`` is 4.65 pF against the 1.0 pF
+budget. The predicted isolation is -30.7 dB at tt, and the isolation bench on the extracted netlist reads
+-31.07 dB at tt (``tests/test_isolation.py``, standalone with that netlist). The crosstalk prediction for the
+packet ramps reads 3.19 % against 3.18 % of the one-packet bench on the extracted netlist at tt
+(``tests/test_predict.py``). ``signoff sim signoff/stim_channel.toml isolation --corner tt`` gave no figure,
+because ngspice found no operating point with the KLU solver that sign-off sets, with or without the well
+element. The same deck with ``.options sparse`` reached it and gave -31.07 dB.
 
 Channel benches
 ---------------

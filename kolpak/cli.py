@@ -49,20 +49,31 @@ def size(arguments):
     print(f"wrote {path}")
 
 
+def _extracted_wells(channel, folder, arguments):
+    """The channel's extracted coupling to the global nets and its drawn wells against it at each corner."""
+    from . import junctions
+
+    cell = channel["block"]
+    schematic = folder / f"{cell}.spice"
+    if not schematic.is_file():
+        raise SystemExit(f"kolpak: {schematic} is missing; run 'kolpak render' first")
+    coupling = extracted.coupling(arguments.extracted, sections=extracted.sections(schematic.read_text(), cell))
+    tubs = junctions.isolated_tubs(junctions.channel_wells(folder, cell))
+    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(channel),
+                                               folder / "wells", arguments.jobs)
+    return coupling, wells
+
+
 def render_views(arguments):
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
     sizes = _read_sizes(channel["block"])
     netlists = {cell: render.cell_netlist(cell, _devices(sizes, cell)) for cell in render.CELLS}
-    netlists["stim_channel"] = render.channel_netlist(_devices(sizes, "stim_channel")["cs"])
+    netlists["stim_channel"] = render.channel_netlist(_devices(sizes, "stim_channel"))
     written = [render.write(folder / f"{cell}.spice", text) for cell, text in netlists.items()]
     coupling = None
     if arguments.extracted:
-        try:
-            sink_coupling = extracted.coupling(arguments.extracted)
-            coupling = render.substrate_coupling(channel, sizes["stim_channel"]["estimates"], sink_coupling)
-        except KeyError:
-            raise SystemExit("kolpak: the sizes have no stim_channel estimates; run 'kolpak size' again") from None
+        coupling = render.substrate_coupling(_extracted_wells(channel, folder, arguments)[1])
     benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes), coupling, "".join(netlists.values()))
     for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
@@ -74,8 +85,7 @@ def layout(arguments):
     from .layout import build_cell
 
     channel = spec.load(arguments.spec)
-    sizes = _read_sizes(channel["block"])
-    path = build_cell("stim_sink", sizes, BUILD / channel["block"])
+    path = build_cell(channel["block"], BUILD / channel["block"])
     print(f"wrote {path}")
 
 
@@ -84,14 +94,24 @@ def predict_figures(arguments):
 
     channel = spec.load(arguments.spec)
     folder = BUILD / channel["block"]
-    found = predict.predictions(channel, _read_sizes(channel["block"]), folder, extracted.coupling(arguments.extracted))
+    sizes = _read_sizes(channel["block"])
+    coupling, wells = _extracted_wells(channel, folder, arguments)
+    try:
+        found = predict.predictions(channel, sizes, folder, coupling, wells, arguments.jobs)
+    except KeyError as error:
+        raise SystemExit(f"kolpak: the sizes have no stim_channel {error}; run 'kolpak size' again") from None
+    estimate, parts = found["estimate"], found["extracted"]
+    print(f"C_sub estimated {estimate['c_sub_pf']:.3f} pF: bottom plates {estimate['bottom_pf']:.3f} pF, power section "
+          f"{estimate['power_pf']:.3f} pF, wells by isolbox {estimate['wells_pf']:.3f} pF")
+    print(f"C_sub extracted {parts['c_sub_pf']:.3f} pF: GNDI {parts['gndi_pf']:.3f} pF, VDDI {parts['vddi_pf']:.3f} pF, "
+          f"other isolated nets {parts['other_pf']:.3f} pF")
     for name, value in found["corners"].items():
         print(f"{name:<5} droop {value['droop_v']:.3f} V, recharge deficit {value['recharge_deficit_mv']:.2f} mV, "
-              f"sink's well junction {value['sink_well_ff']:.1f} fF by isolbox against "
-              f"{value['sink_well_extracted_ff']:.2f} fF extracted")
-    print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF with {found['c_sink_pf']:.3f} pF of the "
-          f"sink's extracted wiring, isolation {found['isolation_db']:.1f} dB, "
-          f"crosstalk of the packet ramps {found['crosstalk_ramp_pct']:.2f} %")
+              f"wells {value['wells_ff']:.1f} fF by isolbox against {value['wells_extracted_ff']:.1f} fF extracted on VDDI, "
+              f"{value['wells_added_ff']:.1f} fF added, C_sub {value['c_sub_pf']:.3f} pF, isolation "
+              f"{value['isolation_db']:.1f} dB, crosstalk of the packet ramps {value['crosstalk_ramp_pct']:.2f} %")
+    print(f"C_S {found['storage_pf']:.1f} pF, C_sub {found['c_sub_pf']:.3f} pF at {found['c_sub_corner']}, isolation "
+          f"{found['isolation_db']:.1f} dB, crosstalk of the packet ramps {found['crosstalk_ramp_pct']:.2f} %")
     path = render.write(folder / "predictions.json", json.dumps(found, indent=1) + "\n")
     print(f"wrote {path}")
 
@@ -107,11 +127,11 @@ def main(argv=None):
         command.add_argument("spec", help="the block's specification, e.g. specs/stim_channel.toml")
         command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable cores)")
         if name == "render":
-            command.add_argument("--extracted", help="the sink's extracted netlist; adds the benches of two channels "
-                                                     "and of the isolation, which carry its substrate coupling")
+            command.add_argument("--extracted", help="the channel's extracted netlist; adds the benches of two channels "
+                                                     "and of the isolation, with the well junction that it lacks")
         if name == "predict":
             command.add_argument("--extracted", required=True,
-                                 help="the sink's extracted netlist, whose coupling C_sub includes")
+                                 help="the channel's extracted netlist, from which C_sub is read")
         command.set_defaults(action=action)
     arguments = parser.parse_args(argv)
     try:

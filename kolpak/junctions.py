@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import batch, extracted, render
-from .layout import sink
+from .layout import sink, table
 
 WELL_LAYERS = ("dnwell", "nwell")
 FREQUENCY = 1e6
@@ -58,7 +58,7 @@ def drawn_tub(canvas, name):
 
 def sink_tub(sizes):
     """The sink's drawn tub: its nBuLay, the n-well ring and the PMOS n-well merged with it."""
-    canvas = sink.build(sizes)[0]
+    canvas = sink.build(table.read(render.sink_netlist(sizes["stim_sink"]["devices"]), sink.CELL)[1])[0]
     return drawn_tub(canvas, sink.CELL)
 
 
@@ -114,9 +114,125 @@ def against_extraction(model, coupling, net=extracted.RING_NET):
     return {"model": model, "extracted": carried, "added": max(model - carried, 0.0)}
 
 
-def sink_wells(sizes, coupling, corner, folder, jobs=None):
-    """The sink's drawn tub, its junction to the substrate by the model at the corner, and what its extracted
-    coupling, from extracted.coupling, carries on the same net."""
-    tub = sink_tub(sizes)
-    model = well_capacitance([tub], corner, Path(folder), jobs=jobs)[tub.name]
-    return {"tub": tub, **against_extraction(model, coupling)}
+# wells of the whole channel
+
+POWER_SECTION = "power section"
+
+
+def joined(first, second):
+    """Whether two rectangles overlap or share a stretch of edge; a shared corner alone leaves them apart."""
+    width = min(first.x1, second.x1) - max(first.x0, second.x0)
+    height = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return width >= 0 and height >= 0 and width + height > 0
+
+
+def group(rects):
+    """The connected wells among rectangles, as lists of rectangles joined through overlaps or shared edges,
+    in the order of their first rectangle."""
+    rects = list(rects)
+    owner = list(range(len(rects)))
+
+    def root(index):
+        while owner[index] != index:
+            owner[index] = owner[owner[index]]
+            index = owner[index]
+        return index
+
+    for later in range(len(rects)):
+        for earlier in range(later):
+            if joined(rects[earlier], rects[later]):
+                first, second = sorted((root(earlier), root(later)))
+                owner[second] = first
+    groups = {}
+    for index, rect in enumerate(rects):
+        groups.setdefault(root(index), []).append(rect)
+    return list(groups.values())
+
+
+@dataclass(frozen=True)
+class Well:
+    net: str
+    rects: tuple
+
+    @property
+    def corner_um(self):
+        return min(rect.x0 for rect in self.rects) / 1000, min(rect.y0 for rect in self.rects) / 1000
+
+
+def well_nets(groups, inner):
+    """Wells of grouped rectangles with their nets: the ring net (VDDI) for a well inside inner, the guard ring's
+    inner edge, and the power section for a well outside it. A well across that edge is refused."""
+    wells = []
+    for rects in groups:
+        inside = [inner.x0 <= rect.x0 and rect.x1 <= inner.x1 and inner.y0 <= rect.y0 and rect.y1 <= inner.y1
+                  for rect in rects]
+        apart = [rect.x1 <= inner.x0 or inner.x1 <= rect.x0 or rect.y1 <= inner.y0 or inner.y1 <= rect.y0
+                 for rect in rects]
+        well = Well(extracted.RING_NET if all(inside) else POWER_SECTION, tuple(rects))
+        if not all(inside) and not all(apart):
+            x, y = well.corner_um
+            raise JunctionError(f"the well at ({x:g}, {y:g}) um crosses the guard ring's inner edge")
+        wells.append(well)
+    return wells
+
+
+def guard_ring_inner(folder, cell="stim_channel"):
+    """The inner edge of the channel's p+ guard ring, as its writer draws it from the rendered netlists."""
+    from .layout import PARTS, canvas_of, channel
+
+    ports, devices = table.load(folder, cell)
+    blocks = {part: canvas_of(part, folder) for part in PARTS[cell]}
+    text = (Path(folder) / f"{cell}.spice").read_text()
+    cell_ports = {part: table.load(folder, part)[0] for part in PARTS[cell]}
+    return channel.channel(devices, blocks, table.instances(text, cell), ports, cell_ports)[1]["inner"]
+
+
+def channel_wells(folder, cell="stim_channel"):
+    """Every well of the channel's drawn layout with its net, from the rendered netlists in folder."""
+    from .layout import flat_canvas
+
+    canvas = flat_canvas(cell, folder)
+    rects = [rect for layer in WELL_LAYERS for rect in canvas.on(layer)]
+    if not rects:
+        raise JunctionError(f"{cell}: the layout has no {' or '.join(WELL_LAYERS)} shapes")
+    return well_nets(group(rects), guard_ring_inner(folder, cell))
+
+
+def isolated_tubs(wells):
+    """A tub for each well on the ring net, named by its number and lower left corner."""
+    tubs = []
+    for well in wells:
+        if well.net == extracted.RING_NET:
+            x, y = well.corner_um
+            tubs.append(Tub(f"{well.net} well {len(tubs) + 1} at ({x:g}, {y:g}) um", *outline(well.rects)))
+    if not tubs:
+        raise JunctionError(f"no well on {extracted.RING_NET} inside the guard ring")
+    return tubs
+
+
+def combined(tubs, name="VDDI wells"):
+    """One tub with the summed area and perimeter of tubs.
+
+    The model is linear in both, so its junction is the sum of the tubs' less the corner term of all but one.
+    """
+    tubs = list(tubs)
+    if not tubs:
+        raise JunctionError("no tubs to combine")
+    return Tub(name, sum(tub.area_um2 for tub in tubs), sum(tub.perimeter_um for tub in tubs))
+
+
+def wells_against_extraction(tubs, coupling, signoff_corners, folder, jobs=None):
+    """The isolated wells' junction to the substrate against what extraction carries from VDDI, at each corner.
+
+    Returns the combined tub, its isolbox sides, and for each corner the model (the sum over tubs), what
+    extracted.coupling carries on VDDI, the difference that a bench adds, the model of the combined tub, and
+    scale, the share of one isolbox over the combined tub that adds the difference.
+    """
+    tubs = list(tubs)
+    whole = combined(tubs)
+    found = {}
+    for corner in signoff_corners:
+        model = well_capacitance(tubs + [whole], corner, Path(folder), jobs=jobs)
+        compared = against_extraction(sum(model[tub.name] for tub in tubs), coupling)
+        found[corner.name] = {**compared, "combined": model[whole.name], "scale": compared["added"] / model[whole.name]}
+    return {"tub": whole, "box": box(whole), "corners": found}

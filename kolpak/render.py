@@ -1,9 +1,8 @@
-import math
 from pathlib import Path
 
 import jinja2
 
-from . import extracted, netlist
+from . import corners, netlist
 from .spec import headroom_drop
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -23,8 +22,11 @@ def render(template, **values):
 
 
 def write(path, text):
-    """Write through a temporary file so that a failed render leaves the previous file in place."""
+    """Write through a temporary file so that a failed render leaves the previous file in place. A file that
+    already holds text is left alone, so that make sees no newer netlist when nothing changed."""
     path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return path
     path.parent.mkdir(parents=True, exist_ok=True)
     scratch = path.with_name(path.name + ".new")
     scratch.write_text(text)
@@ -76,7 +78,9 @@ def ramp_netlist(devices):
 
 
 EDGE = 1e-9
-ENABLE = 100e-9
+# the channel benches start enabled and sampling from the operating point, in which the held gate already sits
+# at its tracking value; the sink's own first settling after SINK_EN is the sink packet bench's case
+FIRST_HOLD = 500e-9
 
 
 def isolated_window(spec, window):
@@ -90,12 +94,11 @@ def isolated_window(spec, window):
 def channel_timing(spec, window, packets):
     """Edge times of a train of packets at the shortest period.
 
-    The channel starts connected and sampling, SINK_EN rises at ENABLE, and the first hold follows once the first
-    sample has had pulse.first_settle_ns to settle.
+    The channel starts connected, enabled and sampling, and the first hold is at FIRST_HOLD.
     """
     pulse = spec["pulse"]
     nano = 1e-9
-    start = ENABLE + pulse["first_settle_ns"] * nano
+    start = FIRST_HOLD
     slots = []
     for index in range(packets):
         hold = start + index * pulse["period_ns"] * nano
@@ -135,7 +138,7 @@ def channel_drive(slots, phase_high=False, track_low="0"):
     track_low is the level that CONN and SAMPLE fall to, so that a tracking run can hold them high.
     """
     conn, sample, bridge, pkt = [(0, True)], [(0, True)], [(0, False)], [(0, False)]
-    sink_en = [(0, False), (ENABLE, True)]
+    sink_en = [(0, True)]
     for slot in slots:
         sample += [(slot["hold"], False), (slot["sample"], True)]
         conn += [(slot["isolate"], False), (slot["reconnect"], True)]
@@ -171,7 +174,9 @@ def train_values(spec, window):
             "t_stop": anodic[-1]["sample"] + 50e-9}
 
 
-COMPLIANCE_LOADS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
+# the ends and the middle of the range; the current falls steadily towards the top end (eight loads on the
+# extracted channel at slow, doc/stim_channel.rst), and each load is one transient of the extracted channel
+COMPLIANCE_LOADS = (0.1, 0.8, 1.5)
 DROOP_PACKETS = 4
 EXCURSION_V = 0.75
 
@@ -192,17 +197,18 @@ def _packet_span(slot):
     return slot["closed"] + SETTLE, slot["packet_end"] - 20e-9
 
 
-def substrate_coupling(spec, estimates, sink_coupling):
-    """Bench elements of one channel for the substrate coupling that its schematic lacks, in F and um.
+def substrate_coupling(wells):
+    """The bench element of one channel for the well junction that its extracted netlist lacks, from
+    junctions.wells_against_extraction: an isolbox over the combined VDDI wells, sides in um, scaled by the
+    largest share over the corners, so that it adds at least the missing junction at each."""
+    corner, scale = corners.worst({name: found["scale"] for name, found in wells["corners"].items()}, "max")
+    width, length = wells["box"]
+    return {"w": round(width, 4), "l": round(length, 4), "scale": scale, "corner": corner}
 
-    The bottom plates of C_S are kolpak's estimate. The sink's extracted coupling stands for its wiring, except on
-    VDDI, whose junction to the substrate the isolbox element over the estimated well area carries instead.
-    """
-    return {"bottom": estimates["c_bottom_pf"] * 1e-12, "wiring": extracted.wiring(sink_coupling),
-            "tub": round(math.sqrt(spec["layout"]["tub_um2"]), 3)}
 
-
-CROSSTALK_PACKETS = DROOP_PACKETS
+# one packet of two extracted channels takes about 6 minutes of one core at tt (doc/ci_budget.rst), so the
+# sign-off benches run one packet each; the growth of the reconnect peak over a train is run outside CI
+CROSSTALK_PACKETS = 1
 # 1.5 V across the electrode at the packet current
 EXCURSION_R_S = 15e3
 # where both channels' turn-off kicks end together, the solver stalls at STEP_MAX in some decks (timestep too
@@ -263,7 +269,7 @@ def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_P
 def bench_common(spec):
     """Values every channel bench takes: supply, reference, electrode and the solver's largest step."""
     return {"vdd_default": spec["supply"]["vdd_nom"], "iref": spec["pulse"]["iref_ua"] * 1e-6, **_electrode(spec),
-            "iref_mirror": {"w": spec["sink"]["unit_w_um"], "l": spec["sink"]["unit_l_um"]}, "step_max": STEP_MAX}
+            "step_max": STEP_MAX}
 
 
 def channel_benches(spec, window, coupling=None, cells=None):
@@ -297,8 +303,24 @@ def channel_benches(spec, window, coupling=None, cells=None):
     return benches
 
 
-def channel_netlist(cs):
-    return render("stim_channel.spice.j2", cs=cs)
+STORAGE_MODELS = {"cs": "cap_cmim", "cs_mos": "sg13_hv_nmos"}
+
+
+def channel_netlist(devices):
+    """stim_channel with its storage capacitor: the plates (cs), the gate fingers (cs_mos) or both."""
+    if not isinstance(devices, dict) or "model" in devices:
+        raise ValueError("stim_channel takes its devices by name (cs, cs_mos), not a single device")
+    if not devices:
+        raise ValueError("stim_channel has no storage capacitor: the sizes hold neither cs nor cs_mos")
+    for name, entry in devices.items():
+        if name not in STORAGE_MODELS:
+            raise ValueError(f"stim_channel has no device {name!r}, only {', '.join(STORAGE_MODELS)}")
+        missing = [field for field in ("model", "w", "l", "m") if not isinstance(entry, dict) or field not in entry]
+        if missing:
+            raise ValueError(f"stim_channel: {name} has no {', '.join(missing)}")
+        if entry["model"] != STORAGE_MODELS[name]:
+            raise ValueError(f"stim_channel: {name} must be {STORAGE_MODELS[name]}, not {entry['model']}")
+    return render("stim_channel.spice.j2", d=devices)
 
 
 def cell_netlist(cell, devices):

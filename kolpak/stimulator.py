@@ -1,9 +1,11 @@
+import functools
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, corners, devices, equations, render
+from . import batch, corners, devices, equations, junctions, netlist, render
 from .layout import rules
 from .spec import headroom_drop, mirror_ratio
 
@@ -273,7 +275,22 @@ def ramp_need(spec, figures, c_p):
 BOTTOM_PLATE = 7.782e-6     # pF/um2, metal5 to substrate, the largest of the kit's Magic extraction styles
 MIM_PLATE_MAX = 75.0        # um, MIM.g allows 5625 um2 a plate
 MIM_MARGIN = 0.65           # um of metal5 beyond the MIM on each side
+MIM_GR = 174800.0           # um2, the kit's recommended total MIM area (MIM.gR)
+# C_S leaves one whole plate of MIM.gR free, for any MIM that the layout draws beyond the netlist's devices
+MIM_GR_MARGIN = MIM_PLATE_MAX**2
 FIXED_POINT_STEPS = 50
+
+# the rest of C_S is gate of sg13_hv_nmos in the isolated tub
+TOXO_SCALE_MAX = 1.04       # mos_ss of cornerMOShv.lib, the thickest HV NMOS oxide of the corners
+# in strong inversion the gate reaches no less than 0.937 of the oxide capacitance in ngspice AC runs of one 20 um
+# finger (tt, ss, ff, sf and fs, -20 to 85 C, VGS 2.5 to 3.6 V, least at ss, 85 C and 2.5 V), so sizing takes 0.936
+GATE_INVERSION = 0.936
+GATE_PER_AREA = COX / TOXO_SCALE_MAX * GATE_INVERSION
+GATE_FINGER = 20.0          # um, side of a square finger
+# every finger is a device of the extracted benches, which slow with each, so past this many the fingers grow
+GATE_FINGERS_MAX = 60
+# the tub holds the fingers in rows over tap strips inside an n-well ring over nBuLay, taken as 1.5 times the gate
+TUB_OVERHEAD = 1.5
 
 
 def storage_plates(capacitance):
@@ -287,6 +304,113 @@ def storage_plates(capacitance):
 def bottom_plate(side, count):
     """Capacitance from the bottom plates of C_S to the substrate, in F."""
     return BOTTOM_PLATE * 1e-12 * count * (side + 2 * MIM_MARGIN) ** 2
+
+
+def mim_area(netlists):
+    """Area in um2 of every cap_cmim of the rendered cells, each cell placed once."""
+    total = 0.0
+    for text in netlists:
+        for number, card in netlist.cards(text):
+            words = card.split()
+            positional = [word for word in words if "=" not in word]
+            if positional[-1].lower() != MIM:
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            sizes = [re.fullmatch(r"(\d+(?:\.\d*)?)u", params.get(name, "")) for name in ("w", "l")]
+            count = params.get("m", "1")
+            if not all(sizes) or not count.isdigit() or int(count) < 1 or any(float(size[1]) <= 0 for size in sizes):
+                raise ValueError(f"line {number}: {words[0]} has no readable w, l and m in um: {card!r}")
+            total += float(sizes[0][1]) * float(sizes[1][1]) * int(count)
+    return total
+
+
+def storage_plate_limit(other_area):
+    """Most plates of MIM.g's size that C_S can have beside other_area um2 of MIM in the channel."""
+    if isinstance(other_area, bool) or not isinstance(other_area, (int, float)) or not math.isfinite(other_area) \
+            or other_area < 0:
+        raise ValueError(f"the channel's other MIM area must be at least 0 um2, not {other_area!r}")
+    free = MIM_GR - MIM_GR_MARGIN - other_area
+    return max(math.floor(free / MIM_PLATE_MAX**2 + 1e-9), 0)
+
+
+@dataclass(frozen=True)
+class Storage:
+    """C_S as cap_cmim plates and HV NMOS gate fingers in parallel, sides in um."""
+    side: float
+    plates: int
+    finger: float
+    fingers: int
+
+    @property
+    def mim_area(self):
+        return self.plates * self.side**2
+
+    @property
+    def gate_area(self):
+        return self.fingers * self.finger**2
+
+    def mim(self, cap_scale=1.0):
+        return self.mim_area * MIM_PER_AREA * 1e-12 * cap_scale
+
+    def gate(self):
+        """The MOS part at its least, in F."""
+        return self.gate_area * GATE_PER_AREA * 1e-12
+
+    def least(self):
+        """Both parts at their least corners, in F."""
+        return self.mim(corners.CAP_SCALE["bcs"]) + self.gate()
+
+    def bottom_plate(self):
+        return bottom_plate(self.side, self.plates)
+
+    def tub(self):
+        """The MOS part's tub, as a square of TUB_OVERHEAD times the gate area, or None without gate."""
+        if self.fingers == 0:
+            return None
+        area = self.gate_area * TUB_OVERHEAD
+        # a hair over a square's perimeter, so that rounding can't leave isolbox's box short of the area
+        return junctions.Tub("storage_gate", area, 4 * math.sqrt(area) * (1 + 1e-9))
+
+    def devices(self):
+        found = {}
+        if self.plates:
+            found["cs"] = device(MIM, self.side, self.side, self.plates)
+        if self.fingers:
+            found["cs_mos"] = device(NMOS, self.finger, self.finger, self.fingers)
+        return found
+
+
+def storage_parts(capacitance, plate_limit):
+    """C_S of capacitance F at its least corner: plates up to plate_limit, and the rest as gate fingers."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance) \
+            or capacitance <= 0:
+        raise ValueError(f"C_S must be a capacitance above 0 F, not {capacitance!r}")
+    if isinstance(plate_limit, bool) or not isinstance(plate_limit, int) or plate_limit < 0:
+        raise ValueError(f"the plate limit must be a whole number of at least 0, not {plate_limit!r}")
+    side, count = storage_plates(capacitance / corners.CAP_SCALE["bcs"])
+    if count <= plate_limit:
+        return Storage(side, count, GATE_FINGER, 0)
+    plates = Storage(MIM_PLATE_MAX, plate_limit, GATE_FINGER, 0)
+    area = (capacitance - plates.least()) / (GATE_PER_AREA * 1e-12)
+    fingers = min(math.ceil(area / GATE_FINGER**2 - 1e-9), GATE_FINGERS_MAX)
+    return Storage(MIM_PLATE_MAX, plate_limit, on_grid(math.sqrt(area / fingers)), fingers)
+
+
+def tub_coupling(storage, signoff_corners, measure):
+    """Junction of the MOS part's tub to the substrate at the corner where it is largest: (corner, F).
+
+    measure(tub, corner) gives the junction in F. Without gate fingers there is no tub.
+    """
+    tub = storage.tub()
+    if tub is None:
+        return None, 0.0
+    return corners.worst({corner: measure(tub, corner) for corner in signoff_corners}, "max")
+
+
+def gate_tub_junction(storage, signoff_corners, folder, jobs=None):
+    """tub_coupling with the junction from an AC run of the kit's isolbox model at each corner."""
+    return tub_coupling(storage, signoff_corners,
+                        lambda tub, corner: junctions.well_capacitance([tub], corner, folder, jobs=jobs)[tub.name])
 
 
 def isolation_estimate(c_sub, spec, frequency=1e6, c_storage=None):
@@ -338,12 +462,12 @@ def isolation_estimate(c_sub, spec, frequency=1e6, c_storage=None):
     return worst
 
 
-def storage_for(spec, window):
-    """Plates of C_S for the charge drawn over the isolated window at the lowest cap corner: (side, count, t_iso)."""
+def storage_for(spec, window, plate_limit):
+    """C_S for the charge drawn over the isolated window, each part at its least corner: (Storage, t_iso)."""
     allowed = spec["budget"]["droop_v"] / spec["margin"]["droop"]
     t_iso = render.isolated_window(spec, window.__dict__)
-    side, count = storage_plates(window.current * t_iso / allowed / corners.CAP_SCALE["bcs"])
-    return side, count, t_iso
+    storage = storage_parts(window.current * t_iso / allowed, plate_limit)
+    return storage, t_iso
 
 
 @dataclass
@@ -372,11 +496,12 @@ def ramp_tail(figures):
     return corners.worst({key: max(case["tail"] for case in cases) for key, cases in figures.items()}, "max")
 
 
-def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial):
+def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial, plate_limit, tub_junction):
     """C_S, C_sub, C_P and the ramp capacitor that agree with each other.
 
     ramp_figures were measured with c_ramp_trial um2 of ramp capacitor. The peak slope is taken to scale with
-    1/C and the ramp's delays with C. Returns a dict of the solution with the crossings that set the ramp.
+    1/C and the ramp's delays with C. C_S has at most plate_limit plates, and tub_junction(storage) gives the
+    junction of its gate fingers' tub in F. Returns a dict of the solution with the crossings that set the ramp.
     """
     tail_key, tail = ramp_tail(ramp_figures)
     _, lead = ramp_lead(ramp_figures)
@@ -387,15 +512,15 @@ def solve_storage(spec, ramp_figures, window, c_fixed, c_ramp_trial):
         area = max(c_ramp_trial * ratio * RAMP_AIM, c_ramp_trial / 4)
         scale = area / c_ramp_trial
         window_now = Window(window.bridge_on, window.bridge_off, tail * scale, lead * scale, early * scale, window.current)
-        side, count, t_iso = storage_for(spec, window_now)
-        c_sub = c_fixed + bottom_plate(side, count)
+        storage, t_iso = storage_for(spec, window_now, plate_limit)
+        c_sub = c_fixed + storage.bottom_plate() + tub_junction(storage)
         c_p_new = equations.series_capacitance(c_sub, c_sub)
         if abs(c_p_new - c_p) < 1e-4 * c_p:
             break
         c_p = c_p_new
     else:
         raise ValueError("C_S, C_sub and the ramp time did not settle; budget.droop_v or the ramp must change")
-    return {"cs": (side, count), "c_sub": c_sub, "c_p": c_p_new, "ramp_area": area, "ramp_crossing": need_key,
+    return {"cs": storage, "c_sub": c_sub, "c_p": c_p_new, "ramp_area": area, "ramp_crossing": need_key,
             "tail_crossing": tail_key, "t_iso": t_iso, "window": window_now}
 
 
@@ -564,8 +689,16 @@ def size_channel(spec, folder, jobs=None):
     power_netlist = render.cell_netlist("stim_power", power_devices)
     fixed_corner, c_fixed = fixed_coupling(spec, power_netlist, figures, signoff_like_corners(spec), folder / "csub", jobs)
 
+    # C_S's plates share MIM.gR with the MIM that the other cells already hold
+    bridge_netlist = render.cell_netlist("stim_bridge", bridge)
+    other_mim = mim_area([sink_netlist, bridge_netlist, power_netlist])
+    plate_limit = storage_plate_limit(other_mim)
+    tub_found = functools.cache(lambda storage: gate_tub_junction(storage, signoff_like_corners(spec),
+                                                                  folder / "storage_tub", jobs))
+
     window = Window(bridge_window["bridge_on"], bridge_window["bridge_off"], 0.0, 0.0, 0.0, static)
-    solution = solve_storage(spec, found, window, c_fixed, RAMP_TRIAL_AREA)
+    solution = solve_storage(spec, found, window, c_fixed, RAMP_TRIAL_AREA, plate_limit,
+                             lambda storage: tub_found(storage)[1])
 
     # the ramp again at the solved capacitor, at every crossing
     ramp = ramp_devices(spec, solution["ramp_area"])
@@ -574,22 +707,35 @@ def size_channel(spec, folder, jobs=None):
     solution["window"].tail = tail
     solution["window"].lead = ramp_lead(checked)[1]
     solution["window"].early = ramp_start(checked)[1]
-    side, count, solution["t_iso"] = storage_for(spec, solution["window"])
-    solution["c_sub"] = c_fixed + bottom_plate(side, count)
+    storage, solution["t_iso"] = storage_for(spec, solution["window"], plate_limit)
+    tub_corner, c_tub = tub_found(storage)
+    solution["c_sub"] = c_fixed + storage.bottom_plate() + c_tub
     solution["c_p"] = equations.series_capacitance(solution["c_sub"], solution["c_sub"])
     check_key, ratio = ramp_need(spec, checked, solution["c_p"])
     if ratio > 1.0:
         raise ValueError(f"the ramp at {solution['ramp_area']:.0f} um2 still needs {ratio:.2f} times the capacitance "
                          f"at {check_key}")
+    used = mim_area([sink_netlist, render.ramp_netlist(ramp), bridge_netlist, power_netlist]) + storage.mim_area
+    if used > MIM_GR - MIM_GR_MARGIN:
+        raise ValueError(f"the channel holds {used:.0f} um2 of MIM, more than MIM.gR ({MIM_GR:g} um2) less "
+                         f"{MIM_GR_MARGIN:g} um2")
     bounds += [
         Bound("cramp", f"ramp rule t_R >= 40*k*R_s*C_P with C_P = {solution['c_p'] * 1e12:.3f} pF",
               ramp["cramp"]["l"] * ramp["cramp"]["w"], "um2", label(solution["ramp_crossing"]), 1.0),
-        Bound("cs", f"chopped bound over {solution['t_iso'] * 1e9:.0f} ns at {static * 1e6:.1f} uA, cap bcs",
-              count * side**2 * MIM_PER_AREA, "pF", label(tail_key), spec["margin"]["droop"]),
+        Bound("cs", f"chopped bound over {solution['t_iso'] * 1e9:.0f} ns at {static * 1e6:.1f} uA: "
+              f"{storage.mim(corners.CAP_SCALE['bcs']) * 1e12:.1f} pF of MIM at cap bcs and {storage.gate() * 1e12:.1f} pF "
+              f"of gate at its least", storage.least() * 1e12, "pF", label(tail_key), spec["margin"]["droop"]),
+        Bound("cs", f"MIM.gR {MIM_GR:g} um2 less {other_mim:.0f} um2 of the other cells' MIM and {MIM_GR_MARGIN:g} um2",
+              storage.plates, "plates", "all", 1.0),
     ]
+    if storage.fingers:
+        bounds.append(Bound("cs_mos", f"rest of C_S as HV NMOS gate, {GATE_PER_AREA * 1e3:.3f} fF/um2 at its least",
+                            storage.fingers, "fingers", label(tail_key), spec["margin"]["droop"]))
     estimates = {
         "c_sub_pf": solution["c_sub"] * 1e12, "c_fixed_pf": c_fixed * 1e12, "c_fixed_corner": fixed_corner.name,
-        "c_bottom_pf": bottom_plate(side, count) * 1e12, "c_p_pf": solution["c_p"] * 1e12,
+        "c_bottom_pf": storage.bottom_plate() * 1e12, "c_gate_tub_pf": c_tub * 1e12,
+        "gate_tub_um2": storage.gate_area * TUB_OVERHEAD, "gate_tub_corner": tub_corner.name if tub_corner else "none",
+        "c_p_pf": solution["c_p"] * 1e12,
         "isolation_db": isolation_estimate(solution["c_sub"], spec),
         "crosstalk_ramp_pct": crosstalk_estimate(spec, checked, solution["c_p"]),
         "t_iso_ns": render.isolated_window(spec, solution["window"].__dict__) * 1e9, "static_ua": static * 1e6,
@@ -599,7 +745,7 @@ def size_channel(spec, folder, jobs=None):
         "stim_ramp": {"devices": ramp},
         "stim_bridge": {"devices": bridge, "window": bridge_window},
         "stim_power": {"devices": power_devices, "crossing": list(power_keys[1]), "static_ua": static * 1e6},
-        "stim_channel": {"devices": {"cs": device(MIM, side, side, count)},
+        "stim_channel": {"devices": storage.devices(),
                          "window": {name: value for name, value in solution["window"].__dict__.items() if name != "current"},
                          "estimates": estimates},
     }
@@ -686,9 +832,12 @@ def estimate_lines(spec, estimates):
     crosstalk = estimates["crosstalk_ramp_pct"]
     budget = spec["budget"]["c_sub_pf"]
     return [
-        f"C_sub    {estimates['c_sub_pf']:10.4g} pF  bottom plates {estimates['c_bottom_pf']:.3f} pF, power section and "
-        f"wells {estimates['c_fixed_pf']:.3f} pF at {estimates['c_fixed_corner']}; budget {budget:g} pF"
-        + ("  OVER BUDGET" if estimates["c_sub_pf"] > budget else ""),
+        f"C_sub    {estimates['c_sub_pf']:10.4g} pF  bottom plates {estimates['c_bottom_pf']:.3f} pF, gate tub "
+        f"{estimates['c_gate_tub_pf']:.3f} pF, power section and wells {estimates['c_fixed_pf']:.3f} pF at "
+        f"{estimates['c_fixed_corner']}; budget {budget:g} pF" + ("  OVER BUDGET" if estimates["c_sub_pf"] > budget else ""),
+        f"gate tub {estimates['c_gate_tub_pf']:10.4g} pF  junction of C_S's gate fingers' tub, "
+        f"{estimates['gate_tub_um2']:.0f} um2 at {TUB_OVERHEAD:g} times the gate, to the substrate by isolbox at "
+        f"{estimates['gate_tub_corner']}",
         f"isolation {isolation:9.1f} dB  predicted, row at most -40 dB" + ("  PREDICTED MISS" if isolation > -40 else ""),
         f"crosstalk {crosstalk:9.2f} %   predicted for the packet ramps, row at most 5 %"
         + ("  PREDICTED MISS" if crosstalk > 5 else ""),

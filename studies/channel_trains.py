@@ -1,9 +1,12 @@
-"""Long trains and offsets of the channel, run outside CI on the schematic: two channels running datasheet trains
-in opposite phases (S1), the crosstalk bench against a C_dl offset on channel a (T1), and the one-channel train
-at 8 and 20 packets.
+"""Long trains and offsets of the channel, run outside CI: two channels running datasheet trains in opposite
+phases (S1), the crosstalk bench against a C_dl offset on channel a (T1), and the one-channel train at 8 and 20
+packets.
+
+The decks of two channels run on the channel's extracted netlist, with the bench element for the well junction
+that it lacks. The one-channel trains run on the schematic.
 
 Usage, from the project root: python3 -m studies.channel_trains [folder] [s1] [offset] [train]
-Needs make and make coupled to have sized and rendered the channel. With no group named, all three run.
+Needs make to have sized, rendered, laid out and extracted the channel. With no group named, all three run.
 """
 
 import copy
@@ -15,13 +18,14 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from kolpak import batch, extracted, predict, render, spec, stimulator
+from kolpak import batch, extracted, junctions, predict, render, spec, stimulator
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
-EXTRACTED = ROOT / "build" / "extracted" / "stim_sink.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "stim_channel.spice"
 
 GROUPS = ("s1", "offset", "train")
+COUPLED_GROUPS = ("s1", "offset")
 OFFSETS = (0.0, 0.3, 0.65, 1.0, 1.3)
 TRAIN_COUNTS = (8, 20)
 # the machine is shared, so at most two ngspice runs at a time
@@ -208,6 +212,28 @@ def one_channel_train(channel, window, packets, step_max=render.STEP_MAX):
     return render.render("benches/train.sp.j2", **common, **render.train_values(changed, window))
 
 
+def substrate_element(channel, build, extraction, folder, jobs=JOBS):
+    """The bench element for the well junction that the channel's extraction lacks, as kolpak render --extracted
+    makes it, with the wells' runs in folder."""
+    cell = channel["block"]
+    schematic = Path(build) / f"{cell}.spice"
+    for path in (schematic, Path(extraction)):
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing; run make first")
+    coupling = extracted.coupling(extraction, sections=extracted.sections(schematic.read_text(), cell))
+    tubs = junctions.isolated_tubs(junctions.channel_wells(build, cell))
+    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(channel), Path(folder),
+                                               jobs)
+    return render.substrate_coupling(wells)
+
+
+def run_cells(group, schematic, extraction):
+    """The cells that a group's decks run on: the extraction where they carry the substrate element."""
+    if group not in GROUPS:
+        raise ValueError(f"unknown group {group!r}; choose from {', '.join(GROUPS)}")
+    return extraction if group in COUPLED_GROUPS else schematic
+
+
 def cases(channel, window, coupling, cells, groups):
     """(group, name, deck, corner, reconnect times) of every run, in the order they start."""
     tt, slow, fast = stimulator.signoff_like_corners(channel)
@@ -294,14 +320,17 @@ def main(folder, groups=GROUPS):
     channel = spec.load(ROOT / "specs" / "stim_channel.toml")
     sizes = json.loads((BUILD / "sizes.json").read_text())
     window = sizes["stim_channel"]["window"]
-    coupling = render.substrate_coupling(channel, sizes["stim_channel"]["estimates"], extracted.coupling(EXTRACTED))
     cells = predict.cells_text(BUILD)
+    coupling, extraction = None, None
+    if any(group in COUPLED_GROUPS for group in groups):
+        coupling = substrate_element(channel, BUILD, EXTRACTED, folder / "wells")
+        extraction = EXTRACTED.read_text()
 
     failures = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {}
         for group, name, deck, corner, marks in cases(channel, window, coupling, cells, groups):
-            text, files = predict.standalone(deck, cells, corner)
+            text, files = predict.standalone(deck, run_cells(group, cells, extraction), corner)
             run = batch.Run(name, text, files=files)
             futures[pool.submit(timed, run, folder / name, TIMEOUT[group])] = (group, name, marks)
         for future in as_completed(futures):

@@ -9,6 +9,8 @@ from kolpak import corners, render, spec, stimulator
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 WINDOW = {"bridge_on": 40e-9, "bridge_off": 30e-9, "tail": 250e-9, "lead": 30e-9, "early": 10e-9}
+# C_S's plates under MIM.gR beside no other MIM
+PLATE_LIMIT = stimulator.storage_plate_limit(0.0)
 
 
 def case(**changes):
@@ -38,7 +40,7 @@ def test_bottom_plate_by_hand():
 def test_storage_window_equals_the_droop_benchs_window():
     window = stimulator.Window(WINDOW["bridge_on"], WINDOW["bridge_off"], WINDOW["tail"], WINDOW["lead"], WINDOW["early"],
                                130e-6)
-    _, _, t_iso = stimulator.storage_for(CHANNEL, window)
+    _, t_iso = stimulator.storage_for(CHANNEL, window, PLATE_LIMIT)
     slots = render.channel_timing(CHANNEL, WINDOW, render.DROOP_PACKETS)
     reconnect = CHANNEL["pulse"]["reconnect_ns"] * 1e-9
     for slot in slots:
@@ -50,10 +52,12 @@ def test_storage_window_equals_the_droop_benchs_window():
 
 def test_storage_bound_by_hand():
     window = stimulator.Window(0.0, 0.0, 0.0, 0.0, 0.0, 100e-6)
-    side, count, t_iso = stimulator.storage_for(CHANNEL, window)
+    storage, t_iso = stimulator.storage_for(CHANNEL, window, PLATE_LIMIT)
+    side, count = storage.side, storage.plates
     pulse = CHANNEL["pulse"]
     assert t_iso == pytest.approx((pulse["isolate_ns"] + pulse["packet_ns"] + pulse["reconnect_ns"]) * 1e-9)
     need = 100e-6 * t_iso / (0.5 / CHANNEL["margin"]["droop"]) / 0.9
+    assert storage.fingers == 0
     assert count * side**2 * 1.5e-15 >= need
     assert count * (side - stimulator.GRID)**2 * 1.5e-15 < need
 
@@ -192,8 +196,9 @@ def test_ramp_devices_follow_the_ladder():
 
 
 def estimates(**changes):
-    found = {"c_sub_pf": 0.9, "c_fixed_pf": 0.3, "c_fixed_corner": "slow", "c_bottom_pf": 0.6, "c_p_pf": 0.45,
-             "isolation_db": -40.5, "crosstalk_ramp_pct": 2.5, "t_iso_ns": 800.0, "static_ua": 125.0}
+    found = {"c_sub_pf": 0.9, "c_fixed_pf": 0.3, "c_fixed_corner": "slow", "c_bottom_pf": 0.5, "c_gate_tub_pf": 0.1,
+             "gate_tub_um2": 1500.0, "gate_tub_corner": "tt", "c_p_pf": 0.45, "isolation_db": -40.5,
+             "crosstalk_ramp_pct": 2.5, "t_iso_ns": 800.0, "static_ua": 125.0}
     return found | changes
 
 

@@ -1,11 +1,12 @@
 import importlib.util
+import json
 import math
 import re
 from pathlib import Path
 
 import pytest
 
-from kolpak import render, spec
+from kolpak import extracted, junctions, predict, render, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 PATH = ROOT / "studies" / "channel_trains.py"
@@ -15,7 +16,7 @@ SPEC.loader.exec_module(study)
 
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 WINDOW = {"bridge_on": 40e-9, "bridge_off": 30e-9, "tail": 250e-9, "lead": 30e-9, "early": 10e-9}
-COUPLING = {"bottom": 1.7e-12, "wiring": 40e-15, "tub": 77.46}
+COUPLING = {"w": 20.23, "l": 1171.8, "scale": 0.7}
 DECK = "* bench\nr1 a 0 1k\ncdl_a cdl_a e2_a 4.7e-08\n.control\ntran 1n 1u\n.endc\n.end\n"
 
 
@@ -206,3 +207,80 @@ def test_one_channel_train_has_the_asked_packets():
 def test_an_unknown_group_is_refused(tmp_path):
     with pytest.raises(SystemExit, match="unknown group s2"):
         study.main(tmp_path, ("s1", "s2"))
+
+
+def fake_build(folder):
+    schematic = folder / "stim_channel" / "stim_channel.spice"
+    schematic.parent.mkdir()
+    schematic.write_text("* schematic of the channel\n")
+    extraction = folder / "extracted" / "stim_channel.spice"
+    extraction.parent.mkdir()
+    extraction.write_text("* extracted channel\n")
+    return schematic.parent, extraction
+
+
+def test_substrate_element_comes_from_the_channels_extraction(tmp_path, monkeypatch):
+    build, extraction = fake_build(tmp_path)
+    seen = {}
+    wells = {"box": (20.23, 1171.8), "corners": {"tt": {"scale": 0.5}, "slow": {"scale": 0.7}, "fast": {"scale": 0.6}}}
+
+    def sections(text, cell):
+        seen["sections"] = (text, cell)
+        return "sections"
+
+    def coupling(path, sections=None):
+        seen["coupling"] = (Path(path), sections)
+        return {"VDDI": 1e-12}
+
+    def against(tubs, found, signoff_corners, folder, jobs=None):
+        seen["wells"] = (tubs, found, [corner.name for corner in signoff_corners], folder)
+        return wells
+
+    monkeypatch.setattr(extracted, "sections", sections)
+    monkeypatch.setattr(extracted, "coupling", coupling)
+    monkeypatch.setattr(junctions, "channel_wells", lambda folder, cell: [("drawn", Path(folder), cell)])
+    monkeypatch.setattr(junctions, "isolated_tubs", lambda drawn: ["tub of"] + drawn)
+    monkeypatch.setattr(junctions, "wells_against_extraction", against)
+    element = study.substrate_element(CHANNEL, build, extraction, tmp_path / "wells")
+    assert seen["sections"] == ("* schematic of the channel\n", "stim_channel")
+    assert seen["coupling"] == (extraction, "sections")
+    assert seen["wells"] == (["tub of", ("drawn", build, "stim_channel")], {"VDDI": 1e-12}, ["tt", "slow", "fast"],
+                             tmp_path / "wells")
+    assert element == render.substrate_coupling(wells)
+    assert element["scale"] == 0.7 and element["corner"] == "slow"
+
+
+@pytest.mark.parametrize("missing", ["schematic", "extraction"])
+def test_substrate_element_names_a_missing_netlist(tmp_path, missing):
+    build, extraction = fake_build(tmp_path)
+    gone = build / "stim_channel.spice" if missing == "schematic" else extraction
+    gone.unlink()
+    with pytest.raises(SystemExit, match=f"{gone} is missing"):
+        study.substrate_element(CHANNEL, build, extraction, tmp_path / "wells")
+
+
+def test_main_takes_the_element_from_the_channels_extraction(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "sizes.json").write_text(json.dumps({"stim_channel": {"window": WINDOW}}))
+    for name in predict.CELL_FILES:
+        (build / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setattr(study, "BUILD", build)
+    seen = []
+
+    def element(channel, folder, extraction, runs, jobs=study.JOBS):
+        seen.append((folder, extraction, runs))
+        raise SystemExit("element asked for")
+
+    monkeypatch.setattr(study, "substrate_element", element)
+    with pytest.raises(SystemExit, match="element asked for"):
+        study.main(tmp_path / "runs", ("offset",))
+    assert seen == [(build, ROOT / "build" / "extracted" / "stim_channel.spice", tmp_path / "runs" / "wells")]
+
+
+def test_decks_with_the_element_run_on_the_extraction():
+    assert study.run_cells("s1", "schematic", "extraction") == "extraction"
+    assert study.run_cells("offset", "schematic", "extraction") == "extraction"
+    assert study.run_cells("train", "schematic", "extraction") == "schematic"
+    with pytest.raises(ValueError, match="unknown group 's2'"):
+        study.run_cells("s2", "schematic", "extraction")

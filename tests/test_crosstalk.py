@@ -12,7 +12,7 @@ BUILD = ROOT / "build" / "stim_channel"
 CASES = ROOT / "tests" / "cases" / "crosstalk"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 WINDOW = {"bridge_on": 120e-9, "bridge_off": 86e-9, "tail": 330e-9, "lead": 35e-9, "early": 8e-9}
-COUPLING = {"bottom": 1.75e-12, "wiring": 3.9e-14, "tub": 77.46}
+COUPLING = {"w": 20.23, "l": 1171.8, "scale": 0.7}
 PORTS = "VDDH GND CONN IREF VDDI GNDI SINK_EN SAMPLE BRIDGE PKT PHASE E1 E2".split()
 CROSSTALK_FIGURES = ("i_packet_ua", "crosstalk_ramp_pct", "crosstalk_bridge_pct", "crosstalk_reconnect_pct",
                      "crosstalk_pct")
@@ -61,7 +61,9 @@ def test_benches_of_two_channels_need_the_coupling():
     plain = render.channel_benches(CHANNEL, WINDOW)
     assert "crosstalk.sp" not in plain and "excursion.sp" not in plain
     crosstalk, excursion = decks()
-    assert crosstalk.startswith("* crosstalk: channels a (cathodic) and b (anodic) pulsing together, 4 packets")
+    count = render.CROSSTALK_PACKETS
+    assert crosstalk.startswith("* crosstalk: channels a (cathodic) and b (anodic) pulsing together, "
+                                f"{count} packet{'' if count == 1 else 's'} each")
     assert excursion.startswith("* excursion: ") and "R_s of a 15000 Ohm" in excursion.splitlines()[0]
 
 
@@ -84,12 +86,13 @@ def test_two_channels_on_one_supply_each_with_its_own_reference_and_inputs():
         assert a["GND"] == "0"
         assert all(a[port] != b[port] for port in PORTS if port not in ("VDDH", "GND", "CONN"))
         for name, ports in (("a", a), ("b", b)):
-            assert element(deck, f"xiref_{name}")[0] == ports["IREF"]
+            assert element(deck, f"iiref_{name}")[:2] == ["vddh", ports["IREF"]]
             for port in ("SINK_EN", "SAMPLE", "BRIDGE", "PKT", "PHASE"):
                 source = element(deck, f"v{port.lower()}_{name}")
                 assert source[:2] == [ports[port], ports["GNDI"]]
-            assert element(deck, f"xwells_{name}")[:3] == [f"gndi_{name}", f"vddi_{name}", "0"]
-            assert element(deck, f"cbottom_{name}")[:2] == [f"gndi_{name}", "0"]
+            assert element(deck, f"xwells_{name}") == [f"gndi_{name}", f"vddi_{name}", "0", "isolbox", "w=20.23u",
+                                                        "l=1171.8u", "mf=0.7"]
+            assert not re.search(rf"^c(bottom|wiring)_{name} ", deck, re.M)
         assert len(re.findall(r"^vconn ", deck, re.M)) == 1
 
 
@@ -183,8 +186,8 @@ def test_spans_refuse_a_slot_out_of_order_just_past_the_limit():
 
 
 def test_missing_coupling_or_window_is_named():
-    with pytest.raises(jinja2.UndefinedError, match="tub"):
-        decks(coupling={"bottom": 1e-12, "wiring": 1e-14})
+    with pytest.raises(jinja2.UndefinedError, match="scale"):
+        decks(coupling={"w": 20.23, "l": 1171.8})
     window = dict(WINDOW)
     del window["early"]
     with pytest.raises(KeyError, match="early"):

@@ -11,7 +11,7 @@ BUILD = ROOT / "build" / "stim_channel"
 CASES = ROOT / "tests" / "cases" / "device_voltage"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 WINDOW = {"bridge_on": 120e-9, "bridge_off": 86e-9, "tail": 330e-9, "lead": 35e-9, "early": 8e-9}
-COUPLING = {"bottom": 1.75e-12, "wiring": 3.9e-14, "tub": 77.46}
+COUPLING = {"w": 20.23, "l": 1171.8, "scale": 0.7}
 CELLS = (CASES / "cells.spice").read_text()
 BENCH = """\
 xdut_a vddh 0 conn iref_a vddi_port_a gndi_port_a sink_en_a sample_a bridge_a pkt_a phase_a e1_a e2_a stim_channel

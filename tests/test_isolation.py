@@ -8,12 +8,12 @@ import numpy as np
 import pytest
 
 from kolpak import batch, corners, extracted, junctions, predict, render, spec, stimulator
-from kolpak.layout import sink
+from kolpak.layout import sink, table
 from kolpak.layout.canvas import Canvas, Rect
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
-EXTRACTED = ROOT / "build" / "extracted" / "stim_sink.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "stim_channel.spice"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 CORNERS = {corner.name: corner for corner in
            corners.read_corners(tomllib.loads((ROOT / "signoff" / "stim_channel.limits.toml").read_text()))}
@@ -117,7 +117,7 @@ def test_canvas_without_wells_is_refused():
 
 def test_sink_tub_holds_its_nbulay_and_ring():
     sizes = json.loads(sizes_path().read_text())
-    canvas = sink.build(sizes)[0]
+    canvas = sink.build(table.read(render.sink_netlist(sizes["stim_sink"]["devices"]), sink.CELL)[1])[0]
     tub = junctions.sink_tub(sizes)
     buried = canvas.on("dnwell")[0]
     outer = buried
@@ -226,25 +226,31 @@ def sizes_path():
     return path
 
 
-def built():
-    """The sizes and the bench elements of the channel's substrate coupling, as make coupled renders them."""
+def built(folder):
+    """The sizes, the channel's extracted coupling, its wells against it and the bench element, as make coupled
+    renders them."""
     sizes = json.loads(sizes_path().read_text())
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run make coupled first")
-    coupling = render.substrate_coupling(CHANNEL, sizes["stim_channel"]["estimates"], extracted.coupling(EXTRACTED))
-    return sizes, coupling
+    sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
+    coupling = extracted.coupling(EXTRACTED, sections=sections)
+    tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
+    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(CHANNEL), folder)
+    return sizes, coupling, wells, render.substrate_coupling(wells)
 
 
 @pytest.mark.ngspice
-def test_sink_wells_against_extraction(tmp_path):
-    sizes, _ = built()
-    found = junctions.sink_wells(sizes, extracted.coupling(EXTRACTED), TT, tmp_path)
-    tub = found["tub"]
-    assert found["extracted"] == extracted.coupling(EXTRACTED)["VDDI"]
-    assert found["model"] == pytest.approx(hand_capacitance(tub.area_um2, tub.perimeter_um, TT.vdd), rel=0.03)
-    assert found["added"] == pytest.approx(max(found["model"] - found["extracted"], 0.0))
-    print(f"sink tub {tub.area_um2:.1f} um2, {tub.perimeter_um:.1f} um: isolbox {found['model'] * 1e15:.1f} fF at tt, "
-          f"extracted {found['extracted'] * 1e15:.2f} fF, added {found['added'] * 1e15:.1f} fF")
+def test_channel_wells_against_extraction(tmp_path):
+    _, coupling, wells, element = built(tmp_path)
+    tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
+    tt = wells["corners"]["tt"]
+    assert tt["extracted"] == coupling["VDDI"]
+    hand = sum(hand_capacitance(tub.area_um2, tub.perimeter_um, TT.vdd) for tub in tubs)
+    assert tt["model"] == pytest.approx(hand, rel=0.03)
+    assert tt["added"] == pytest.approx(max(tt["model"] - tt["extracted"], 0.0))
+    print(f"{len(tubs)} wells on VDDI, {wells['tub'].area_um2:.0f} um2 and {wells['tub'].perimeter_um:.0f} um: isolbox "
+          f"{tt['model'] * 1e15:.1f} fF at tt, extracted {tt['extracted'] * 1e15:.1f} fF, added {tt['added'] * 1e15:.1f} fF, "
+          f"bench element mf={element['scale']:.4f} from {element['corner']}")
 
 
 # isolation bench
@@ -263,26 +269,27 @@ def bench(coupling, **variant):
                          c_dl=CHANNEL["electrode"]["c_dl_nf"] * 1e-9, coupling=coupling, **variant)
 
 
-def bench_run(name, deck, corner, expect=FIGURES):
-    text, files = predict.standalone(deck, predict.cells_text(BUILD), corner)
+def bench_run(name, deck, corner, expect=FIGURES, cells=None):
+    text, files = predict.standalone(deck, cells or predict.cells_text(BUILD), corner)
     return batch.Run(name, text, files=files, expect=expect)
 
 
-def test_isolation_bench_only_with_coupling():
-    sizes, coupling = built()
+@pytest.mark.ngspice
+def test_isolation_bench_only_with_coupling(tmp_path):
+    sizes, _, _, coupling = built(tmp_path)
     window = sizes["stim_channel"]["window"]
     assert "isolation.sp" not in render.channel_benches(CHANNEL, window)
     deck = render.channel_benches(CHANNEL, window, coupling, predict.cells_text(BUILD))["isolation.sp"]
     assert deck == bench(coupling)
     assert deck.splitlines()[0].startswith("* isolation:")
     assert "lbias_vddi vddi vddh 100" in deck and "lbias_gndi gndi 0 100" in deck
-    assert f"xwells_dut gndi vddi 0 isolbox w={coupling['tub']:g}u" in deck
+    assert f"xwells_dut gndi vddi 0 isolbox w={coupling['w']:g}u l={coupling['l']:g}u mf={coupling['scale']:g}\n" in deck
     assert bench(coupling, bias_resistance=1e9).count(" 1e+09") == 2
 
 
 @pytest.mark.ngspice
 def test_rail_op_check_just_past_10_mv(tmp_path):
-    _, coupling = built()
+    coupling = built(tmp_path / "wells")[3]
     runs = [bench_run(f"offset_{name}", offset_bias(bench(coupling), offset), TT)
             for name, offset in (("in", 0.0095), ("over", 0.0105), ("under", -0.0105))]
     passed = batch.run_one(runs[0], tmp_path / runs[0].name)
@@ -307,16 +314,10 @@ def node_voltages(path):
     return found
 
 
-# listed miss: at fast no operating point is found through 1 GOhm (200 MOhm was reached by stepping, outside
-# pytest), so review finding R6 is shown at tt and slow only
-R6_MISS = pytest.mark.xfail(strict=True, reason="no operating point through 1 GOhm at fast")
-R6_CORNERS = [pytest.param(corner, id=name, marks=[R6_MISS] if name == "fast" else []) for name, corner in CORNERS.items()]
-
-
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner", R6_CORNERS)
+@pytest.mark.parametrize("corner", CORNERS.values(), ids=CORNERS.keys())
 def test_inductor_bias_agrees_with_1_gohm(corner, tmp_path):
-    _, coupling = built()
+    coupling = built(tmp_path / "wells")[3]
     inductor = batch.run_one(bench_run("inductor", bench(coupling, node_file="nodes.txt"), corner), tmp_path / "inductor")
     assert inductor.values["rail_op_v"] == pytest.approx(corner.vdd, abs=1e-6)
     # the 1 GOhm operating point is found only from the inductor's, and leakage moves its rail by tens of mV, so
@@ -372,25 +373,40 @@ def power_parts(values):
     return parts
 
 
+def extracted_parts(sections):
+    """C_sub parts of the extracted channel by rail: VDDI, and every other isolated net lumped on GNDI, against VDDH
+    and GND, with the power section's nets lumped on GND."""
+    parts = {(rail, other): 0.0 for rail in ("VDDI", "GNDI") for other in ("VDDH", "GND")}
+    for first, second, value in extracted.capacitors(EXTRACTED):
+        sides = sections.of(first), sections.of(second)
+        if None in sides or sides[0] == sides[1]:
+            continue
+        isolated, other = (first, second) if sides[0] == "isolated" else (second, first)
+        parts["VDDI" if isolated.upper() == "VDDI" else "GNDI", "VDDH" if other.upper() == "VDDH" else "GND"] += value
+    return parts
+
+
 @pytest.mark.ngspice
 def test_isolation_prediction_within_3_db_of_the_bench(tmp_path):
-    sizes, coupling = built()
-    deck = render.channel_benches(CHANNEL, sizes["stim_channel"]["window"], coupling, predict.cells_text(BUILD))["isolation.sp"]
+    sizes, coupling, wells, element = built(tmp_path / "wells")
+    deck = render.channel_benches(CHANNEL, sizes["stim_channel"]["window"], element, predict.cells_text(BUILD))["isolation.sp"]
     probe = POWER_PROBE % {"libs": "\n".join(TT.lib_lines()), "temp": TT.temp, "vdd": TT.vdd,
                            "iref": CHANNEL["pulse"]["iref_ua"] * 1e-6}
     probe_files = {"stim_power.spice": (BUILD / "stim_power.spice").read_text()}
     names = ("gndi_vddh_ff", "gndi_gnd_ff", "vddi_vddh_ff", "vddi_gnd_ff")
-    measured, power = batch.run_many([bench_run("bench", deck, TT),
+    measured, power = batch.run_many([bench_run("bench", deck, TT, cells=EXTRACTED.read_text()),
                                       batch.Run("power", probe, files=probe_files, expect=names)], tmp_path, jobs=2)
-    tub = junctions.Tub("coupling", coupling["tub"] ** 2, 4 * coupling["tub"])
-    wells = junctions.well_capacitance([tub], TT, tmp_path)["coupling"]
 
-    # C_sub as the bench has it: the power section from its own run, the bottom plates and the sink's wiring on
-    # GNDI, and the isolbox junction on VDDI
+    # C_sub as the bench on the extracted channel has it: the power section's devices from their own run, the
+    # extracted capacitors by rail, and the bench's isolbox on VDDI
+    sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
+    found = extracted_parts(sections)
+    assert sum(found.values()) == pytest.approx(sum(coupling.values()))
     parts = power_parts(power.values)
-    parts["GNDI", "GND"] += coupling["bottom"] + coupling["wiring"]
-    parts["VDDI", "GND"] += wells
-    storage = predict.storage_capacitance(sizes["stim_channel"]["devices"]["cs"])
+    for key, value in found.items():
+        parts[key] += value
+    parts["VDDI", "GND"] += element["scale"] * wells["corners"]["tt"]["combined"]
+    storage = predict.storage_capacitance(sizes["stim_channel"]["devices"])
     predicted = stimulator.isolation_estimate(parts, CHANNEL, c_storage=storage)
     whole = stimulator.isolation_estimate(sum(parts.values()), CHANNEL)
     print(f"tt: bench {measured.values['isolation_db']:.2f} dB (VDDH {measured.values['isolation_vddh_db']:.2f} dB, "
@@ -399,6 +415,8 @@ def test_isolation_prediction_within_3_db_of_the_bench(tmp_path):
           + f"; {whole:.2f} dB with the whole {sum(parts.values()) * 1e12:.3f} pF against either rail")
     assert predicted == pytest.approx(measured.values["isolation_db"], abs=3.0)
 
-    # kolpak predict's figure, from its estimate of the whole C_sub
-    estimate = sizes["stim_channel"]["estimates"]["c_sub_pf"] * 1e-12 + coupling["wiring"]
-    assert stimulator.isolation_estimate(estimate, CHANNEL) == pytest.approx(measured.values["isolation_db"], abs=3.0)
+    # kolpak predict's figure at tt, from the extracted C_sub, the added junction and the power section's devices
+    power_devices = sizes["stim_channel"]["estimates"]["c_fixed_pf"] * 1e-12 - predict.estimated_wells(CHANNEL, sizes, tmp_path)
+    c_sub = predict.coupling_capacitance(coupling, wells["corners"]["tt"]["added"], power_devices)
+    print(f"kolpak predict: C_sub {c_sub * 1e12:.3f} pF, isolation {stimulator.isolation_estimate(c_sub, CHANNEL):.2f} dB")
+    assert stimulator.isolation_estimate(c_sub, CHANNEL) == pytest.approx(measured.values["isolation_db"], abs=3.0)

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -38,17 +39,78 @@ def test_cells_text_names_what_is_missing(tmp_path):
         predict.cells_text(tmp_path)
 
 
+PLATES = {"model": "cap_cmim", "w": 75.0, "l": 75.0, "m": 2}
+GATE = {"model": "sg13_hv_nmos", "w": 20.0, "l": 20.0, "m": 3}
+
+
+def test_storage_capacitance_by_hand():
+    plates = 2 * 75.0**2 * stimulator.MIM_PER_AREA * 1e-12
+    gate = 3 * 20.0**2 * stimulator.GATE_PER_AREA * 1e-12
+    assert predict.storage_capacitance({"cs": PLATES}) == pytest.approx(plates)
+    assert predict.storage_capacitance({"cs_mos": GATE}) == pytest.approx(gate)
+    assert predict.storage_capacitance({"cs": PLATES, "cs_mos": GATE}) == pytest.approx(plates + gate)
+
+
+def test_only_the_plates_follow_the_cap_corner():
+    both = {"cs": PLATES, "cs_mos": GATE}
+    low, high = (predict.storage_capacitance(both, corners.CAP_SCALE[cap]) for cap in ("bcs", "wcs"))
+    assert high - low == pytest.approx(0.2 * predict.storage_capacitance({"cs": PLATES}))
+    assert predict.storage_capacitance({"cs_mos": GATE}, 0.9) == predict.storage_capacitance({"cs_mos": GATE}, 1.1)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("cs", {"m": 0}), ("cs", {"m": 2.5}), ("cs", {"w": 0.0}), ("cs", {"l": "75u"}), ("cs", {"w": math.nan}),
+    ("cs_mos", {"l": -20.0}), ("cs_mos", {"m": True}), ("cs_mos", {"w": None}),
+])
+def test_garbled_storage_part_is_named(name, change):
+    devices = {"cs": PLATES, "cs_mos": GATE}
+    devices[name] = devices[name] | change
+    with pytest.raises(ValueError, match=f"C_S part {name} needs w and l"):
+        predict.storage_capacitance(devices)
+
+
+def test_least_storage_parts_are_taken():
+    found = predict.storage_capacitance({"cs": PLATES | {"m": 1}, "cs_mos": GATE | {"w": 0.05, "m": 1}})
+    assert found == pytest.approx((75.0**2 * stimulator.MIM_PER_AREA + 0.05 * 20.0 * stimulator.GATE_PER_AREA) * 1e-12)
+
+
+def test_storage_part_of_the_wrong_model_or_missing_is_refused():
+    with pytest.raises(ValueError, match="C_S part cs must be a cap_cmim device"):
+        predict.storage_capacitance({"cs": GATE})
+    with pytest.raises(ValueError, match="C_S part cs_mos must be a sg13_hv_nmos device"):
+        predict.storage_capacitance({"cs": PLATES, "cs_mos": {key: GATE[key] for key in ("w", "l", "m")}})
+    with pytest.raises(ValueError, match="no C_S part"):
+        predict.storage_capacitance({"cramp": PLATES})
+    # the old call with the plates alone names no part
+    with pytest.raises(ValueError, match="no C_S part"):
+        predict.storage_capacitance(PLATES)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.9, math.inf, True, "bcs"])
+def test_garbled_cap_scale_is_refused(scale):
+    with pytest.raises(ValueError, match="cap scale"):
+        predict.storage_capacitance({"cs": PLATES}, scale)
+
+
 @pytest.mark.ngspice
-def test_storage_capacitance_against_ac(tmp_path):
-    cs = sizes()["stim_channel"]["devices"]["cs"]
-    deck = "\n".join([
-        "* storage capacitor alone, ac at 1 MHz",
-        *corners.Corner("tt", 3.3, 27.0).lib_lines(),
-        "vac top 0 dc 0 ac 1",
-        f"xcs top 0 cap_cmim w={cs['w']}u l={cs['l']}u m={cs['m']}",
-        ".control", "ac lin 1 1meg 1meg", "let c_pf = abs(imag(i(vac)))/(2*pi*1e6)*1e12", "print c_pf", ".endc", ".end", ""])
+@pytest.mark.parametrize("corner", [corners.Corner("tt", 3.3, 27.0, name="tt"), SLOW], ids=["tt", "slow"])
+def test_storage_capacitance_against_ac(tmp_path, corner):
+    # both parts of C_S as the channel holds them, the gate on VDDI at the corner's supply
+    devices = sizes()["stim_channel"]["devices"]
+    lines = ["* storage capacitor, plates and gate, ac at 1 MHz", *corner.lib_lines(), f".temp {corner.temp:g}",
+             f"vac top 0 dc {corner.vdd:g} ac 1"]
+    if "cs" in devices:
+        cs = devices["cs"]
+        lines.append(f"xcs top 0 cap_cmim w={cs['w']}u l={cs['l']}u m={cs['m']}")
+    if "cs_mos" in devices:
+        gate = devices["cs_mos"]
+        lines.append(f"xcsn 0 top 0 0 sg13_hv_nmos w={gate['w']}u l={gate['l']}u m={gate['m']}")
+    deck = "\n".join([*lines, ".control", "ac lin 1 1meg 1meg", "let c_pf = abs(imag(i(vac)))/(2*pi*1e6)*1e12",
+                      "print c_pf", ".endc", ".end", ""])
     found = batch.run_one(batch.Run("cs_ac", deck, expect=("c_pf",)), tmp_path / "cs_ac").values["c_pf"]
-    assert predict.storage_capacitance(cs) * 1e12 == pytest.approx(found, rel=0.05)
+    predicted = predict.storage_capacitance(devices, corner.cap_scale) * 1e12
+    print(f"C_S at {corner.name}: {predicted:.1f} pF predicted, {found:.1f} pF by ac")
+    assert predicted == pytest.approx(found, rel=0.05)
 
 
 @pytest.mark.ngspice
@@ -107,42 +169,42 @@ def test_crosstalk_ramp_refuses_empty_windows():
         predict.crosstalk_ramp(CHANNEL, time, current[:-1], 0.5e-12, windows)
 
 
-def test_coupling_capacitance_leaves_the_sinks_vddi_to_the_wells():
-    sizes = {"stim_channel": {"estimates": {"c_sub_pf": 2.0}}}
-    found = predict.coupling_capacitance(sizes, {"VDDI": 5e-15, "GNDI": 20e-15, "G": 10e-15})
-    assert found == pytest.approx(2.030e-12)
+def coupled(found, folder):
+    """The window, the channel's extracted coupling and its wells against it, and the bench element."""
+    from kolpak import extracted, junctions
 
-
-def coupled_window(found):
-    from kolpak import extracted
-
-    netlist = ROOT / "build" / "extracted" / "stim_sink.spice"
-    sink_coupling = extracted.coupling(netlist)
-    coupling = render.substrate_coupling(CHANNEL, found["stim_channel"]["estimates"], sink_coupling)
-    return found["stim_channel"]["window"], coupling, sink_coupling
+    netlist = ROOT / "build" / "extracted" / "stim_channel.spice"
+    sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
+    coupling = extracted.coupling(netlist, sections=sections)
+    tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
+    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(CHANNEL), folder)
+    return found["stim_channel"]["window"], coupling, wells, netlist
 
 
 @pytest.mark.ngspice
 def test_crosstalk_prediction_against_the_crosstalk_bench(tmp_path):
-    # one packet of the crosstalk bench at tt, its packet current written out and passed through eq. (3)
+    # one packet of the crosstalk bench at tt on the extracted channel, its packet current written out and passed
+    # through eq. (3)
     found = sizes()
-    window, coupling, sink_coupling = coupled_window(found)
+    window, coupling, wells, netlist = coupled(found, tmp_path / "wells")
     common = render.bench_common(CHANNEL)
-    cells = predict.cells_text(BUILD)
-    deck = render.crosstalk_benches(CHANNEL, window, coupling, common, cells, packets=1)["crosstalk.sp"]
+    deck = render.crosstalk_benches(CHANNEL, window, render.substrate_coupling(wells), common,
+                                    predict.cells_text(BUILD), packets=1)["crosstalk.sp"]
     deck = deck.replace("\n.endc", "\nwrdata packet.txt i(vea)\n.endc")
     slots = render.channel_timing(CHANNEL, window, 1)
     ramps = render.crosstalk_spans(CHANNEL, slots)["ramp"]
 
-    text, files = predict.standalone(deck, cells, corners.Corner("tt", 3.3, 27.0, name="tt"))
+    text, files = predict.standalone(deck, netlist.read_text(), corners.Corner("tt", 3.3, 27.0, name="tt"))
     result = batch.run_one(batch.Run("crosstalk_one", text, files=files, expect=("crosstalk_ramp_pct",)),
                            tmp_path / "crosstalk_one", timeout=900)
     data = np.loadtxt(result.folder / "packet.txt")
     time, current = np.unique(data[:, 0], return_index=True)[0], data[np.unique(data[:, 0], return_index=True)[1], 1]
     current = current * np.sign(current[np.argmax(np.abs(current))])
 
-    c_sub = predict.coupling_capacitance(found, sink_coupling)
+    power = found["stim_channel"]["estimates"]["c_fixed_pf"] * 1e-12 - predict.estimated_wells(CHANNEL, found, tmp_path)
+    c_sub = predict.coupling_capacitance(coupling, wells["corners"]["tt"]["added"], power)
     c_p = equations.series_capacitance(c_sub, c_sub)
     predicted = predict.crosstalk_ramp(CHANNEL, time, current, c_p, ramps)
-    print(f"crosstalk of the packet ramps: {predicted:.3f} % predicted, {result.values['crosstalk_ramp_pct']:.3f} % bench")
+    print(f"crosstalk of the packet ramps: {predicted:.3f} % predicted with C_sub {c_sub * 1e12:.3f} pF, "
+          f"{result.values['crosstalk_ramp_pct']:.3f} % bench")
     assert predicted == pytest.approx(result.values["crosstalk_ramp_pct"], rel=0.3)

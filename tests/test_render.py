@@ -108,7 +108,9 @@ def test_channel_benches_print_their_figures(name, figures):
 @pytest.mark.parametrize("name", ["packet.sp", "compliance.sp", "droop.sp"])
 def test_channel_inputs_have_one_nanosecond_edges_from_gndi(name):
     deck = render.channel_benches(CHANNEL, WINDOW)[name]
-    for source, node in (("vpkt", "pkt"), ("vbridge", "bridge"), ("vsample", "sample"), ("vsink_en", "sink_en")):
+    # the sink is enabled from the operating point on
+    assert re.search(r"^vsink_en sink_en gndi pwl\(0 \{vdd\}\)$", deck, re.M)
+    for source, node in (("vpkt", "pkt"), ("vbridge", "bridge"), ("vsample", "sample")):
         points = re.search(rf"^{source} {node} gndi pwl\((.*)\)$", deck, re.M)[1].split()
         times = [float(word) for word in points[0::2]]
         edges = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1e-8]
@@ -150,7 +152,9 @@ def test_cells_hold_only_kit_devices(cell, case, ports):
 
 
 def test_channel_netlist_joins_the_cells():
-    text = render.channel_netlist({"model": "cap_cmim", "w": 74.6, "l": 74.6, "m": 39})
+    text = render.channel_netlist({"cs": {"model": "cap_cmim", "w": 74.6, "l": 74.6, "m": 39},
+                                   "cs_mos": {"model": "sg13_hv_nmos", "w": 20.0, "l": 20.0, "m": 48}})
     assert re.search(r"^\.subckt stim_channel VDDH GND CONN IREF VDDI GNDI SINK_EN SAMPLE BRIDGE PKT PHASE E1 E2$", text, re.M)
     assert re.search(r"^xsink VDDI GNDI IREF_I SINK_EN SAMPLE DUMP STEER BIASP OUT stim_sink$", text, re.M)
     assert re.search(r"^XCS VDDI GNDI cap_cmim w=74.6u l=74.6u m=39$", text, re.M)
+    assert re.search(r"^XCSN GNDI VDDI GNDI GNDI sg13_hv_nmos w=20u l=20u m=48$", text, re.M)

@@ -90,12 +90,12 @@ def test_train_phases_gap_and_packets():
     first_hold = min(time for time in falls(waveform(deck, "vsample")) if time > flip)
     assert last_reconnect < flip < first_hold
 
-    # the sink is enabled once and stays on through the gap
+    # the sink is enabled from the start and stays on through the gap
     sink_en = waveform(deck, "vsink_en")
-    assert rises(sink_en) == [pytest.approx(render.ENABLE)] and not falls(sink_en)
+    assert level_at(sink_en, 0.0) == 1.0 and not rises(sink_en) and not falls(sink_en)
 
     stop = float(re.search(r"^tran \S+ (\S+) ", deck, re.M)[1])
-    assert 28e-6 < stop < 30e-6
+    assert 24.5e-6 < stop < 26.5e-6
 
 
 def test_train_integrates_each_phase_from_isolation_to_the_end_of_reconnect():

@@ -4,9 +4,9 @@ import subprocess
 from pathlib import Path
 
 from .canvas import LayoutError
-from . import sink
+from . import channel, marks, sink, table
 
-CELLS = {sink.CELL: sink.build}
+CELLS = {sink.CELL: sink.build, "stim_ramp": channel.ramp, "stim_bridge": channel.bridge, "stim_power": channel.power}
 MAGIC_MINUTES = 5
 DONE = "kolpak: layout written"
 FAILED = "kolpak: layout failed:"
@@ -15,11 +15,11 @@ BENIGN = (re.compile(r"^Cell \S+ couldn't be read$"), re.compile(r"^No such file
 ALARMS = re.compile(r"error|unrecognized|unknown|can't|cannot|couldn't|invalid|not found", re.IGNORECASE)
 
 
-def script(cell, sizes):
-    """The Magic Tcl that draws cell from the sizes dict."""
-    if cell not in CELLS:
-        raise LayoutError(f"no layout writer for the cell {cell}")
-    canvas = CELLS[cell](sizes)[0]
+# cells drawn from the layouts of others, which are built first
+PARTS = {"stim_channel": ("stim_sink", "stim_ramp", "stim_bridge", "stim_power")}
+
+
+def _wrap(cell, canvas):
     return "\n".join([
         "drc off",
         "crashbackups stop",
@@ -33,6 +33,35 @@ def script(cell, sizes):
         "quit -noprompt",
         "",
     ])
+
+
+def _ports_match(cell, canvas, ports):
+    drawn = sorted(canvas.ports())
+    if drawn != sorted(ports):
+        raise LayoutError(f"{cell}: the layout labels {', '.join(drawn)}, the netlist's ports are {', '.join(ports)}")
+
+
+def script(cell, devices):
+    """The Magic Tcl that draws cell from its devices, as table.read gives them."""
+    if cell not in CELLS:
+        raise LayoutError(f"no layout writer for the cell {cell}")
+    return _wrap(cell, CELLS[cell](devices)[0])
+
+
+def canvas_of(cell, folder):
+    """The canvas of cell, drawn from folder/<cell>.spice and, for a cell of parts, theirs."""
+    ports, devices = table.load(folder, cell)
+    if cell in PARTS:
+        blocks = {part: canvas_of(part, folder) for part in PARTS[cell]}
+        text = (Path(folder) / f"{cell}.spice").read_text()
+        cell_ports = {part: table.load(folder, part)[0] for part in PARTS[cell]}
+        canvas = channel.channel(devices, blocks, table.instances(text, cell), ports, cell_ports)[0]
+    elif cell in CELLS:
+        canvas = CELLS[cell](devices)[0]
+    else:
+        raise LayoutError(f"no layout writer for the cell {cell}")
+    _ports_match(cell, canvas, ports)
+    return canvas
 
 
 def magicrc():
@@ -50,10 +79,25 @@ def alarms(log_text):
             if ALARMS.search(line) and not any(pattern.match(line.strip()) for pattern in BENIGN)]
 
 
-def build_cell(cell: str, sizes: dict, outdir: Path) -> Path:
-    """Writes outdir/tcl/<cell>.tcl, runs Magic on it in outdir and returns outdir/<cell>.gds."""
+def flat_canvas(cell, folder):
+    """The canvas of cell with the shapes of every cell that it places merged in at their places."""
+    from .canvas import Canvas
+    top = canvas_of(cell, folder)
+    flat = Canvas()
+    flat.merge(top, 0, 0)
+    flat.labels = list(top.labels)
+    for part, x, y in top.uses:
+        flat.merge(flat_canvas(part, folder), x, y)
+    return flat
+
+
+def build_cell(cell: str, outdir: Path) -> Path:
+    """Draws cell from its rendered netlist outdir/<cell>.spice, after the cells that it places: writes
+    outdir/tcl/<cell>.tcl, runs Magic on it in outdir and returns outdir/<cell>.gds."""
     outdir = Path(outdir).resolve()
-    text = script(cell, sizes)
+    for part in PARTS.get(cell, ()):
+        build_cell(part, outdir)
+    text = _wrap(cell, canvas_of(cell, outdir))
     rc = magicrc()
     (outdir / "tcl").mkdir(parents=True, exist_ok=True)
     tcl = outdir / "tcl" / f"{cell}.tcl"
@@ -87,4 +131,5 @@ def build_cell(cell: str, sizes: dict, outdir: Path) -> Path:
         raise LayoutError(f"{cell}: Magic stopped before the end of the script; see {log}")
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"{cell}: Magic wrote no GDS; see {log}")
+    marks.add_extraction_block(gds)
     return gds

@@ -5,7 +5,7 @@ GRID = 5
 # magic layers in paint order
 LAYERS = (
     "dnwell", "nwell",
-    "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly",
+    "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "ppolyres",
     "metal1", "metal2", "metal3", "metal4", "metal5", "mimcap", "metal6",
     "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc",
     "via1", "via2", "via3", "via4", "via5", "mimcc",
@@ -83,6 +83,13 @@ class Canvas:
     def __init__(self):
         self.shapes = []
         self.labels = []
+        self.uses = []
+
+    def place(self, cell, x, y):
+        """An instance of cell with its origin at (x, y)."""
+        if x % GRID or y % GRID:
+            raise LayoutError(f"instance of {cell} at ({x}, {y}) is off the {GRID} nm grid")
+        self.uses.append((cell, x, y))
 
     def paint(self, layer, rect):
         if layer not in RANK:
@@ -95,11 +102,43 @@ class Canvas:
             raise LayoutError(f"port {text} must be labelled on metal, not {layer}")
         self.labels.append(Label(text, layer, rect, port))
 
+    def merge(self, other, dx, dy, flip=False):
+        """Every shape of other, turned upside down first if flip, then moved by (dx, dy); its labels are left
+        behind."""
+        for layer, rect in other.shapes:
+            y0, y1 = (-rect.y1, -rect.y0) if flip else (rect.y0, rect.y1)
+            self.paint(layer, Rect(rect.x0 + dx, y0 + dy, rect.x1 + dx, y1 + dy))
+
+    def extent(self):
+        rects = [rect for _, rect in self.shapes]
+        if not rects:
+            raise LayoutError("an empty canvas has no extent")
+        found = rects[0]
+        for rect in rects[1:]:
+            found = found.union(rect)
+        return found
+
+    def ports(self):
+        """{port: rect of its first label}."""
+        found = {}
+        for label in self.labels:
+            found.setdefault(label.text, label.rect)
+        return found
+
+    def port_rects(self):
+        """{port: rects of every label of it}."""
+        found = {}
+        for label in self.labels:
+            found.setdefault(label.text, []).append(label.rect)
+        return found
+
     def on(self, layer):
         return [rect for name, rect in self.shapes if name == layer]
 
     def tcl(self):
         lines = []
+        for cell, x, y in self.uses:
+            lines.append(f"getcell {cell} child 0 0 parent {um(x)} {um(y)}")
         for layer, rect in sorted(self.shapes, key=lambda shape: RANK[shape[0]]):
             lines.append(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
             lines.append(f"paint {layer}")

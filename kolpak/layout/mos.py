@@ -49,6 +49,10 @@ class Island:
     def to_contact(self):
         """Gate edge to the centre of the neighbouring diffusion contact."""
         plain = rules.CONTACT_TO_GATE + rules.CONTACT // 2
+        # a short gate's strap runs beside the contacts' straps, which must keep M1.b from it, and their via1
+        # cuts V1.b where both go to one track
+        plain = max(plain, rules.STRAP + rules.METAL1_SPACE - self.l // 2,
+                    rules.VIA1_CUT + rules.VIA1_SPACE - self.l // 2)
         if self.w >= rules.CONTACT_ROW:
             return plain
         # a narrow device is dogboned: the contact row keeps Gat.d from the gate

@@ -38,6 +38,7 @@ class Row:
     terminals: list = dataclasses.field(default_factory=list)
     gates: list = dataclasses.field(default_factory=list)
     tracks: dict = dataclasses.field(default_factory=dict)
+    widths: dict = dataclasses.field(default_factory=dict)   # metal2 track width of a net, TRACK by default
     base: int = 0
     left: int = 0
 
@@ -53,14 +54,14 @@ class Row:
     def top(self):
         """Top of the row's metal2."""
         if self.tracks:
-            return max(self.tracks.values()) + HALF_TRACK
+            return max(y + self.width_of(net) // 2 for net, y in self.tracks.items())
         return self.base + self.height + 600
 
     def draw(self, canvas, x0, y0):
         self.base, self.left = y0, x0
         x = x0
         for island in self.islands:
-            placed = mos.draw(canvas, island, x, y0)
+            placed = island.draw(canvas, x, y0) if hasattr(island, "draw") else mos.draw(canvas, island, x, y0)
             self.terminals += placed.terminals
             self.gates += placed.gates
             x += island.width + self.gap
@@ -72,7 +73,15 @@ class Row:
             if net not in self.shields and not self.reach(net):
                 raise LayoutError(f"row {self.name}: no terminal of {net} rises to its track")
         first = y0 + self.height + 600
-        self.tracks = {net: first + at * rules.TRACK_PITCH for at, net in enumerate(rising)}
+        self.tracks, y, below = {}, first, None
+        for net in rising:
+            if below is not None:
+                y += (self.width_of(below) + self.width_of(net)) // 2 + rules.TRACK_PITCH - rules.TRACK
+            self.tracks[net] = y
+            below = net
+
+    def width_of(self, net):
+        return self.widths.get(net, rules.TRACK)
 
     def connect(self, canvas, tap_top):
         """Straps every terminal to the tap (whose metal1 ends at tap_top) or to its track."""
@@ -123,10 +132,11 @@ class Spines:
         self.ends = {}        # net: lowest y a port spine must reach
         self.x = {}           # net: [x of each spine]
         self.shields = {}     # shield: the net whose whole spine it runs beside
+        self.reaches = []     # (net, y) that every spine of net must reach
 
-    def track(self, net, y, xs, spans=()):
+    def track(self, net, y, xs, spans=(), width=rules.TRACK):
         """A metal2 track of net at y over xs, joined to every spine of net and reaching the spines of spans."""
-        self.tracks.append((net, y, list(xs), tuple(spans)))
+        self.tracks.append((net, y, list(xs), tuple(spans), width))
 
     def stack(self, net, y):
         self.stacks.append((net, y))
@@ -137,6 +147,9 @@ class Spines:
     def port(self, net, y):
         self.ends[net] = min(y, self.ends.get(net, y))
 
+    def reach_to(self, net, y):
+        self.reaches.append((net, y))
+
     def beside(self, shield, net):
         self.shields[shield] = net
 
@@ -146,17 +159,25 @@ class Spines:
 
     def nets(self):
         found = []
-        for net, *_ in self.tracks + self.stacks + self.jogs + self.covers:
+        for net, *_ in self.tracks + self.stacks + self.jogs + self.covers + self.reaches:
             if net not in found:
                 found.append(net)
         return found
 
-    def assign(self, wanted):
-        """wanted: net -> list of preferred x, one for each spine of the net; each takes the free slot nearest."""
+    def assign(self, wanted, pinned=None):
+        """wanted: net -> list of preferred x, one for each spine of the net; each takes the free slot nearest.
+        pinned: net -> x that must be had exactly, taken before any preference."""
         free = sorted(self.slots)
         for net in self.nets():
-            if net not in wanted:
+            if net not in wanted and net not in (pinned or {}):
                 raise LayoutError(f"net {net} has no spine position")
+        self.x = {}
+        for net, xs in (pinned or {}).items():
+            for x in xs:
+                if x not in free:
+                    raise LayoutError(f"the slot at x = {x} for {net} is taken or outside the slots")
+                free.remove(x)
+                self.x.setdefault(net, []).append(x)
         for net, preferences in wanted.items():
             chosen = []
             for preference in preferences:
@@ -165,17 +186,17 @@ class Spines:
                 best = min(free, key=lambda x: (abs(x - preference), x))
                 free.remove(best)
                 chosen.append(best)
-            self.x[net] = chosen
+            self.x[net] = self.x.get(net, []) + chosen
 
     def draw(self, canvas):
         reach = {}
-        for net, y, xs, spans in self.tracks:
+        for net, y, xs, spans, width in self.tracks:
             spines = self.x.get(net, [])
             every = xs + spines + [x for other in spans for x in self.x[other]]
             low, high = min(every) - 200, max(every) + 200
             if high - low < SHORTEST:
                 high = low + SHORTEST
-            canvas.paint("metal2", Rect(low, y - HALF_TRACK, high, y + HALF_TRACK))
+            canvas.paint("metal2", Rect(low, y - width // 2, high, y + width - width // 2))
             for x in spines:
                 via(canvas, "via2", x, y)
                 reach.setdefault(net, []).append(y)
@@ -201,6 +222,8 @@ class Spines:
             for x in (min(xs), max(xs)):
                 via(canvas, "via3", x, sheet.cy)
             reach.setdefault(net, []).append(sheet.cy)
+        for net, y in self.reaches:
+            reach.setdefault(net, []).append(y)
         spans = {}
         for net in self.x:
             ys = reach.get(net, [])

@@ -1,56 +1,23 @@
-import dataclasses
-import math
-
 from .canvas import GRID, LayoutError
 from . import rules
 
 
-@dataclasses.dataclass(frozen=True)
-class Size:
-    """One device of the sizes dict, with w and l in nm."""
-
-    name: str
-    model: str
-    w: int
-    l: int
-    m: int
-
-
-def _length(cell, name, field, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise LayoutError(f"{cell}: device {name}: field {field} must be a positive number in um, not {value!r}")
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
-        raise LayoutError(f"{cell}: device {name}: field {field} = {value} um is off the {GRID} nm grid")
-    return nm
-
-
-def device(sizes, cell, name, model):
-    """The size of one device, checked; model is the one that the cell's layout expects."""
-    try:
-        devices = sizes[cell]["devices"]
-    except (KeyError, TypeError):
-        raise LayoutError(f"{cell}: the sizes have no [{cell!r}]['devices']") from None
-    if not isinstance(devices, dict):
-        raise LayoutError(f"{cell}: [{cell!r}]['devices'] is not a table")
-    entry = devices.get(name)
-    if not isinstance(entry, dict):
-        raise LayoutError(f"{cell}: device {name} is missing from the sizes")
-    for field in ("model", "w", "l", "m"):
-        if field not in entry:
-            raise LayoutError(f"{cell}: device {name}: field {field} is missing")
-    if entry["model"] != model:
-        raise LayoutError(f"{cell}: device {name}: field model is {entry['model']!r}, the layout needs {model!r}")
-    count = entry["m"]
-    if isinstance(count, bool) or not isinstance(count, (int, float)) or count != int(count) or count < 1:
-        raise LayoutError(f"{cell}: device {name}: field m must be a whole number of at least 1, not {count!r}")
-    size = Size(name, model, _length(cell, name, "w", entry["w"]), _length(cell, name, "l", entry["l"]), int(count))
+def device(cell, devices, name, model):
+    """One device of a cell's netlist table, checked against the model and the smallest size that its layout
+    takes."""
+    if name not in devices:
+        raise LayoutError(f"{cell}: device {name} is missing from the netlist")
+    found = devices[name]
+    if found.model != model:
+        raise LayoutError(f"{cell}: device {name} is a {found.model}, the layout needs a {model}")
     if model in rules.MIN_L:
-        if size.l < rules.MIN_L[model]:
-            raise LayoutError(f"{cell}: device {name}: field l = {entry['l']} um is below the {model} minimum")
-        if size.w < rules.MIN_W:
-            raise LayoutError(f"{cell}: device {name}: field w = {entry['w']} um is below the {model} minimum")
-    return size
+        if found.l < rules.MIN_L[model]:
+            raise LayoutError(f"{cell}: device {name}: field l = {found.l / 1000} um is below the "
+                              f"{rules.MIN_L[model] / 1000} um of {model}")
+        if found.w < rules.MIN_W:
+            raise LayoutError(f"{cell}: device {name}: field w = {found.w / 1000} um is below the "
+                              f"{rules.MIN_W / 1000} um of {model}")
+    return found
 
 
 def folded(size, cell, fingers=None, even=False):

@@ -1,7 +1,10 @@
-{% macro substrate(name, vddi, gndi, coupling) -%}
-* substrate coupling of channel {{ name }} that its netlist lacks: the bottom plates of C_S, the sink's extracted
-* wiring, and the isolated wells by the kit's isolbox model
-cbottom_{{ name }} {{ gndi }} 0 {{ coupling.bottom }}
-cwiring_{{ name }} {{ gndi }} 0 {{ coupling.wiring }}
-xwells_{{ name }} {{ gndi }} {{ vddi }} 0 isolbox w={{ coupling.tub }}u l={{ coupling.tub }}u
+{% macro substrate(name, vddi, gndi, wells) -%}
+{% if wells.scale > 0 -%}
+* junction of channel {{ name }}'s isolated wells to the substrate that its extracted netlist lacks, scaled to the
+* model less what extraction carries on VDDI; the p-well sits on GNDI as in the layout, because with it tied to
+* the n-well the solver found no operating point on the extracted channel
+xwells_{{ name }} {{ gndi }} {{ vddi }} 0 isolbox w={{ wells.w }}u l={{ wells.l }}u mf={{ wells.scale }}
+{%- else -%}
+* channel {{ name }}'s extracted netlist carries more than the junction of its isolated wells, so none is added
+{%- endif %}
 {%- endmacro %}

@@ -1,9 +1,6 @@
 vddh vddh 0 {vdd}
-* IREF from a PMOS mirror on VDDH with 1 pF of output capacitance, so that the reference has the compliance of a
-* real source while S_REF and the dummy load change over; its bias line is decoupled like a real one, without
-* which the solver stalls on that node at the end of the turn-off pulse
-iref_bias iref_bias 0 {{ iref }}
-cbias iref_bias vddh 10p
-xiref_diode iref_bias iref_bias vddh vddh sg13_hv_pmos w={{ iref_mirror.w }}u l={{ iref_mirror.l }}u
-xiref iref iref_bias vddh vddh sg13_hv_pmos w={{ iref_mirror.w }}u l={{ iref_mirror.l }}u
+* IREF as a current source from VDDH with 1 pF on its output. A PMOS mirror with a decoupled bias line stood here
+* before, and the solver stalled on its bias node at isolation edges in 9 of 40 mismatch runs of the extracted
+* channel's train; 100 pF of decoupling left 2 of those 9 stalled, and both ran through with this source
+iiref vddh iref {{ iref }}
 ciref iref 0 1p

@@ -6,7 +6,8 @@ for the layout. The channel is power-isolated: every packet of a chopped pulse i
 capacitor on its own rails. This release holds the whole channel's schematic (`stim_channel`, with the cells
 `stim_sink`, `stim_ramp`, `stim_bridge` and `stim_power`), its packet, compliance, droop, switch-leakage and
 train benches, the crosstalk bench of two channels with its excursion case, the isolation bench, and the layout
-of the sink. Everything not built or not met yet is listed in `signoff/pending`.
+of the whole channel inside its guard ring, which sign-off extracts and simulates. Everything not built or not
+met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -15,17 +16,20 @@ and `signoff` on the path), from the top of the repository:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sizes the channel from `specs/stim_channel.toml`, renders its netlists and benches, builds the sink's layout, extracts it with `signoff extract` for the benches that carry its coupling, and writes the predictions into `build/` |
-| `make test` | prints `signoff/pending`, runs pytest, then `signoff run signoff/stim_channel.toml` |
+| `make` | installs the Python packages, sizes the channel from `specs/stim_channel.toml`, renders its netlists and benches, builds the channel's layout (its cells first), extracts it with `signoff extract` for the benches that add its well junctions, and writes the predictions into `build/` |
+| `make test` | prints `signoff/pending`, runs pytest, runs the guard-ring check on the channel's GDS, then `signoff run signoff/stim_channel.toml` |
 
-`make test` fails when pytest fails or when signoff ends in SIGNOFF FAIL or ERROR.
+`make test` fails when pytest fails, when the guard-ring check finds a fault, or when signoff ends in SIGNOFF FAIL
+or ERROR.
 
 The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. Each ngspice run gets
 its own folder with a copy of the kit's `.spiceinit` and runs on one thread.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and is needed to run `make test`. It judges DRC, LVS, extraction,
+`signoff` is the project's sign-off tool and is needed to run `make test`. The guard-ring check
+(`python3 -m kolpak.guard_ring GDS --cell stim_channel`) is the project's own, because signoff has no such
+check; it reads the GDS with KLayout's Python module and the kit's layer table. It judges DRC, LVS, extraction,
 the specification table after extraction at the corners of `signoff/stim_channel.limits.toml`, and the
 planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is an open row of `signoff/pending`.
