@@ -528,8 +528,9 @@ power section and is not part of ``C_sub``. The junction of each ``VDDI`` well t
 the ``isolbox`` model from its area and perimeter, reverse biased by the corner's supply. The benches of two
 channels and of the isolation add to each channel the sum over the wells less what extraction carries on
 ``VDDI``, and nothing where extraction carries more (``templates/benches/coupling.sp.j2``). The element is one
-``isolbox`` over the wells' summed area and perimeter with its p-well tied to its n-well, and its ``mf`` is the
-largest share over tt, slow and fast, so that it adds at least the missing junction at each. Note that the
+``isolbox`` over the wells' summed area and perimeter with its p-well on ``GNDI``, as the tubs are drawn, and its
+``mf`` is the largest share over tt, slow and fast, so that it adds at least the missing junction at each. With
+the p-well tied to the n-well instead, ngspice found no operating point for two extracted channels. Note that the
 wiring of ``VDDI`` is counted against the junction, so the benches and the prediction can be short of
 ``C_sub`` by up to that wiring. Decks rendered this way also run on the schematic (``signoff sim ...
 --schematic``), where they lack the wiring and the bottom plates.

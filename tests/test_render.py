@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -84,6 +85,15 @@ def test_write_replaces_whole_files(tmp_path):
     render.write(path, "second\n")
     assert path.read_text() == "second\n"
     assert [item.name for item in path.parent.iterdir()] == ["deck.sp"]
+
+
+def test_write_leaves_an_unchanged_file_alone(tmp_path):
+    path = render.write(tmp_path / "deck.sp", "same\n")
+    os.utime(path, (1000, 1000))
+    render.write(path, "same\n")
+    assert path.stat().st_mtime == 1000
+    render.write(path, "other\n")
+    assert path.read_text() == "other\n" and path.stat().st_mtime > 1000
 
 
 WINDOW = {"bridge_on": 40e-9, "bridge_off": 30e-9, "tail": 250e-9, "lead": 30e-9, "early": 10e-9}
