@@ -550,21 +550,14 @@ def test_block_without_a_port_label_is_named():
         hand_channel(blocks=blocks)
 
 
-def test_instance_of_a_cell_without_a_writer_is_named():
-    text = CHANNEL.format(m=4, gate="").replace(".ends", "xextra VDDI GNDI stim_extra\n.ends")
-    with pytest.raises(LayoutError, match="stim_extra"):
-        hand_channel(text=text)
-
-
-def test_cell_placed_twice_is_named():
-    text = CHANNEL.format(m=4, gate="").replace(".ends", "xramp2 VDDI GNDI PKT BIASP DUMP STEER stim_ramp\n.ends")
-    with pytest.raises(LayoutError, match="stim_ramp"):
-        hand_channel(text=text)
-
-
-def test_channel_device_without_a_place_is_named():
-    text = CHANNEL.format(m=4, gate="").replace(".ends", "XCX VDDI GNDI cap_cmim w=10u l=10u\n.ends")
-    with pytest.raises(LayoutError, match="XCX"):
+@pytest.mark.parametrize("extra, says", [
+    ("xextra VDDI GNDI stim_extra", "stim_extra"),                        # a cell with no writer
+    ("xramp2 VDDI GNDI PKT BIASP DUMP STEER stim_ramp", "stim_ramp"),     # a cell placed twice
+    ("XCX VDDI GNDI cap_cmim w=10u l=10u", "XCX"),                        # a device with no place
+])
+def test_channel_line_without_a_place_is_named(extra, says):
+    text = CHANNEL.format(m=4, gate="").replace(".ends", f"{extra}\n.ends")
+    with pytest.raises(LayoutError, match=says):
         hand_channel(text=text)
 
 

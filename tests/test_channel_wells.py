@@ -156,9 +156,11 @@ def test_scaled_element_adds_the_difference(tmp_path):
     found = junctions.wells_against_extraction(tubs, {"VDDI": 300e-15}, [TT], tmp_path / "wells")
     element = render.substrate_coupling(found)
     macro = render.environment().from_string('{% from "benches/coupling.sp.j2" import substrate %}'
-                                             '{{ substrate("x", "vddi", wells) }}').render(wells=element)
+                                             '{{ substrate("x", "vddi", "gndi", wells) }}').render(wells=element)
+    # the p-well follows the n-well in AC, so that only the junction to the substrate carries current
     deck = "\n".join(["* bench element alone, ac at 1 MHz", *TT.lib_lines(), ".lib cornerDIO.lib dio_tt",
-                      f".temp {TT.temp:g}", f"vwell vddi 0 dc {TT.vdd:g} ac 1", macro, ".control",
+                      f".temp {TT.temp:g}", f"vwell vddi 0 dc {TT.vdd:g} ac 1", f"vpwell gndi vddi dc -{TT.vdd:g}",
+                      macro, ".control",
                       "ac lin 1 1meg 1meg", "let c_ff = abs(imag(i(vwell)))/(2*pi*1e6)*1e15", "print c_ff", ".endc",
                       ".end", ""])
     measured = batch.run_one(batch.Run("element", deck, expect=("c_ff",)), tmp_path / "element").values["c_ff"]

@@ -23,13 +23,23 @@ EXCURSION_FIGURES = ("i_packet_ua", "rail_excursion_v", "switch_leak_ua", "cross
 DEVICE_CASES = ROOT / "tests" / "cases" / "device_voltage"
 
 
+# the decks' measures are checked over a train of several packets, although sign-off runs one
+MEASURED_PACKETS = 4
+
+
 def decks(window=WINDOW, coupling=COUPLING):
     benches = render.channel_benches(CHANNEL, window, coupling, (DEVICE_CASES / "cells.spice").read_text())
     return benches["crosstalk.sp"], benches["excursion.sp"]
 
 
-def train_spans(window=WINDOW):
-    return render.crosstalk_spans(CHANNEL, render.channel_timing(CHANNEL, window, render.CROSSTALK_PACKETS))
+def train_decks():
+    benches = render.crosstalk_benches(CHANNEL, WINDOW, COUPLING, render.bench_common(CHANNEL),
+                                       (DEVICE_CASES / "cells.spice").read_text(), packets=MEASURED_PACKETS)
+    return benches["crosstalk.sp"], benches["excursion.sp"]
+
+
+def train_spans(window=WINDOW, packets=render.CROSSTALK_PACKETS):
+    return render.crosstalk_spans(CHANNEL, render.channel_timing(CHANNEL, window, packets))
 
 
 def instance(deck, name):
@@ -242,9 +252,9 @@ def tissue_peaks(spans, ramp, bridge, reconnect, reconnect_span):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("ramp, bridge, reconnect", [(3, 2, 1), (2, 3, 1), (2, 1, 3)])
 def test_crosstalk_figures_take_the_largest_peak_in_any_order(tmp_path, ramp, bridge, reconnect):
-    spans = train_spans()
+    spans = train_spans(packets=MEASURED_PACKETS)
     waveforms = quiet(tissue=pwl(0, tissue_peaks(spans, ramp, bridge, reconnect, 3)))
-    found = run_standin(tmp_path, "order", decks()[0], waveforms, CROSSTALK_FIGURES)
+    found = run_standin(tmp_path, "order", train_decks()[0], waveforms, CROSSTALK_FIGURES)
     assert found["i_packet_ua"] == pytest.approx(100, rel=1e-6)
     assert found["crosstalk_ramp_pct"] == pytest.approx(ramp, rel=1e-4)
     assert found["crosstalk_bridge_pct"] == pytest.approx(bridge, rel=1e-4)
@@ -254,10 +264,10 @@ def test_crosstalk_figures_take_the_largest_peak_in_any_order(tmp_path, ramp, br
 
 @pytest.mark.ngspice
 def test_bridge_closing_counts_from_the_isolation_edge(tmp_path):
-    spans = train_spans()
+    spans = train_spans(packets=MEASURED_PACKETS)
     start = spans["whole"][0]
     waveforms = quiet(tissue=pwl(0, [(start - 12e-9, start - 10e-9, 9e-6), (start + 2e-9, start + 4e-9, 4e-6)]))
-    found = run_standin(tmp_path, "isolation_edge", decks()[0], waveforms, CROSSTALK_FIGURES)
+    found = run_standin(tmp_path, "isolation_edge", train_decks()[0], waveforms, CROSSTALK_FIGURES)
     assert found["crosstalk_bridge_pct"] == pytest.approx(4, rel=1e-4)
     assert found["crosstalk_pct"] == pytest.approx(4, rel=1e-4)
 
@@ -269,7 +279,7 @@ def test_bridge_closing_counts_from_the_isolation_edge(tmp_path):
 ])
 def test_excursion_figures_take_the_worst_channel_in_either_order(tmp_path, above_a, below_a, above_b, below_b,
                                                                  leak_a, leak_b):
-    spans = train_spans()
+    spans = train_spans(packets=MEASURED_PACKETS)
     start = spans["whole"][0]
     rail = [spans["reconnect"][0], spans["ramp"][1], spans["bridge"][4], spans["reconnect"][2]]
 
@@ -284,7 +294,7 @@ def test_excursion_figures_take_the_worst_channel_in_either_order(tmp_path, abov
                       gndi_a=pwl(0, [(*middle(rail[1]), -below_a)]),
                       vddi_b=pwl(3.3, [(*middle(rail[2]), above_b)]),
                       gndi_b=pwl(0, [(*middle(rail[3]), -below_b)]))
-    found = run_standin(tmp_path, "excursion", decks()[1], waveforms, EXCURSION_FIGURES)
+    found = run_standin(tmp_path, "excursion", train_decks()[1], waveforms, EXCURSION_FIGURES)
     assert found["rail_excursion_v"] == pytest.approx(max(above_a, below_a, above_b, below_b), rel=1e-4)
     assert found["switch_leak_ua"] == pytest.approx(max(leak_a, leak_b), rel=1e-4)
     assert found["crosstalk_15k_pct"] == pytest.approx(3, rel=1e-4)
@@ -320,7 +330,7 @@ def test_leak_measure_matches_the_holding_sources(tmp_path):
     Every current that a channel's isolated side exchanges with the global side then comes from its holding
     sources, and the deck's measure must read it exactly (the switches carry mA, so a port left out shows).
     """
-    deck = decks()[1]
+    deck = train_decks()[1]
     netlist = held_rails(deck, "{vdd}", {"a": -0.02, "b": 0.01}, tissue_dc=False)
     lines = ["dc vhold_a -0.02 0.02 0.01",
              f"let measure_a = {leak_expression(deck, 'a')}", f"let measure_b = {leak_expression(deck, 'b')}",
@@ -341,7 +351,7 @@ def test_leak_measure_does_not_count_the_tissue_current(tmp_path):
     The tissue current then flows from one channel's holding sources to the other's, and only what crosses into
     the global rails is a leak, so the two measures must sum to the holding sources' total.
     """
-    deck = decks()[1]
+    deck = train_decks()[1]
     netlist = held_rails(deck, "0", {"a": 0.3, "b": -0.2}, tissue_dc=True)
     lines = ["dc vhold_a -0.3 0.3 0.3",
              f"let measure_a = {leak_expression(deck, 'a')}", f"let measure_b = {leak_expression(deck, 'b')}",

@@ -31,8 +31,13 @@ def written(channel):
     ]
 
 
-def excursion_deck(cells=CELLS):
-    return render.crosstalk_benches(CHANNEL, WINDOW, COUPLING, render.bench_common(CHANNEL), cells=cells)
+# the deck's measure is checked over a train of several packets, although sign-off runs one
+MEASURED_PACKETS = 4
+
+
+def excursion_deck(cells=CELLS, packets=render.CROSSTALK_PACKETS):
+    return render.crosstalk_benches(CHANNEL, WINDOW, COUPLING, render.bench_common(CHANNEL), cells=cells,
+                                    packets=packets)
 
 
 # device list
@@ -164,7 +169,7 @@ def pwl(base, pulses):
 
 def run_standin(tmp_path, name, nodes):
     """The excursion deck's control block on sources: the crosstalk stand-in, quiet, and the nodes of cells.spice."""
-    deck = excursion_deck()["excursion.sp"]
+    deck = excursion_deck(packets=MEASURED_PACKETS)["excursion.sp"]
     quiet = {"tissue": "dc 0", "vddi_a": "dc 3.3", "gndi_a": "dc 0", "vddi_b": "dc 3.3", "gndi_b": "dc 0",
              "port_a": "dc 0", "port_b": "dc 0"}
     crosstalk = (ROOT / "tests" / "cases" / "crosstalk" / "standin.sp").read_text().format(**quiet)
@@ -178,7 +183,7 @@ def run_standin(tmp_path, name, nodes):
 
 
 def spans():
-    return render.crosstalk_spans(CHANNEL, render.channel_timing(CHANNEL, WINDOW, render.CROSSTALK_PACKETS))
+    return render.crosstalk_spans(CHANNEL, render.channel_timing(CHANNEL, WINDOW, MEASURED_PACKETS))
 
 
 @pytest.mark.ngspice

@@ -228,13 +228,18 @@ def test_netlist_the_layout_cannot_follow_fails_before_magic(monkeypatch, tmp_pa
     assert not (out / "magic_ran").exists()
 
 
-def gate_of(name, net):
+def finger_field(name, field, value):
+    """Every finger of name gets value in field."""
     def change(row):
         for island in row.islands:
             for finger in island.fingers:
                 if finger.device == name:
-                    finger.gate = net
+                    setattr(finger, field, value)
     return change
+
+
+def gate_of(name, net):
+    return finger_field(name, "gate", net)
 
 
 def drawn_as(name, other):
@@ -255,12 +260,7 @@ def left_out(name):
 
 
 def renamed(name, new):
-    def change(row):
-        for island in row.islands:
-            for finger in island.fingers:
-                if finger.device == name:
-                    finger.device = new
-    return change
+    return finger_field(name, "device", new)
 
 
 @pytest.mark.parametrize("change, says", [
