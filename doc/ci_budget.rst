@@ -1,11 +1,12 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below come from one run of ``.ci/run`` on
-a clean clone of commit e169105 beside ``../shared``, with ``CI=true``, an empty ``HOME`` and ``taskset -c 0,1``
-on this project's 8-core machine, so only two cores were used. The whole run took 36.6 minutes and exited 0.
-Stage times are read from the times of the files each stage writes, each bench's from the times of its deck and
-its log.
+CI must end within 60 minutes on a machine with 2 cores. It does not in this release. Since the whole channel
+is laid out, sign-off simulates every channel bench on the channel extracted with resistance, and one run of a
+bench takes two to five times as long as on the schematic. The figures below come from two runs of ``.ci/run``
+on clean clones of commit 6f738d3 beside ``../shared``, with ``CI=true`` and an empty ``HOME``, started together
+on this project's 8-core machine: one under ``taskset -c 0,1`` (two cores) and one under ``taskset -c 2-7``
+(six cores). Stage times are read from the times of the files each stage writes and from signoff's own times.
 
 .. list-table::
    :header-rows: 1
@@ -13,74 +14,96 @@ its log.
    * - stage
      - command
      - minutes on 2 cores
+     - minutes on 6 cores
    * - install
      - ``apt-get`` and ``pip install -e '.[test]'``
      - 0.2
+     - 0.2
    * - build
-     - ``make`` from an empty ``build/``: device tables, 45 sink probes, 15 bridge probes, twice 20 ramp probes,
-       3 ``C_sub`` probes, render, Magic, ``signoff extract`` of the sink, the benches with the sink's coupling,
-       predictions
-     - 7.4
+     - ``make`` from an empty ``build/``: sizing with its probes, render, Magic for the five cells,
+       ``signoff extract`` of the channel with resistance (2.7 minutes), the benches with the channel's well
+       junction, predictions
+     - 11.3
+     - 6.3
    * - pytest
-     - ``python3 -m pytest -q``, 692 tests and one listed miss, with the droop, train, crosstalk and isolation
-       runs of the prediction tests
-     - 2.6
+     - ``python3 -m pytest -q``, 974 tests and two listed misses; the crosstalk and isolation prediction tests
+       run their benches on the extracted channel, about 6 minutes of it for the two-channel crosstalk deck
+     - 12.6
+     - 12.6
    * - sign-off
-     - ``signoff run signoff/stim_channel.toml`` (drc 0.2, lvs 0.2, pex 0.5, spec 20.8, faults 5.6)
-     - 26.3
+     - ``signoff run signoff/stim_channel.toml`` (drc, lvs, pex 2.9, spec, faults)
+     - more than 50, stopped
+     - 58.4 (spec 35.2, faults 19.0)
    * - whole run
      - ``bash .ci/run``
-     - 36.6
+     - more than 74, stopped
+     - 73.5
 
-The spec stage runs ten benches at three corners and the train at 40 mismatch samples. The 43 runs of the train
-took 16.8 minutes of run time, about 8.4 minutes of the stage on two cores, with one packet a phase. At 8
-packets a phase one run took 160 s on one core of an idle machine, so the 40 samples alone would take about 53
-minutes on two cores, and at 2 packets the 43 runs took 53 minutes of run time on the 8-core machine under load,
-about 26 minutes on two. That is why the sign-off train is one packet a phase (``specs/stim_channel.toml``); the
-longer trains are run outside CI and recorded in ``doc/stim_channel.rst``.
+The six-core run ended in ``SIGNOFF FAIL``: the fault ``storage_quartered`` was not caught, because under it the
+droop bench at fast stalled on the bench's IREF source, so ``spec:droop`` erred there instead of failing, while
+it failed at tt and slow (1.63 and 1.70 V). That fault is now an open row of ``signoff/pending``, and a rerun of
+the faults alone on the same clone with that pending list is recorded in the closing note of this release. The
+two-core run was stopped at 74 minutes, in the spec stage, 50 minutes after it began: the train's 43 runs had
+taken 65.1 minutes of run time (1.71 minutes the longest), and the crosstalk and excursion benches and the
+faults had not run. On six cores they took most of the stage: one crosstalk or excursion run of the two
+extracted channels took 8 to more than 10 minutes, against 20 minutes of ``minutes``.
+
+What was shortened for the budget, each with the run time that set it:
+
+* The channel benches start enabled and sampling from the operating point, with the first hold at 500 ns,
+  instead of enabling the sink at 100 ns and waiting ``pulse.first_settle_ns`` (4 us). The packet bench on the
+  extracted channel went from 2 min 21 s to 1 min 24 s at tt in runs outside signoff, with 100.31 uA either
+  way. The sink's own first settling stays in the ``sink_packet`` bench.
+* The crosstalk and excursion benches run one packet of each channel, not four. One packet of two extracted
+  channels took 4 min 40 s of one core at tt, while a four-packet run had simulated 2.05 of its 6.5 us after
+  about 25 minutes, both outside signoff.
+* The compliance bench runs three loads (0.1, 0.8 and 1.5 V across the electrode), not eight. Over eight loads
+  on the extracted channel at slow the current fell steadily towards the top of the range.
+* Every run uses ngspice's KLU solver (``[spice] options``), which ran the packet bench of the extracted channel
+  in 2 min 21 s against more than 5 minutes with the default solver. The benches of two channels and the
+  isolation bench set the sparse solver again, because with KLU ngspice found no operating point for them.
+* ``reltol`` stays at 1e-4. At 1e-3 the train ran in 56 s instead of 97 s, but the extracted channel stalled
+  with "Timestep too small" at its first isolation edge in three benches at tt.
+
+The 40 mismatch samples of the one-packet train are the largest part of the spec stage: the 43 runs of the
+train took 65.1 minutes of run time in the two-core run, about 33 minutes of the stage.
+The two faults that fail a spec row (``storage_quartered``, ``sgnd_halved``) each rebuild the layout, extract it
+again and run the droop bench at three corners. No further shortening within the plan's rules reaches 60
+minutes on two cores: the locked rows need all three corners and 40 samples after extraction.
 
 Bench time limits
 -----------------
 
-Each bench's ``minutes`` in ``signoff/stim_channel.toml`` is at least three times its longest run in the timed
-run above, where two runs shared the two cores.
+Each bench's ``minutes`` in ``signoff/stim_channel.toml`` was raised for the extracted channel, from runs outside
+signoff and a six-core run, before the two runs above.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - longest run, minutes
+     - longest run on two cores, minutes
      - minutes
-   * - ``sink_packet``
-     - 1.25
-     - 6
-   * - ``sink_headroom``
-     - 0.02
-     - 1
    * - ``packet``
-     - 0.54
-     - 5
+     - 1.55
+     - 8
    * - ``compliance``
-     - 1.71
+     - 2.42
      - 10
    * - ``droop``
-     - 0.78
-     - 5
-   * - ``switch_leak``
-     - 0.07
-     - 5
-   * - ``train``
-     - 0.53
+     - 2.77
      - 10
-   * - ``crosstalk``
-     - 2.07
-     - 9
-   * - ``excursion``
-     - 2.16
-     - 9
+   * - ``train``
+     - 1.71
+     - 6
+   * - ``crosstalk``, ``excursion``
+     - not reached; 8 to more than 10 on six cores
+     - 20
    * - ``isolation``
-     - 0.06
-     - 1
+     - not reached; more than 6 at fast on six cores, where it was cut off
+     - 6
+   * - ``sink_packet``, ``sink_headroom``, ``switch_leak``
+     - not reached
+     - 6, 1 and 5
 
-The channel is still judged on its schematic. Extraction of the whole channel with resistance will slow every
-channel bench, so this table is measured again once the channel is laid out.
+The isolation bench at fast ran past its 6 minutes on six cores, so its limit is too short; it was not raised
+after that run.

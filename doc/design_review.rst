@@ -30,7 +30,7 @@ First review
        hold capacitor is sized by the hold rule with the gate-charge term.
      - Covered now: the ``sink_hold_error`` row of ``signoff/stim_channel.toml`` (held against tracking,
        at most 0.5 %) at tt, slow and fast after extraction. The channel's ``packet`` bench prints the same
-       comparison for the whole channel; its row is met on the schematic and waits for the channel's layout.
+       comparison for the whole channel, and its row is met after extraction of the whole channel.
    * - R2
      - major
      - A ramp made by slowing the cascode gate gives an S-shaped current whose peak slope is about 4 times
@@ -53,29 +53,31 @@ First review
        capacitance and ``bcs`` for one that shrinks, with values in both orders. The power switches are sized
        by the deficit rule with its static term (``tests/test_channel.py``), and the droop bench is met on the
        channel's schematic at tt, slow and fast and, outside CI, at ss, 3.0 V, 85 °C with cap ``wcs``
-       (``doc/stim_channel.rst``). The row waits for the channel's layout.
+       (``doc/stim_channel.rst``). After extraction of the whole channel the recharge row is missed at every
+       corner by a static drop of the rail (``stim_channel:spec:recharge``).
    * - R4
      - major
      - With switches sized well inside the recharge rule, halving ``S_GND`` still passed, so the planted fault
        was not caught.
      - The switches are sized by the deficit rule with its static term and a stated margin.
-     - Covered now on the schematic: ``S_GND`` takes ``power.sgnd_share`` of the deficit budget, which kolpak
-       requires to exceed ``margin.recharge - 1``. The fault ``sgnd_halved`` fails ``spec:recharge`` and
-       ``tests/test_power.py``, which simulates the rendered switches at the crossing that set them.
+     - Covered on the schematic: ``S_GND`` takes ``power.sgnd_share`` of the deficit budget, which kolpak
+       requires to exceed ``margin.recharge - 1``. ``tests/test_power.py`` simulates the rendered switches at
+       the crossing that set them, and the fault ``sgnd_halved_sizing_test`` fails it. After extraction
+       ``spec:recharge`` fails without the fault, so ``sgnd_halved`` can't be caught by it and is open
+       (``stim_channel:faults:sgnd_halved``).
    * - R5
      - major
      - The isolation prediction used only the switches' off capacitance and missed the bottom plate of
        ``C_S`` and the buried-layer junction, so it was 28 to 40 dB off.
      - One quantity, ``C_sub``, feeds the isolation and the crosstalk predictions, with the well junctions
        computed from the drawn areas. nBuLay is drawn only under the NMOS devices.
-     - Covered on the schematic. ``stim_sink`` draws nBuLay only under its NMOS tub. ``kolpak/extracted.py``
-       reads the capacitance from every isolated net to the global nets of an extracted netlist, and
-       ``kolpak/junctions.py`` computes the well junction from the drawn area and perimeter with the kit's
-       ``isolbox`` (the sink's tub: 121 fF at tt against 5.4 fF that extraction carries). ``C_sub`` is the
-       sink's extracted wiring plus kolpak's estimate of the rest, and the benches add the bottom plates, that
-       wiring and the ``isolbox`` of the estimated wells. The isolation bench reads -37.6 dB at tt, slow and
-       fast, and ``tests/test_isolation.py`` holds the prediction within 3 dB of it (-37.57 dB from the
-       bench's parts, -37.32 dB from the whole ``C_sub``). The row is missed (``stim_channel:spec:isolation``).
+     - Covered after extraction. nBuLay is drawn only under NMOS tubs. ``kolpak/extracted.py`` reads
+       ``C_sub`` from the extracted channel, and ``kolpak/junctions.py`` computes the junction of every drawn
+       well inside the guard ring with the kit's ``isolbox``; the kit's extraction rules carry no well
+       junction, so the benches add it less what extraction carries on ``VDDI``. ``C_sub`` is 4.9 pF against
+       kolpak's estimate of 3.0 pF (``doc/stim_channel.rst``), and ``tests/test_isolation.py`` holds the
+       prediction within 3 dB of the isolation bench on the extracted channel (-31.01 against -31.07 dB at tt).
+       The row is missed (``stim_channel:spec:isolation``).
    * - R6
      - major
      - With both switches off and ``C_dl`` in the termination, the isolation bench had no DC path to the
@@ -83,19 +85,18 @@ First review
      - The isolated rails are biased through 100 H inductors and the deck checks the operating point.
      - The isolation bench fails its measure when the operating-point rail is more than 10 mV from ``vdd``
        (``tests/test_isolation.py`` at 9.5 and 10.5 mV either way). Biased through 1 GOhm instead, it agrees
-       within 0.1 dB at tt and slow (26 mV and 28 mV of rail lost to leakage). At fast no operating point is
-       found through 1 GOhm, a listed miss of that test; 200 MOhm, reached by stepping outside pytest, gave
-       -37.643 dB against -37.639 dB.
+       within 0.1 dB at slow. At tt and fast no operating point is found through 1 GOhm since the bench
+       element's p-well moved to ``GNDI`` and the bench took the sparse solver, two listed misses of that test.
    * - R7
      - major
      - The crosstalk prediction took one channel's capacitance to ``GND`` as ``C_P`` and was twice the bench.
      - ``C_P`` is the series combination of the two channels' ``C_sub``, and the tissue path joins A's
        sink-side electrode to B's supply-side electrode.
-     - Covered on the schematic. ``tests/test_equations.py`` holds the crosstalk response against
+     - Covered after extraction. ``tests/test_equations.py`` holds the crosstalk response against
        ``scipy.signal.lsim`` with unequal channel capacitances. The crosstalk bench joins A's sink-side to B's
        supply-side electrode, and ``tests/test_predict.py`` holds the prediction with ``C_P`` the series
-       combination of both channels' ``C_sub`` within 30 % of ``crosstalk_ramp_pct``. The fault
-       ``tau_swapped`` fails that test (0.000 % predicted against 2.19 %).
+       combination of both channels' ``C_sub`` within 30 % of ``crosstalk_ramp_pct`` of two extracted
+       channels (3.186 % against 3.167 % at tt). The fault ``tau_swapped`` fails that test.
    * - R8
      - major
      - A ``trnoise`` source on every sampling switch made one FFT record take most of a day.
@@ -105,10 +106,10 @@ First review
      - critical
      - The sign-off benches did not fit in 60 minutes on 2 cores.
      - Short bench records, each bench timed on 2 cores and given its ``minutes``.
-     - Partly now: ``doc/ci_budget.rst`` records the measured stages of this release, 36.6 minutes on 2
-       cores with every channel bench on the schematic and 40 samples of a one-packet train. The train was
-       shortened from 8 packets a phase for the budget, with the measurement as the reason. The channel's
-       extracted netlist and the modulator wait for their parts.
+     - Not met. ``doc/ci_budget.rst`` records the measured stages of this release. With every channel bench
+       on the channel extracted with resistance, CI does not end within 60 minutes on 2 cores, although the
+       benches were shortened (one packet in the crosstalk benches, three loads in the compliance bench, the
+       benches starting from the operating point).
 
 Second review
 -------------
@@ -147,8 +148,8 @@ FFT record of R9.
      - Built. ``stim_ramp`` sits on the isolated rails between ``PKT`` and the steering gates, and
        its capacitor is sized by the ramp rule at 20 crossings with ``k`` measured on the generated current.
        Every bench drives ``PKT`` with 1 ns edges. The crosstalk bench, driven so, reads 2.20, 1.96 and
-       2.39 % for the packet ramps at tt, slow and fast on the schematic. The row waits for the channel's
-       layout (``stim_channel:spec:crosstalk``).
+       2.39 % for the packet ramps at tt, slow and fast on the schematic, and about 3 % with one packet of
+       two extracted channels (``doc/stim_channel.rst``).
    * - S3
      - major
      - At an oversampling ratio of 64 the one-bit quantisation noise alone breaks both modulator rows.
@@ -174,15 +175,15 @@ FFT record of R9.
      - With 1.5 V across one electrode, two channels pulsing together move their isolated rails about 0.75 V
        beyond the supply rails, so the power-switch junctions conduct.
      - ``switch_leak`` bench, a DC sweep of the isolated rails from 0.75 V inside to 0.75 V beyond the
-       global rails with the switches off, at tt, slow and fast on the channel's schematic.
+       global rails with the switches off, at tt, slow and fast after extraction.
      - Partly built. ``S_VDDH``, ``S_GND`` and ``S_REF`` are single devices with their wells and off-state
        gates on the higher and the lower of each rail pair, and the project's row ``switch_leak`` holds the
        sweep at 1 uA or less. The excursion case of the crosstalk bench puts 1.5 V across A's electrode with
-       a 15 kOhm load. The rails move 0.64 V beyond the global rails, and ``switch_leak_ua`` reads 0.26, 0.31
-       and 0.24 uA at tt, slow and fast (the project's row ``switch_leak_excursion``, at most 1 uA). The
-       largest voltage across any device in that case is 3.94 V at tt and 4.35 V at fast, across a keeper of
-       the power section's gate drive just after the isolation edge, against 3.6 V
-       (``stim_channel:spec:device_voltage``, missed).
+       a 15 kOhm load. On the schematic the rails moved 0.64 V beyond the global rails and
+       ``switch_leak_ua`` read 0.24 to 0.31 uA (the project's row ``switch_leak_excursion``, at most 1 uA).
+       After extraction, whose devices carry their drain and source junctions, it reads 5 to 8 uA, and the
+       largest voltage across any device exceeds 3.6 V (``stim_channel:spec:switch_leak_excursion`` and
+       ``stim_channel:spec:device_voltage``, both missed; ``doc/stim_channel.rst``).
    * - B1
      - major
      - When the bridge closes after isolation, the tissue joins two floating sections whose electrode nodes
@@ -249,12 +250,13 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
      - The bound takes the sink current over the whole isolated window plus every control current. kolpak
        solves ``C_S``, ``C_sub``, ``C_P``, the ramp time and the bridge times together and prints the
        predicted isolation and crosstalk beside their rows.
-     - Covered on the schematic. kolpak solves ``C_S``, ``C_sub``, ``C_P`` and the ramp capacitor together
+     - Covered. kolpak solves ``C_S``, ``C_sub``, ``C_P`` and the ramp capacitor together
        over the whole window with the measured quiescent current, and prints the predicted isolation and
        crosstalk. ``tests/test_channel.py`` holds the window of the bound equal to the droop bench's. The
-       droop bench is met at tt, slow and fast on the schematic, and the droop prediction is held against it
-       within 20 % (``tests/test_predict.py``). The solution (326 pF, ``C_sub`` 2.1 pF) predicts a miss of
-       the isolation row, which stays open (``stim_channel:spec:isolation``).
+       droop bench is met at tt, slow and fast after extraction, and the droop prediction is held against it
+       within 20 % (``tests/test_predict.py``). ``C_S`` is now 236 pF of MIM plates, all that MIM.gR leaves,
+       plus 111 pF of HV NMOS gate capacitance, and the isolation row stays missed
+       (``stim_channel:spec:isolation``).
    * - T4
      - major
      - The CI table summed to 62 minutes against 60. A lower-bound modulator deck (16 HV transmission gates,
@@ -273,7 +275,7 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
        prediction test by a factor of 2.
      - The bench prints the packet-ramp, bridge and reconnect peaks as figures of their own. The prediction
        is held against the packet-ramp peak, and ``crosstalk_pct`` is the largest of the three.
-     - Covered on the schematic. The crosstalk bench prints ``crosstalk_ramp_pct``, ``crosstalk_bridge_pct``
+     - Covered after extraction. The crosstalk bench prints ``crosstalk_ramp_pct``, ``crosstalk_bridge_pct``
        and ``crosstalk_reconnect_pct`` and their largest as ``crosstalk_pct``, and ``tests/test_predict.py``
        holds the prediction against ``crosstalk_ramp_pct`` alone.
 

@@ -431,11 +431,17 @@ adds it over each body's salicide block after Magic has written the GDS.
 The generic writer places each band's devices in rows over contacted tap strips on the band's body net. Every
 device's fingers are chained so that neighbours share a diffusion, and a device's units are drawn as fingers of
 about 20 um, because each finger is one device of the extracted netlist that every bench evaluates. Every net
-of a row rises to one Metal2 track above it, every net of the block has a Metal3 spine (three for the supplies
-and the electrode nets), and the ports' spines run down to the block's lower edge. In the channel the spines
+of a row rises to one Metal2 track above it, 2 um wide for the supplies and the electrode nets, every net of the
+block has a Metal3 spine (six for the supplies and the electrode nets, spread over the block for a net that
+taps a band and side by side over their devices for the others), and the ports' spines run down to the block's
+lower edge. In the power section the bands of the widest devices, the switches, lie next
+to the buses. In the channel the spines
 of every block meet Metal4 buses, one for each channel net, between the row of isolated blocks above and
-``C_S`` below; ``GNDI`` and ``VDDI`` are 10 um wide and lie next to ``C_S``, whose bottom and top plates reach
-them with Metal5 and TopMetal1 tabs and via arrays. The channel's ports are labelled on their buses.
+``C_S`` below, and every spine of a port is joined to its bus, not only the labelled one. The four supplies are
+10 um wide and lie next to the blocks, whose supply spines carry the static current of the isolated section
+and of the power switches; the bottom and top plates of ``C_S`` reach ``GNDI`` and ``VDDI`` over the other
+buses with Metal5 and TopMetal1 tabs and via arrays. The channel's ports are labelled on their buses,
+``VDDH`` and ``GND`` at the power section's end.
 
 The isolated section (sink, ramp, bridge, both parts of ``C_S`` and the buses) lies inside a closed p+ ring on
 ``GND``, 2 um wide and contacted all round, which meets the ``GND`` bus where the bus crosses it. Each isolated
@@ -541,7 +547,7 @@ junction of ``layout.tub_um2`` that ``c_fixed_pf`` includes. Its isolation and c
 extracted ``C_sub``, the added junction and that part, at each corner, and report the corner with the largest
 ``C_sub``.
 
-.. list-table:: ``C_sub`` of one channel, pF
+.. list-table:: ``C_sub`` of one channel at tt, pF
    :header-rows: 1
 
    * - part
@@ -549,44 +555,42 @@ extracted ``C_sub``, the added junction and that part, at each corner, and repor
      - after extraction
    * - bottom plates of ``C_S``
      - 1.269
-     - 1.397 (all of ``GNDI``)
+     - 1.422 (all of ``GNDI``)
    * - wiring of the other isolated nets
      - not estimated
-     - 0.133
+     - 0.192
    * - wells as extracted
      - not estimated
-     - 0.441 (all of ``VDDI``)
+     - 0.447 (all of ``VDDI``)
    * - wells by ``isolbox``
      - 1.590
-     - 2.993
+     - 3.124
    * - wells added by the benches
      - none
-     - 2.553
+     - 2.677
    * - power section's devices
      - 0.131
      - 0.131
    * - total
      - 2.989
-     - 4.654
+     - 4.869
 
 The estimate is that of ``python3 -m kolpak size specs/stim_channel.toml``, whose wells are an ``isolbox`` of
 6000 um2 (0.252 pF at slow, the corner of its power section) and the tub of the gate part of ``C_S``, taken as
-39879 um2 (1.339 pF at tt, printed by ``kolpak size``). The extracted rows are from ``signoff extract
-signoff/stim_channel.toml stim_channel``. ``python3 -m kolpak predict specs/stim_channel.toml --extracted
-build/extracted/stim_channel.spice`` printed every figure of the table at tt, and a ``C_sub`` of 4.58 pF at slow
-and 4.43 pF at fast. The drawn wells are six wells on ``VDDI`` of 72951 um2 and 3354 um in all, and the gate
-part's tub alone is 44473 um2 (1.501 pF at tt, in the wells run that ``kolpak predict`` leaves in
-``build/stim_channel/wells``). ``kolpak render --extracted`` set the bench element's ``mf`` to 0.857, the
+39879 um2 (1.339 pF at tt, printed by ``kolpak size``). The extracted column is from the make stage of the CI
+run of commit 6f738d3 (``signoff extract signoff/stim_channel.toml stim_channel``, then ``python3 -m kolpak
+predict specs/stim_channel.toml --extracted build/extracted/stim_channel.spice``), which printed a ``C_sub`` of
+4.87, 4.79 and 4.63 pF at tt, slow and fast, an isolation of -30.3, -30.4 and -30.7 dB and a crosstalk of the
+packet ramps of 4.0, 4.0 and 3.8 %. ``kolpak render --extracted`` set the bench element's ``mf`` to 0.861, the
 share at tt.
 
-The drawn wells carry almost twice the estimate. The sink, the ramp and the bridge with their PMOS n-wells hold
-28478 um2 (1.49 pF) against the 6000 um2 of ``layout.tub_um2``, and ``C_sub`` is 4.65 pF against the 1.0 pF
-budget. The predicted isolation is -30.7 dB at tt, and the isolation bench on the extracted netlist reads
--31.07 dB at tt (``tests/test_isolation.py``, standalone with that netlist). The crosstalk prediction for the
-packet ramps reads 3.19 % against 3.18 % of the one-packet bench on the extracted netlist at tt
-(``tests/test_predict.py``). ``signoff sim signoff/stim_channel.toml isolation --corner tt`` gave no figure,
-because ngspice found no operating point with the KLU solver that sign-off sets, with or without the well
-element. The same deck with ``.options sparse`` reached it and gave -31.07 dB.
+The drawn wells carry about twice the estimate. In the layout of 02:10 UTC, before the buses were rearranged,
+the sink, the ramp and the bridge with their PMOS n-wells held 28478 um2 (1.49 pF) against the 6000 um2 of
+``layout.tub_um2``, and the gate part's tub 44473 um2 (1.50 pF). ``C_sub`` is thus almost five times the
+1.0 pF budget. With that layout the isolation bench on the extracted netlist read -31.07 dB at tt against
+-31.01 dB predicted (``tests/test_isolation.py``), and the one-packet crosstalk bench 3.167 % against
+3.186 % (``tests/test_predict.py``). The isolation bench takes the sparse solver, because with the KLU solver
+that sign-off sets ngspice found no operating point for it.
 
 Channel benches
 ---------------
@@ -664,9 +668,10 @@ outside CI (below).
 Channel results
 ---------------
 
-On the channel's schematic, with ``stim_sink`` extracted with resistance, from the ``signoff run
-signoff/stim_channel.toml`` inside the two-core CI run recorded in ``doc/ci_budget.rst`` (commit e169105), which
-ended in ``SIGNOFF OPEN``.
+After extraction with resistance, from the ``signoff run signoff/stim_channel.toml`` inside the CI run of commit
+6f738d3 on six cores (``doc/ci_budget.rst``). Its spec stage ended open on the rows of ``signoff/pending``, and
+the run as a whole in ``SIGNOFF FAIL`` on the fault ``storage_quartered`` (``doc/ci_budget.rst``). "no figure"
+marks a run that gave no value (the reason is under the table).
 
 .. list-table::
    :header-rows: 1
@@ -678,80 +683,104 @@ ended in ``SIGNOFF OPEN``.
      - fast
    * - ``packet_current`` (uA)
      - 95 to 105
-     - 100.44
-     - 100.42
-     - 100.48
+     - 99.71
+     - 99.46
+     - 99.68
    * - ``compliance`` (%)
      - at most 2
-     - 0.25
-     - 0.22
-     - 0.08
+     - 4.41
+     - 6.17
+     - no figure
    * - ``droop`` (V)
      - at most 0.5
-     - 0.428
-     - 0.456
-     - 0.495
+     - 0.449
+     - 0.469
+     - 0.493
    * - ``recharge`` (mV)
      - at most 10
-     - 5.14
-     - 7.28
-     - 3.83
+     - 12.4
+     - 14.5
+     - 11.1
    * - ``switch_leak`` (uA)
      - at most 1
-     - 0.044
-     - 0.037
-     - 0.061
+     - 0.048
+     - 0.038
+     - 0.060
    * - ``charge_mismatch`` (%)
      - at most 1
-     - 0.0057
-     - 0.0082
-     - 0.0117
-   * - ``charge_mismatch_mc`` (%), worst of 40 samples at tt
-     - at most 1
-     - 0.0149
-     -
-     -
+     - 0.0170
+     - 0.0253
+     - 0.0036
    * - ``crosstalk`` (%)
      - at most 5
-     - 2.20
-     - 1.96
-     - 2.39
+     - 3.20
+     - 2.79
+     - 3.44
    * - ``isolation`` (dB)
      - at most -40
-     - -37.58
-     - -37.57
-     - -37.64
+     - -30.67
+     - -30.80
+     - no figure
    * - ``switch_leak_excursion`` (uA)
      - at most 1
-     - 0.265
-     - 0.314
-     - 0.236
+     - 6.27
+     - 7.74
+     - 5.03
    * - ``device_voltage`` (V)
      - at most 3.6
-     - 3.94
-     - 3.51
-     - 4.35
+     - 4.01
+     - 3.54
+     - 4.28
+   * - ``sink_hold_error`` (%)
+     - at most 0.5
+     - 0.048
+     - 0.140
+     - 0.017
+   * - ``sink_headroom_current`` (%)
+     - at most 5
+     - 0.030
+     - 0.091
+     - 0.020
+   * - ``charge_mismatch_mc`` (%), worst of 40 samples at tt
+     - at most 1
+     - 0.0289
+     -
+     -
 
-The crosstalk bench's three peaks are 2.20, 0.98 and 1.99 % at tt (ramp, bridge, reconnect), 1.96, 0.84 and
-1.83 % at slow, and 2.39, 1.62 and 2.15 % at fast. In the excursion case the isolated rails move 0.64 V beyond
-the global rails at every corner, and the tissue peak with 15 kOhm on A is 25.4, 14.3 and 32.7 % (judged by no
-row). The 40 mismatch samples of the one-packet train lie between 0.0013 and 0.0149 %.
+The crosstalk bench's three peaks are 3.20, 1.48 and 0.59 % at tt (ramp, bridge, reconnect), 2.79, 1.39 and
+1.10 % at slow, and 3.44, 1.81 and 0.59 % at fast. In the excursion case the isolated rails move 0.68, 0.65
+and 0.67 V beyond the global rails at tt, slow and fast. The 40 mismatch samples of the one-packet train lie
+between 0.0006 and 0.0289 %. At fast the compliance bench stalled with "Timestep too small" at its first
+isolation edge, on the bench's IREF source, and the isolation bench had not finished within its 6 minutes.
 
-The isolation row is missed at every corner, by the 2.2 pF of ``C_sub`` (Open items). The device voltage row is
-missed at tt and fast: about 1 ns after the second isolation edge, ``xgnkeepa`` of the power section sees its
-gate on ``VMIN`` and its body on ``GMIN`` 3.94 V apart at tt and 4.35 V apart at fast, while the turn-off kick
-of the switches' gates runs beyond the rails. Eight more node pairs of the power section and two of the
-bridge's pre-connect gates against ``GNDI`` exceed 3.6 V at tt in the same case (a copy of the deck run outside
-signoff). At slow the largest is 3.51 V, across ``xgmaxs``.
+Met after extraction: the packet current, the droop, the static switch leakage, the charge balance with its
+40 samples, the crosstalk (one packet of two extracted channels, the packet ramps setting the figure at every
+corner) and the sink's own rows. On the schematic of the previous release the rows that are missed now had
+compliance at 0.22 % and recharge at 7.28 mV at slow, and the excursion leak at 0.31 uA (commit e169105).
 
-The packet bench's held-against-tracking figure reads 0.19, 0.09 and 0.29 % at tt, slow and fast. The droop at
-fast leaves 1 % of the row: the quiescent current there is as kolpak takes it, but the rail falls about 9 % more
-than the charge drawn over ``C_S`` predicts. The cause has not been found; it is not the leakage of the power
-switches, which was mended in the same run without moving the figure.
+Missed after extraction:
 
-All six faults were caught in that run. An earlier 8-core ``signoff run -v`` of the same circuits printed the
-figures: ``storage_quartered`` failed ``spec:droop`` with 1.64 to 1.88 V, ``sgnd_halved`` failed
-``spec:recharge`` with 11.6 mV at slow, and ``sgnd_halved_sizing_test`` failed ``tests/test_power.py``.
+* ``compliance``. With 1.5 V across the electrode at slow the sink's output sits 1.23 V above ``GNDI`` in the
+  middle of the packet. The steering device, driven from ``STEER`` as a follower, drops 0.38 V, so the cascode
+  is left 0.39 V and the current falls (95.3 uA at 15 kOhm in an eight-load run of an earlier layout of this
+  release). The schematic of this release gives 2.25 % at slow (compliance deck with three loads, run outside
+  signoff), because the gate part of ``C_S`` added its tub to ``C_P``, which slowed the ramp and lengthened
+  the isolated window from 1042 to 1152 ns, so the rail is lower in the middle of the packet. Extraction adds
+  wiring in the packet's path.
+* ``recharge``. The deficit is a static drop of the rail, there before the first packet. A run of the droop
+  deck stopped before the first hold carried 139.7 uA through the power switches on both netlists, with the
+  rail 13.8 mV below the supply after extraction and 7.2 mV on the schematic, at slow, in a layout before the
+  ``VDDH`` and ``GND`` ports moved to the power block. Moving them and widening the supply tracks of the power
+  section took off less than a millivolt, so the wiring that carries the rest has not been found.
+* ``isolation``: ``C_sub`` after extraction is 4.9 pF, 1.6 times kolpak's estimate of 3.0 pF (C_sub after
+  extraction).
+* ``switch_leak_excursion``: 5.0 to 7.7 uA from the isolated rails into the global rails during the excursion
+  case, against 0.24 to 0.31 uA on the schematic. The extracted devices carry the areas of their drains and
+  sources, whose junctions the schematic's devices lack, so a junction of a switch conducts at 0.65 V of
+  excursion. Which junction has not been traced.
+* ``device_voltage``: 4.01 V at tt and 4.28 V at fast, between source and body of the bridge's
+  slew-limiting device ``xsnasp`` of channel B, and 3.54 V at slow (met there), about 30 to 100 ns after an
+  isolation edge.
 
 Predictions
 -----------
@@ -767,8 +796,8 @@ ngspice run in ``tests/test_predict.py``.
      - held against
      - tolerance
    * - storage capacitance
-     - plates times 1.5 fF/um2
-     - ``.ac`` of the ``cap_cmim`` instance at 1 MHz
+     - plates times 1.5 fF/um2 at the corner's cap scale, plus the gate part at its least per-area value
+     - ``.ac`` of both parts at 1 MHz, at tt and slow
      - 5 %
    * - droop
      - quiescent current times the isolated window over ``C_S`` at the corner's cap end
@@ -782,24 +811,25 @@ ngspice run in ``tests/test_predict.py``.
      - eq. (3) of the stimulator paper (Section III-G) applied to the bench's own packet current of A, with
        ``C_P`` the series combination of two channels' ``C_sub`` and the tissue path as one ``R_s``, its peak
        over the ramp windows
-     - ``crosstalk_ramp_pct`` of a one-packet crosstalk bench at tt
+     - ``crosstalk_ramp_pct`` of a one-packet crosstalk bench of two extracted channels at tt
      - 30 %
    * - isolation
      - divider of ``C_sub`` against each isolated rail's electrode termination, worse of ``VDDH`` and ``GND``
-     - isolation bench at tt
+     - isolation bench on the extracted channel at tt
      - 3 dB
 
-At the commit of this document the predictions were, at tt, slow and fast: droop 0.409, 0.454 and 0.454 V,
-and recharge deficit 5.18, 7.40 and 3.83 mV (``kolpak predict``). The droop bench gave 0.428, 0.456 and 0.495 V
-and 5.14, 7.28 and 3.83 mV in the run recorded under Channel results, so the droop prediction reads 9 % low at
-fast.
+``C_S`` is now the plates at the corner's cap scale plus the gate part at the least per-area value of the
+sizing, 236.3 pF and 111.3 pF, 347.5 pF in all; ``.ac`` of both parts gave 353.5 pF at tt and 325.0 pF at
+slow against 347.5 pF and 323.9 pF predicted. With the schematic cells the droop bench gave 0.4541 V at slow and
+0.4738 V at fast against 0.4545 V predicted at both, and recharge deficits of 7.29 and 3.82 mV against 7.40
+and 3.83 mV (pytest run of the ngspice tests on this machine at about 03:17 UTC, layout of 02:10).
 
-The crosstalk prediction read 2.17 % against 2.19 % of the one-packet bench at tt, in the pytest run of
-commit 532ba0f on this machine, and 0.000 % with ``tau_swapped`` planted, which fails the test. ``kolpak predict``
-prints 2.53 % from its quasi-static estimate (``C_P`` times ``R_s`` times the steepest slope of the ramp probe).
-The isolation prediction read -37.57 dB from the bench's own parts of ``C_sub`` (the power section split by
-rail from an ``.ac`` run of ``stim_power`` alone, the coupling elements on their rails, ``C_S`` between the
-rails) and -37.32 dB from kolpak's single ``C_sub`` of 2.169 pF, against -37.58 dB of the bench at tt.
+The crosstalk and isolation predictions now take ``C_sub`` from the extracted channel plus the well junction
+that extraction lacks, and the tests run their benches on the extracted channel. The crosstalk prediction read
+3.186 % against 3.167 % of the one-packet bench at tt, and the isolation prediction -31.01 dB against
+-31.07 dB of the bench at tt, in the same pytest run; ``kolpak predict`` printed -30.7 dB and 3.83 %
+from its quasi-static estimate. These runs took the layout of 02:10; the buses were rearranged afterwards, and
+the predictions were not held against the benches again on the final layout except in CI's pytest run.
 
 The power switches are also held against the deficit rule by simulation: ``tests/test_power.py`` runs the
 rendered ``stim_power`` at the crossing that set ``S_GND``, with the isolated section's static current through
@@ -922,12 +952,21 @@ park the electrodes half the offset either side of ``VDDI``.
 Open items of the channel
 -------------------------
 
-* The channel is not laid out. Its rows are met on the schematic only and stay in ``signoff/pending``.
-* The isolation row is missed by 2.4 dB on the schematic. ``C_sub`` is 2.2 pF against the 1.6 pF that
-  -40 dB allows with two 2 kOhm terminations, and 1.75 pF of it is the bottom plates of ``C_S``. Lowering the
-  sink's bias branches from 20 uA to a few uA, shortening the ramp's tail and speeding the bridge within its
-  crosstalk allowance would each take 5 to 14 % off ``C_S``, about 2 dB together, which is not yet enough.
-  None of these was tried.
+* Compliance, recharge, isolation, the switch leakage of the excursion case and the device voltage are missed
+  after extraction (Channel results), each a row of ``signoff/pending``.
+* The isolation row is missed by about 9 dB after extraction. ``C_sub`` is 4.9 pF against the 1.6 pF that
+  -40 dB allows with two 2 kOhm terminations. The wells inside the guard ring take 3.0 pF of it, 1.5 pF of that
+  the tub of the gate part of ``C_S``, which the kit's limit on MIM area forced (Channel layout). The ramp's
+  tub spans the 317 um of its resistors. Smaller wells (the ramp's resistors on a narrower tub, the gate part of
+  ``C_S`` as PMOS in a well that the other PMOS share) and the cuts named before (the sink's bias branches from
+  20 uA to a few uA, a shorter ramp tail, faster bridge times) were not tried.
+* Extraction of the two-channel benches is slow: one packet of two extracted channels takes about 5 minutes
+  of one core at reltol 1e-4 with the sparse solver, because the KLU solver finds no operating point for them
+  (a singular matrix at inner nodes of the HV PMOS model). The sign-off crosstalk and excursion benches are one
+  packet each for that reason.
+* The bench's IREF source stalled the solver at the first isolation edge in some runs of the extracted
+  channel (compliance at fast in the last CI run, other benches at reltol 1e-3). A mirror, 100 pF of
+  decoupling and 10 pF on an ideal source each moved the stall without removing it.
 * The power switches reconnect in about 1 ns, so any offset that ``C_dl`` leaves between two channels crosses
   the tissue path at 0.42 uA per mV (``kolpak:crosstalk:long_train``). A reconnect whose speed is limited, as
   the bridge's connect is, would be needed.
@@ -937,15 +976,15 @@ Open items of the channel
   benches stall at larger steps and with the trapezoidal method at some corners, so their run time is bound
   to the step (about 5 s a microsecond of one channel).
 * The excursion case moves the rails 0.64 V, not 0.75 V, so the switches are judged at that excursion.
-* Devices of the power section's gate drive and the bridge's pre-connect gates exceed 3.6 V at tt and fast in the
-  excursion case (``stim_channel:spec:device_voltage``). The drivers whose output swings beyond the supply are
-  not yet stacked.
+* Devices of the power section's gate drive and the bridge's pre-connect and slew-limiting gates exceed 3.6 V
+  in the excursion case (``stim_channel:spec:device_voltage``). The drivers whose output swings beyond the
+  supply are not yet stacked.
 * The keepers' current made an error of about 0.085 % of a 20-packet phase, and about 0.2 % of the net charge
   of a biphasic pair of 20-packet phases, from single-packet runs of the bridge alone.
 * The two figures above were run on the bridge alone with 3 pF on each electrode and 1 pF on ``OUT``. Those
   capacitors were halved afterwards, because with them a 15 kOhm electrode had not settled within the packet
   (8 % on the compliance row), and the bridge-alone runs were not repeated.
-* The droop at fast leaves 1 % of its row, and the droop prediction reads 9 % low there (Channel results).
+* The droop at fast leaves about 1 % of its row after extraction.
 * With ``S_VDDH`` drawn at 310 um, its drain current falls below 1 % of its on value 21 to 28 ns after ``CONN``
   falls (the turn-off pulse, then the well refilling), against the 25 ns isolate interval, in a run of the power
   section alone.
