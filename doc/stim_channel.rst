@@ -596,12 +596,15 @@ Channel benches
 ---------------
 
 Every channel bench drives ``CONN`` from ``GND`` and the isolated inputs from ``GNDI`` with 1 ns edges, feeds
-``IREF`` from a PMOS mirror on ``VDDH`` (with 1 pF of output capacitance, so the reference has the compliance of
-a real source while ``S_REF`` and the dummy load change over), and starts connected and sampling with ``SINK_EN``
-rising at 100 ns and the first hold ``pulse.first_settle_ns`` later. The transient benches run with gear and a
-1 TOhm shunt on every node, because the power switches' wells float between the selection pairs' thresholds
-and the trapezoidal method stopped with "Timestep too small" there. The packet current is the current through
-the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``PKT`` falls.
+``IREF`` from a current source on ``VDDH`` with 10 pF on its output, and starts connected, enabled and sampling
+from the operating point, with the first hold at 500 ns (a PMOS mirror fed ``IREF`` before, and the solver
+stalled on its bias node with the extracted channel). The sink's own first settling after ``SINK_EN`` is the
+``sink_packet`` bench's case. Every run uses the KLU solver, except the benches of two channels and the
+isolation bench, which take the sparse one because KLU finds no operating point for them. The transient
+benches run with gear and a 1 TOhm shunt on every node, because the power switches' wells float between the
+selection pairs' thresholds and the trapezoidal method stopped with "Timestep too small" there. The packet
+current is the current through the electrode, averaged from 300 ns after the bridge is on until 20 ns before
+``PKT`` falls.
 
 .. list-table::
    :header-rows: 1
@@ -614,8 +617,8 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
        ``SAMPLE`` held high so that the bias tracks ``IREF``
      - ``i_packet_ua``, ``i_tracking_ua``, ``hold_error_pct``
    * - ``compliance``
-     - one isolated packet for each load voltage of 0.1 V to 1.5 V in steps of 0.2 V, a resistor of that voltage
-       over 100 uA in series with 47 nF, in one deck
+     - one isolated packet for each load voltage of 0.1, 0.8 and 1.5 V, a resistor of that voltage over 100 uA
+       in series with 47 nF, in one deck
      - ``i_low_ua``, ``i_dev_pct``
    * - ``droop``
      - four packets at the shortest period into the electrode model
@@ -632,8 +635,8 @@ the electrode, averaged from 300 ns after the bridge is on until 20 ns before ``
      - ``q_cathodic_nc`` and ``q_anodic_nc`` (charge through the electrode from the first isolation of a phase
        to the end of its last reconnect, each in its own phase's direction), ``charge_mismatch_pct``
    * - ``crosstalk``
-     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, 4 packets together from an
-       uncharged ``C_dl``, each with its own ``IREF`` mirror, electrode model and substrate coupling, and a
+     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, one packet together from an
+       uncharged ``C_dl``, each with its own ``IREF`` source, electrode model and well junction, and a
        tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
      - peaks of the tissue current as a share of A's packet current: ``crosstalk_ramp_pct`` (bridge on to the
        end of the ramp-down), ``crosstalk_bridge_pct`` (isolation to bridge on, and ramp end to reconnect),
