@@ -178,13 +178,9 @@ def well_nets(groups, inner):
 
 def guard_ring_inner(folder, cell="stim_channel"):
     """The inner edge of the channel's p+ guard ring, as its writer draws it from the rendered netlists."""
-    from .layout import PARTS, canvas_of, channel
+    from .layout import drawn
 
-    ports, devices = table.load(folder, cell)
-    blocks = {part: canvas_of(part, folder) for part in PARTS[cell]}
-    text = (Path(folder) / f"{cell}.spice").read_text()
-    cell_ports = {part: table.load(folder, part)[0] for part in PARTS[cell]}
-    return channel.channel(devices, blocks, table.instances(text, cell), ports, cell_ports)[1]["inner"]
+    return drawn(cell, folder)[1]["inner"]
 
 
 def channel_wells(folder, cell="stim_channel"):

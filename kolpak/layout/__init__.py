@@ -48,20 +48,27 @@ def script(cell, devices):
     return _wrap(cell, CELLS[cell](devices)[0])
 
 
-def canvas_of(cell, folder):
-    """The canvas of cell, drawn from folder/<cell>.spice and, for a cell of parts, theirs."""
+def drawn(cell, folder):
+    """(canvas, details) of cell, drawn from folder/<cell>.spice and, for a cell of parts, theirs. details is what
+    the channel's writer reports of its floorplan, such as the guard ring's inner edge, or {} for a cell."""
     ports, devices = table.load(folder, cell)
+    details = {}
     if cell in PARTS:
         blocks = {part: canvas_of(part, folder) for part in PARTS[cell]}
         text = (Path(folder) / f"{cell}.spice").read_text()
         cell_ports = {part: table.load(folder, part)[0] for part in PARTS[cell]}
-        canvas = channel.channel(devices, blocks, table.instances(text, cell), ports, cell_ports)[0]
+        canvas, details = channel.channel(devices, blocks, table.instances(text, cell), ports, cell_ports)
     elif cell in CELLS:
         canvas = CELLS[cell](devices)[0]
     else:
         raise LayoutError(f"no layout writer for the cell {cell}")
     _ports_match(cell, canvas, ports)
-    return canvas
+    return canvas, details
+
+
+def canvas_of(cell, folder):
+    """The canvas of cell, drawn from folder/<cell>.spice and, for a cell of parts, theirs."""
+    return drawn(cell, folder)[0]
 
 
 def magicrc():

@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from .canvas import GRID, Canvas, LayoutError, Rect, centred
+from .canvas import GRID, Canvas, LayoutError, Rect, centred, snap
 from .mos import Finger, Island, Terminal, Placed, chain
 from .route import Row, Spines, stack, tap, via
 from .sizes import device as checked
@@ -27,10 +27,6 @@ WIDE_SPINES = 6
 FINGER = 20000
 RESISTOR_HEAD = 430       # poly head beyond the body, holding the contact (as the kit's rppd generator draws it)
 RESISTOR_CONTACT = 360    # length of the head contact across the body
-
-
-def _snap(value):
-    return int(math.floor(value / GRID + 0.5)) * GRID
 
 
 @dataclasses.dataclass
@@ -319,11 +315,11 @@ def build(cell, ports, devices, bands, row_width, capacitors=(), wide=(), spines
     wanted = {}
     for net in spines.nets() + [port for port in ports if port not in spines.nets()]:
         reach = [x for _, rows, _ in placed_rows for row in rows for x in row.reach(net)]
-        centre = _snap(sum(reach) / len(reach)) if reach else right // 2
+        centre = snap(sum(reach) / len(reach)) if reach else right // 2
         count = spines_of.get(net, WIDE_SPINES if net in wide else 1) - len(pinned.get(net, []))
         if count > 1 and net in bodies:
             # a tap net's spines spread over the block, each meeting the tap strips on its way
-            wanted[net] = [_snap(left + (right - left) * (at + 0.5) / count) for at in range(count)]
+            wanted[net] = [snap(left + (right - left) * (at + 0.5) / count) for at in range(count)]
         elif count > 1:
             # the others' side by side over their devices, so that their wide tracks stay short
             wanted[net] = [centre + (2 * at - count + 1) * rules.SPINE_PITCH // 2 for at in range(count)]

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 GRID = 5
 
@@ -56,6 +57,11 @@ class Rect:
 
     def union(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def snap(value):
+    """The grid point nearest value, in nm."""
+    return int(math.floor(value / GRID + 0.5)) * GRID
 
 
 def centred(x, y, width, height):

@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from .canvas import GRID, Canvas, LayoutError, Rect, centred
+from .canvas import GRID, Canvas, LayoutError, Rect, centred, snap
 from .mos import Finger, Island, chain
 from .placer import common_centroid, groups
 from .route import Row, Spines, tap, via
@@ -37,10 +37,6 @@ SHIELD = "GNDI beside G"   # GNDI spines and track that flank G's spine and the 
 SAMPLE_CLEARANCE = 400     # shield spine to the first island of the sample switch
 GAP_COVER = 1000           # metal4 shield under a gap between plates, past each plate's edge
 SPARE_PITCHES = 4          # widest the tub gets, in spine pitches a side, to fit the port spines beyond G's tracks
-
-
-def _snap(value):
-    return int(math.floor(value / GRID + 0.5)) * GRID
 
 
 # devices and rows
@@ -223,7 +219,7 @@ def _plate_grid(canvas, size, centre_x, centre_y):
     plate_w, plate_l = size.w + 2 * PLATE_MARGIN, size.l + 2 * PLATE_MARGIN
     width = columns * plate_w + (columns - 1) * PLATE_GAP
     height = rows * plate_l + (rows - 1) * PLATE_GAP
-    x0, y0 = _snap(centre_x - width / 2), _snap(centre_y - height / 2)
+    x0, y0 = snap(centre_x - width / 2), snap(centre_y - height / 2)
     plates = {}
     for at in range(size.m):
         row, column = divmod(at, columns)
@@ -320,7 +316,7 @@ class Plan:
 def _plan(bands, hold, spare):
     """G's spine goes under the top plate's contact, between two GNDI spines. The plates are centred on x = 0,
     so the contact's x is known before the rows are placed."""
-    half = _snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE + spare * rules.SPINE_PITCH
+    half = snap(max(band[0].width for band in bands) / 2) + rules.WELL_ENCLOSURE + spare * rules.SPINE_PITCH
     reach = half - rules.WELL_ENCLOSURE - 400
     slots = list(range(-reach, reach + 1, rules.SPINE_PITCH))
     trial = capacitors(Canvas(), hold, 0, 0)
@@ -335,7 +331,7 @@ def _plan(bands, hold, spare):
 
 def _place_sample(plan, logic, sample):
     """The sample switch beside G's shields, on the side away from the logic row."""
-    logic_x = -_snap(logic.width / 2)
+    logic_x = -snap(logic.width / 2)
     if plan.gate_x < 0:
         plan.sample_x = plan.shield_x[1] + SAMPLE_CLEARANCE
         apart = logic_x - (plan.sample_x + sample.width)
@@ -360,7 +356,7 @@ def _tub(canvas, bands, covered, sample, plan):
     for band in bands:
         metal = tap(canvas, "n", "GNDI", -plan.half + rules.WELL_ENCLOSURE, plan.half - rules.WELL_ENCLOSURE, y)
         for row in band:
-            row.draw(canvas, plan.sample_x if row is sample else -_snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
+            row.draw(canvas, plan.sample_x if row is sample else -snap(row.width / 2), y + rules.TAP + rules.TAP_GAP)
             row.connect(canvas, metal.y1)
             if row in covered:
                 row.cover(canvas)
@@ -377,7 +373,7 @@ def _pmos(canvas, pmos, ring):
     base = top + rules.RING
     if base < top + rules.BURIED_INSIDE_RING + rules.BURIED_TO_PDIFF:
         raise LayoutError(f"{CELL}: PMOS row too close to the nBuLay")
-    left = -_snap(pmos.width / 2)
+    left = -snap(pmos.width / 2)
     pmos.draw(canvas, left, base)
     pmos.connect(canvas, ring.top.y1)
     canvas.paint("nwell", Rect(left - rules.WELL_ENCLOSURE, top, left + pmos.width + rules.WELL_ENCLOSURE,
@@ -396,7 +392,7 @@ def _hold(canvas, hold, ring, pmos, plan):
 
 def _centre(rows, net):
     xs = [x for row in rows for x in row.reach(net)]
-    return _snap(sum(xs) / len(xs)) if xs else 0
+    return snap(sum(xs) / len(xs)) if xs else 0
 
 
 def _passing(rows, covered, plan):
