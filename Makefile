@@ -19,7 +19,7 @@ $(OUT)/sizes.json: $(DEPS) $(SPEC) $(wildcard kolpak/*.py) $(wildcard templates/
 	$(PYTHON) -m kolpak size $(SPEC)
 
 render: $(OUT)/stim_channel.spice
-$(OUT)/stim_channel.spice: $(OUT)/sizes.json $(wildcard templates/*.j2 templates/benches/*.j2)
+$(OUT)/stim_channel.spice: $(OUT)/sizes.json $(wildcard kolpak/*.py templates/*.j2 templates/benches/*.j2)
 	$(PYTHON) -m kolpak render $(SPEC)
 
 # the channel's cells are built first, into the same folder
@@ -35,7 +35,7 @@ $(EXTRACTED): $(OUT)/stim_channel.gds
 	signoff extract signoff/stim_channel.toml stim_channel
 
 coupled: $(OUT)/benches/coupled.stamp
-$(OUT)/benches/coupled.stamp: $(EXTRACTED) $(OUT)/stim_channel.spice
+$(OUT)/benches/coupled.stamp: $(EXTRACTED) $(OUT)/stim_channel.spice $(wildcard kolpak/*.py templates/benches/*.j2)
 	$(PYTHON) -m kolpak render $(SPEC) --extracted $(EXTRACTED)
 	@touch $@
 

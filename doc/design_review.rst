@@ -85,8 +85,8 @@ First review
      - The isolated rails are biased through 100 H inductors and the deck checks the operating point.
      - The isolation bench fails its measure when the operating-point rail is more than 10 mV from ``vdd``
        (``tests/test_isolation.py`` at 9.5 and 10.5 mV either way). Biased through 1 GOhm instead, it agrees
-       within 0.1 dB at slow. At tt and fast no operating point is found through 1 GOhm since the bench
-       element's p-well moved to ``GNDI`` and the bench took the sparse solver, two listed misses of that test.
+       within 0.1 dB at tt, slow and fast. At tt and fast that operating point was not found at reltol 1e-4
+       with the switches of the previous release; at 1e-3 with the larger switches it is.
    * - R7
      - major
      - The crosstalk prediction took one channel's capacitance to ``GND`` as ``C_P`` and was twice the bench.

@@ -357,11 +357,15 @@ device sees more than 3.6 V between two terminals. While isolated, ``IREF`` flow
 The switches are sized by the deficit rule (review findings R3 and R4). The static current of the isolated
 section flows through both switches while connected, and ``IREF`` through ``S_GND`` as well, so at every
 crossing ``W_sgnd = I_GND*rho_n/(s*B)`` and ``W_svddh = I_VDDH*rho_p/((1 - s)*B)``, with ``rho`` the tabulated
-on-resistance times width at ``Vgs = vdd``, ``B = budget.recharge_mv/margin.recharge``, and ``s`` the share of
-``S_GND`` (``power.sgnd_share``). The exponential recovery is negligible, because ``(R_p + R_n)*C_S`` is about
-20 ns against 0.4 us of recovery. ``s`` must exceed ``margin.recharge - 1``, so that an ``S_GND`` of half the
-width spends ``B*(1 + s)``, more than the row; kolpak refuses a specification without it. The drivers and the
-selection pairs' ties scale with the switches from the sizes drawn for 28 and 5.5 fingers.
+on-resistance times width at ``Vgs = vdd``, ``B = budget.recharge_mv/margin.recharge - power.wiring_mv``, and
+``s`` the share of ``S_GND`` (``power.sgnd_share``). ``power.wiring_mv`` (3 mV) is kept for the supply wiring
+between the channel's ports and the switches, which the schematic lacks: with switches sized for the whole
+budget the extracted channel's static drop was 11.8 mV at tt against 5.1 mV on the schematic, and 6.7 mV of it
+lay in the wiring (``op`` of the droop deck on the channel extracted from commit 543218d). The exponential
+recovery is negligible, because ``(R_p + R_n)*C_S`` is about 20 ns against 0.4 us of recovery. An ``S_GND`` of
+half the width spends ``(1 + s)*B + power.wiring_mv`` in all, which must exceed the row, so kolpak refuses a
+specification in which it would not. The drivers and the selection pairs' ties scale with the switches from the
+sizes drawn for 28 and 5.5 fingers.
 
 Storage capacitor and C_sub
 ---------------------------
@@ -432,10 +436,11 @@ The generic writer places each band's devices in rows over contacted tap strips 
 device's fingers are chained so that neighbours share a diffusion, and a device's units are drawn as fingers of
 about 20 um, because each finger is one device of the extracted netlist that every bench evaluates. Every net
 of a row rises to one Metal2 track above it, 2 um wide for the supplies and the electrode nets, every net of the
-block has a Metal3 spine (six for the supplies and the electrode nets, spread over the block for a net that
-taps a band and side by side over their devices for the others), and the ports' spines run down to the block's
-lower edge. In the power section the bands of the widest devices, the switches, lie next
-to the buses. In the channel the spines
+block has a Metal3 spine (sixteen for each of the four supplies in the power section and six for the supplies
+and the electrode nets elsewhere, spread over the block for a net that taps a band and side by side over their
+devices for the others), and the ports' spines run down to the block's lower edge. PMOS fingers are at most
+19 um wide, so that no P+ activ lies further than 20 um from the n-well tie below its row (LU.a). In the power
+section the bands of the widest devices, the switches, lie next to the buses. In the channel the spines
 of every block meet Metal4 buses, one for each channel net, between the row of isolated blocks above and
 ``C_S`` below, and every spine of a port is joined to its bus, not only the labelled one. The four supplies are
 10 um wide and lie next to the blocks, whose supply spines carry the static current of the isolated section
@@ -475,20 +480,21 @@ From ``python3 -m kolpak size specs/stim_channel.toml`` at the commit of this do
      - set by
      - worst crossing
    * - ``C_S``
-     - 39 plates of 74.6 um, 325.6 pF
-     - chopped bound over a window of 1042 ns at 127.8 uA, cap ``bcs``, margin 1.1
+     - 28 plates of 75 um and 60 gate fingers, 327.1 pF at the least corner
+     - chopped bound over a window of 1161 ns at 127.8 uA, 212.6 pF of MIM at cap ``bcs`` and 114.5 pF of
+       gate at its least, margin 1.1
      - fs, 3.6 V, 85 °C (longest ramp tail)
    * - ``cramp``
-     - 10 by 14.2 um NMOS gate
-     - ramp rule with ``C_P`` = 1.065 pF
+     - 213 um2 NMOS gate
+     - ramp rule with ``C_P`` = 1.551 pF
      - sf, 3.6 V, -20 °C
    * - ``S_VDDH``
-     - 31 fingers of 10 um (310 um)
-     - deficit rule, 0.4 of 7.7 mV at 128 uA
+     - 50 fingers of 10 um (500 um)
+     - deficit rule, 0.4 of 4.7 mV at 128 uA
      - ss, 3.0 V, 85 °C
    * - ``S_GND``
-     - 6 fingers of 10 um (60 um)
-     - deficit rule, 0.6 of 7.7 mV at 138 uA
+     - 10 fingers of 10 um (100 um)
+     - deficit rule, 0.6 of 4.7 mV at 138 uA
      - ss, 3.0 V, 85 °C
    * - bridge switches
      - 30 um supply side, 30 um NMOS and 50 um PMOS sink side
@@ -499,20 +505,21 @@ From ``python3 -m kolpak size specs/stim_channel.toml`` at the commit of this do
      - slowest connect and open, delay stage at res and cap ``wcs``
      - ss and sf, 85 °C
    * - ramp tail, ``lead``, ``early``
-     - 329 ns, 35 ns, 8 ns
+     - 466 ns, 48 ns, 12 ns
      - ramp probe at the solved ``cramp``
      - every crossing
 
-``C_sub`` comes to 2.13 pF (1.75 pF of bottom plates and 0.38 pF from the power section and the wells, worst at
-slow), ``C_P`` to 1.07 pF, and the channel's predicted isolation to -37.5 dB, which ``kolpak size`` marks as a
-predicted miss. It predicts 2.5 % of crosstalk for the packet ramps, half the row as the ramp rule intends.
+``C_sub`` comes to 3.10 pF (1.27 pF of bottom plates, 1.37 pF of the gate part's tub and 0.46 pF from the power
+section and the wells, worst at slow), ``C_P`` to 1.55 pF, and the channel's predicted isolation to -34.2 dB,
+which ``kolpak size`` marks as a predicted miss. It predicts 2.5 % of crosstalk for the packet ramps, half the
+row as the ramp rule intends.
 
 The fixed point lands well above the plan's indicative 150 to 175 pF. The quiescent current is 28 % above the
-sink's 100 uA, and the window is about 1.04 us: the ramp's tail (330 ns from ``PKT`` falling to 1 % of the
-current at the slowest crossing, most of it the fall from the upper clamp to the transfer window), and the
-bridge's connect and open (120 ns and 86 ns). ``C_sub`` is 2.1 pF against the 1.0 pF budget, and kolpak
-predicts -37.5 dB of isolation against the -40 dB row. That miss is printed by ``kolpak size``, and the isolation
-bench confirms it (Channel results).
+sink's 100 uA, and the window is about 1.16 us: the ramp's tail (466 ns
+from ``PKT`` falling to 1 % of the current at the slowest crossing, most of it the fall from the upper clamp to
+the transfer window), and the bridge's connect and open (120 ns and 86 ns). ``C_sub`` is 3.1 pF against the
+1.0 pF budget, and kolpak predicts -34.2 dB of isolation against the -40 dB row. That miss is printed by
+``kolpak size``, and the isolation bench confirms it (Channel results).
 
 C_sub after extraction
 ----------------------
@@ -606,6 +613,36 @@ selection pairs' thresholds and the trapezoidal method stopped with "Timestep to
 current is the current through the electrode, averaged from 300 ns after the bridge is on until 20 ns before
 ``PKT`` falls.
 
+The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 2 ns. The sink's two
+benches set ``reltol`` 1e-4 again in their decks, because their figures are fractions of a percent and the sink
+alone is quick to simulate. On the channel extracted from commit 543218d, a sign-off run of the spec rows at
+1e-3 (largest step 5 ns) gave the figures of the CI run at 1e-4 within 0.03 uA of packet current, 0.15 % of
+compliance, 1.6 mV of droop and 0.02 mV of recharge deficit at every corner. At 5 ns the extracted channel
+stopped with "Timestep too small" in some runs, always where a large step met a fast edge: the end of the power
+section's 20 ns turn-off one-shot, or the bridge closing. ngspice blames the bench's ``IREF`` node, which is
+only the first unknown that it tests. In the run tried, the sparse solver stopped at the same moment as KLU,
+and neither ``itl4`` at 100, ``pivrel`` at 0.1, 1 pF instead of 10 pF on ``IREF``, ``IREF`` decoupled through
+1 kOhm nor extra points of ``CONN`` after each isolation removed the stops: each moved them. Of 20 mismatch runs
+of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (extracted channel, outside signoff, one core each, 8 runs at once)
+     - 5 ns
+     - 2 ns
+     - 1 ns
+   * - train, seeds 1 to 20 at tt, reltol 1e-3: runs stopped
+     - 5
+     - 0
+     - 0
+   * - the same: median CPU time of a finished run
+     - 40 s
+     - 81 s
+     - 95 s
+
+Each new design of the power section is checked by the sign-off run itself (Channel results).
+
 .. list-table::
    :header-rows: 1
 
@@ -662,19 +699,18 @@ of terminals of every device in both channels, read by kolpak from the netlists 
 or cell stops the render), and ``device_voltage`` is the project's row, at most 3.6 V, the top of the supply
 range (second review S5).
 
-The benches of two channels run with a largest step of 2 ns, because at 5 ns ngspice stopped with "Timestep too
-small" about 19 ns after an isolation, where both channels' turn-off kicks end. The isolation bench fails its
-measure when the operating-point rail is more than 10 mV from ``vdd``. The sign-off train is one packet a
+The benches of two channels stopped the same way at 5 ns, about 19 ns after an isolation, where both channels'
+turn-off kicks end. The isolation bench fails its measure when the operating-point rail is more than 10 mV from ``vdd``. The sign-off train is one packet a
 phase: 40 mismatch samples of an 8-packet train would take about 53 minutes on 2 cores. Longer trains are run
 outside CI (below).
 
 Channel results
 ---------------
 
-After extraction with resistance, from the ``signoff run signoff/stim_channel.toml`` inside the CI run of commit
-6f738d3 on six cores (``doc/ci_budget.rst``). Its spec stage ended open on the rows of ``signoff/pending``, and
-the run as a whole in ``SIGNOFF FAIL`` on the fault ``storage_quartered`` (``doc/ci_budget.rst``). "no figure"
-marks a run that gave no value (the reason is under the table).
+After extraction with resistance, from ``signoff run signoff/stim_channel.toml`` of the commit that brought
+this table, on the project's 8-core machine with pytest running beside it (``doc/ci_budget.rst`` has the CI
+runs of that commit). The spec stage ended open on the rows of ``signoff/pending``. "no figure" marks a run that
+gave no value (the reason is under the table). No run stopped with "Timestep too small".
 
 .. list-table::
    :header-rows: 1
@@ -686,59 +722,59 @@ marks a run that gave no value (the reason is under the table).
      - fast
    * - ``packet_current`` (uA)
      - 95 to 105
-     - 99.71
-     - 99.46
-     - 99.68
+     - 99.54
+     - 98.95
+     - 99.56
    * - ``compliance`` (%)
      - at most 2
-     - 4.41
-     - 6.17
-     - no figure
+     - 5.29
+     - 7.37
+     - 2.71
    * - ``droop`` (V)
      - at most 0.5
-     - 0.449
-     - 0.469
-     - 0.493
+     - 0.442
+     - 0.460
+     - 0.485
    * - ``recharge`` (mV)
      - at most 10
-     - 12.4
-     - 14.5
-     - 11.1
+     - 7.09
+     - 8.35
+     - 6.32
    * - ``switch_leak`` (uA)
      - at most 1
-     - 0.048
-     - 0.038
+     - 0.054
+     - 0.039
      - 0.060
    * - ``charge_mismatch`` (%)
      - at most 1
-     - 0.0170
-     - 0.0253
-     - 0.0036
+     - 0.0058
+     - 0.0534
+     - 0.1030
    * - ``crosstalk`` (%)
      - at most 5
-     - 3.20
-     - 2.79
-     - 3.44
+     - 3.40
+     - 2.98
+     - 3.65
    * - ``isolation`` (dB)
      - at most -40
-     - -30.67
-     - -30.80
+     - -30.29
+     - -30.41
      - no figure
    * - ``switch_leak_excursion`` (uA)
      - at most 1
-     - 6.27
-     - 7.74
-     - 5.03
+     - 11.87
+     - 14.39
+     - 11.44
    * - ``device_voltage`` (V)
      - at most 3.6
-     - 4.01
+     - 3.91
      - 3.54
-     - 4.28
+     - 4.21
    * - ``sink_hold_error`` (%)
      - at most 0.5
-     - 0.048
-     - 0.140
-     - 0.017
+     - 0.044
+     - 0.133
+     - 0.015
    * - ``sink_headroom_current`` (%)
      - at most 5
      - 0.030
@@ -746,44 +782,42 @@ marks a run that gave no value (the reason is under the table).
      - 0.020
    * - ``charge_mismatch_mc`` (%), worst of 40 samples at tt
      - at most 1
-     - 0.0289
+     - 0.1076
      -
      -
 
-The crosstalk bench's three peaks are 3.20, 1.48 and 0.59 % at tt (ramp, bridge, reconnect), 2.79, 1.39 and
-1.10 % at slow, and 3.44, 1.81 and 0.59 % at fast. In the excursion case the isolated rails move 0.68, 0.65
-and 0.67 V beyond the global rails at tt, slow and fast. The 40 mismatch samples of the one-packet train lie
-between 0.0006 and 0.0289 %. At fast the compliance bench stalled with "Timestep too small" at its first
-isolation edge, on the bench's IREF source, and the isolation bench had not finished within its 6 minutes.
+The crosstalk bench's three peaks are 3.40, 1.39 and 1.90 % at tt (ramp, bridge, reconnect), 2.98, 1.21 and
+2.38 % at slow, and 3.65, 1.73 and 0.96 % at fast. The reconnect peaks were 0.59, 1.10 and 0.59 % with the
+switches of the previous release. In the excursion case the isolated rails move 0.61, 0.62 and 0.59 V beyond
+the global rails at tt, slow and fast. The 40 mismatch samples of the one-packet train lie between 0.0032 and
+0.1076 %, against 0.0006 to 0.0289 % at reltol 1e-4 with the previous switches. At fast the isolation bench's
+operating point through its 100 H bias settles with the rail at 0.7 mV, and the bench refuses it.
 
-Met after extraction: the packet current, the droop, the static switch leakage, the charge balance with its
-40 samples, the crosstalk (one packet of two extracted channels, the packet ramps setting the figure at every
-corner) and the sink's own rows. On the schematic of the previous release the rows that are missed now had
-compliance at 0.22 % and recharge at 7.28 mV at slow, and the excursion leak at 0.31 uA (commit e169105).
+Met after extraction: the packet current, the droop, the recharge deficit, the static switch leakage, the
+charge balance with its 40 samples, the crosstalk (one packet of two extracted channels, the packet ramps
+setting the figure at every corner) and the sink's own rows.
 
 Missed after extraction:
 
 * ``compliance``. With 1.5 V across the electrode at slow the sink's output sits 1.23 V above ``GNDI`` in the
   middle of the packet. The steering device, driven from ``STEER`` as a follower, drops 0.38 V, so the cascode
-  is left 0.39 V and the current falls (95.3 uA at 15 kOhm in an eight-load run of an earlier layout of this
-  release). The schematic of this release gives 2.25 % at slow (compliance deck with three loads, run outside
-  signoff), because the gate part of ``C_S`` added its tub to ``C_P``, which slowed the ramp and lengthened
-  the isolated window from 1042 to 1152 ns, so the rail is lower in the middle of the packet. Extraction adds
-  wiring in the packet's path.
-* ``recharge``. The deficit is a static drop of the rail, there before the first packet. A run of the droop
-  deck stopped before the first hold carried 139.7 uA through the power switches on both netlists, with the
-  rail 13.8 mV below the supply after extraction and 7.2 mV on the schematic, at slow, in a layout before the
-  ``VDDH`` and ``GND`` ports moved to the power block. Moving them and widening the supply tracks of the power
-  section took off less than a millivolt, so the wiring that carries the rest has not been found.
-* ``isolation``: ``C_sub`` after extraction is 4.9 pF, 1.6 times kolpak's estimate of 3.0 pF (C_sub after
+  is left 0.39 V and the current falls (95.3 uA at 15 kOhm in an eight-load run of an earlier layout). The
+  schematic gave 2.25 % at slow (compliance deck with three loads, run outside signoff) with the switches of
+  the previous release, because the gate part of ``C_S`` added its tub to ``C_P``, which slowed the ramp and
+  lengthened the isolated window, so the rail is lower in the middle of the packet. Extraction adds wiring in
+  the packet's path. With the switches of the previous release and the same solver settings the extracted
+  channel read 4.26 and 6.06 % at tt and slow, and the larger switches raised that by about 1 %, which was not
+  traced.
+* ``isolation``: ``C_sub`` after extraction is 5.5 pF at tt, 1.6 times kolpak's estimate (C_sub after
   extraction).
-* ``switch_leak_excursion``: 5.0 to 7.7 uA from the isolated rails into the global rails during the excursion
-  case, against 0.24 to 0.31 uA on the schematic. The extracted devices carry the areas of their drains and
-  sources, whose junctions the schematic's devices lack, so a junction of a switch conducts at 0.65 V of
-  excursion. Which junction has not been traced.
-* ``device_voltage``: 4.01 V at tt and 4.28 V at fast, between source and body of the bridge's
-  slew-limiting device ``xsnasp`` of channel B, and 3.54 V at slow (met there), about 30 to 100 ns after an
-  isolation edge.
+* ``switch_leak_excursion``: 11.4 to 14.4 uA from the isolated rails into the global rails during the
+  excursion case, against 5.0 to 7.7 uA with the smaller switches of the previous release and 0.24 to 0.31 uA
+  on the schematic. The extracted devices carry the areas of their drains and sources, whose junctions the
+  schematic's devices lack, so a junction of a switch conducts at 0.6 V of excursion, and the larger switches
+  carry more of it. Which junction has not been traced.
+* ``device_voltage``: 3.91 V at tt, between source and body of the bridge's slew-limiting device ``xsnasp`` of
+  channel B, 4.21 V at fast between gate and source of ``xsgasp``, and 3.54 V at slow (met there), about 25 to
+  100 ns after an isolation edge.
 
 Predictions
 -----------
@@ -833,10 +867,13 @@ that extraction lacks, and the tests run their benches on the extracted channel.
 -31.07 dB of the bench at tt, in the same pytest run; ``kolpak predict`` printed -30.7 dB and 3.83 %
 from its quasi-static estimate. These runs took the layout of 02:10; the buses were rearranged afterwards, and
 the predictions were not held against the benches again on the final layout except in CI's pytest run.
+With the larger switches of this release all the prediction tests passed in a pytest run of the working tree
+(09:10 UTC, reltol 1e-3 in the standalone decks), which did not print their figures.
 
 The power switches are also held against the deficit rule by simulation: ``tests/test_power.py`` runs the
 rendered ``stim_power`` at the crossing that set ``S_GND``, with the isolated section's static current through
-both switches, and requires the drop within ``budget.recharge_mv/margin.recharge`` (review finding R4).
+both switches, and requires the drop within ``budget.recharge_mv/margin.recharge - power.wiring_mv``, the
+switches' part of the budget (review finding R4).
 
 Runs outside CI
 ---------------
@@ -955,8 +992,8 @@ park the electrodes half the offset either side of ``VDDI``.
 Open items of the channel
 -------------------------
 
-* Compliance, recharge, isolation, the switch leakage of the excursion case and the device voltage are missed
-  after extraction (Channel results), each a row of ``signoff/pending``.
+* Compliance, isolation, the switch leakage of the excursion case and the device voltage are missed after
+  extraction (Channel results), each a row of ``signoff/pending``.
 * The isolation row is missed by about 9 dB after extraction. ``C_sub`` is 4.9 pF against the 1.6 pF that
   -40 dB allows with two 2 kOhm terminations. The wells inside the guard ring take 3.0 pF of it, 1.5 pF of that
   the tub of the gate part of ``C_S``, which the kit's limit on MIM area forced (Channel layout). The ramp's
@@ -967,17 +1004,22 @@ Open items of the channel
   of one core at reltol 1e-4 with the sparse solver, because the KLU solver finds no operating point for them
   (a singular matrix at inner nodes of the HV PMOS model). The sign-off crosstalk and excursion benches are one
   packet each for that reason.
-* The bench's IREF source stalled the solver at the first isolation edge in some runs of the extracted
-  channel (compliance at fast in the last CI run, other benches at reltol 1e-3). A mirror, 100 pF of
-  decoupling and 10 pF on an ideal source each moved the stall without removing it.
+* The extracted channel stops ngspice with "Timestep too small" where a step of 5 ns meets the end of the
+  power section's turn-off one-shot or the bridge closing (Channel benches). The benches step at most 2 ns,
+  at which no run of the train stopped in 20. The cause was not found. The same run stops at the same moment
+  with either solver, so it lies outside the linear solver, in the models or the step control.
+* The charge balance depends on the inter-phase gap. With the anodic phase in the slot right after the
+  cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet train on the
+  extracted channel read 3.60, 2.99 and 3.27 % at tt, slow and fast and 2.35 to 5.05 % over 40 samples
+  (``signoff sim signoff/stim_channel.toml train --samples 40`` of a trial rendering), against 0.006 to 0.108 %
+  with one empty period between the phases as the bench runs. The cause was not traced.
 * The power switches reconnect in about 1 ns, so any offset that ``C_dl`` leaves between two channels crosses
   the tissue path at 0.42 uA per mV (``kolpak:crosstalk:long_train``). A reconnect whose speed is limited, as
   the bridge's connect is, would be needed.
 * With 1.3 V on ``C_dl`` the bridge peak is 58 % and the reconnect peak 564 % of the packet at tt, because the
   keepers park the electrodes at ``VDDI`` plus or minus half that voltage.
-* The two-channel benches need a largest step of 2 ns, and a 20-packet train stops at 5 ns. The transient
-  benches stall at larger steps and with the trapezoidal method at some corners, so their run time is bound
-  to the step (about 5 s a microsecond of one channel).
+* The transient benches stall at larger steps than 2 ns and with the trapezoidal method at some corners, so
+  their run time is bound to the step.
 * The excursion case moves the rails 0.64 V, not 0.75 V, so the switches are judged at that excursion.
 * Devices of the power section's gate drive and the bridge's pre-connect and slew-limiting gates exceed 3.6 V
   in the excursion case (``stim_channel:spec:device_voltage``). The drivers whose output swings beyond the
@@ -988,9 +1030,9 @@ Open items of the channel
   capacitors were halved afterwards, because with them a 15 kOhm electrode had not settled within the packet
   (8 % on the compliance row), and the bridge-alone runs were not repeated.
 * The droop at fast leaves about 1 % of its row after extraction.
-* With ``S_VDDH`` drawn at 310 um, its drain current falls below 1 % of its on value 21 to 28 ns after ``CONN``
+* With ``S_VDDH`` drawn at 310 um, its drain current fell below 1 % of its on value 21 to 28 ns after ``CONN``
   falls (the turn-off pulse, then the well refilling), against the 25 ns isolate interval, in a run of the power
-  section alone.
+  section alone. That run was not repeated at 500 um.
 * The ramp probe runs the supply and temperature at their ends only (20 crossings), not at 3.3 V and 27 °C; the
   slopes measured over the 45 crossings of an earlier probe were largest at the ends.
 * ``sink_packet`` starts with ``SAMPLE`` low, so its operating point holds a floating gate, and signoff notes

@@ -16,7 +16,7 @@ def standalone(deck, cells, corner):
     if ".include ../stim_channel.spice" not in deck and ".include ../stim_sink.spice" not in deck:
         raise ValueError("the deck includes no cells of the channel")
     head = corner.lib_lines() + [".lib cornerDIO.lib dio_tt", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-                                 ".options reltol=1e-4 klu"]
+                                 ".options reltol=1e-3 klu"]
     body = [line for line in lines[1:] if not line.startswith(".include ../") and not line.startswith(".param vdd=")]
     return "\n".join([lines[0], *head, ".include cells.spice", *body]) + "\n", {"cells.spice": cells}
 

@@ -184,8 +184,10 @@ EXCURSION_V = 0.75
 # the packet current is averaged from this long after the bridge is on: past the slowest ramp, and past
 # 5 time constants of a 15 kOhm electrode on the bridge's node capacitors
 SETTLE = 300e-9
-# the 1 ns edges are breakpoints, so the step between them may grow to this
-STEP_MAX = 5e-9
+# the 1 ns edges are breakpoints, so the step between them may grow to this. At 5 ns the extracted channel
+# stopped with "Timestep too small" where a large step met a fast edge of the power section's turn-off or of
+# the bridge (5 of 20 mismatch runs of the train at reltol 1e-3), and at 2 ns none of those 20 stopped
+STEP_MAX = 2e-9
 
 
 def _electrode(spec):
@@ -211,9 +213,6 @@ def substrate_coupling(wells):
 CROSSTALK_PACKETS = 1
 # 1.5 V across the electrode at the packet current
 EXCURSION_R_S = 15e3
-# where both channels' turn-off kicks end together, the solver stalls at STEP_MAX in some decks (timestep too
-# small, blamed on the well diodes), so these decks step at most 2 ns, at which both ran at all three corners
-CROSSTALK_STEP_MAX = 2e-9
 
 
 def crosstalk_spans(spec, slots):
@@ -253,7 +252,7 @@ def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_P
     slots = channel_timing(spec, window, packets)
     spans = crosstalk_spans(spec, slots)
     values = {**common, "coupling": coupling, "drive": two_channel_drive(slots), "spans": spans, "packets": packets,
-              "step": 1e-9, "step_max": CROSSTALK_STEP_MAX, "t_stop": spans["whole"][1]}
+              "step": 1e-9, "step_max": STEP_MAX, "t_stop": spans["whole"][1]}
     excursion = {**values, "bench": "excursion", "excursion": True, "r_s_a": EXCURSION_R_S}
 
     # the channel instances' nets are read back from a first rendering, so that they follow the template

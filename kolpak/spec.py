@@ -39,7 +39,7 @@ STIM_CHANNEL = {
              "inverter_p_w_um": Field(low=0.15, closed_low=True, high=100.0),
              "hold_plate_um": Field(low=2.0, closed_low=True, high=30.0)},
     "layout": {"tub_um2": Field(high=1e6)},
-    "power": {"sgnd_share": Field(high=1.0)},
+    "power": {"sgnd_share": Field(high=1.0), "wiring_mv": Field(low=0.0, closed_low=True, high=100.0)},
     "ramp": {"current_ua": Field(high=50.0), "above_v": Field(high=1.5), "below_v": Field(high=1.5),
              "diode_w_um": Field(low=0.15, closed_low=True, high=100.0), "diode_l_um": Field(low=0.45, closed_low=True, high=20.0),
              "clamp_w_um": Field(low=0.15, closed_low=True, high=100.0)},
@@ -94,12 +94,19 @@ def _relations(spec, source):
     if window >= pulse["period_ns"]:
         raise SpecError(f"{source}: pulse.period_ns = {pulse['period_ns']:g} leaves no time to recharge after "
                         f"hold, isolate, packet and reconnect ({window:g} ns)")
-    share = spec["power"]["sgnd_share"]
+    share, wiring = spec["power"]["sgnd_share"], spec["power"]["wiring_mv"]
+    recharge, margin = spec["budget"]["recharge_mv"], spec["margin"]["recharge"]
     if share >= 1.0:
         raise SpecError(f"{source}: power.sgnd_share = {share:g} leaves nothing of the recharge budget for S_VDDH")
-    if share <= spec["margin"]["recharge"] - 1:
-        raise SpecError(f"{source}: power.sgnd_share = {share:g} must exceed margin.recharge - 1 "
-                        f"({spec['margin']['recharge'] - 1:g}), or an S_GND of half the width would still meet the recharge row")
+    switches = recharge / margin - wiring
+    if switches <= 0:
+        raise SpecError(f"{source}: power.wiring_mv = {wiring:g} leaves nothing of budget.recharge_mv / margin.recharge "
+                        f"({recharge / margin:.3g} mV) for the switches")
+    # S_GND at half its width drops twice its share; that must still break the recharge row
+    if (1 + share) * switches + wiring <= recharge:
+        raise SpecError(f"{source}: power.sgnd_share = {share:g} with power.wiring_mv = {wiring:g}: an S_GND of half "
+                        f"the width would drop {(1 + share) * switches + wiring:.3g} mV in all and still meet the recharge "
+                        f"row of {recharge:g} mV")
     ratio = pulse["packet_current_ua"] / pulse["iref_ua"]
     if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
         raise SpecError(f"{source}: pulse.packet_current_ua / pulse.iref_ua = {ratio:g} must be a whole mirror ratio")

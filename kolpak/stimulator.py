@@ -592,10 +592,10 @@ def switch_widths(spec, currents, r_on, droop_term=0.0):
     currents is (through S_VDDH, through S_GND) in A, r_on is (PMOS, NMOS) in ohm um at the crossing.
     """
     share = spec["power"]["sgnd_share"]
-    budget = spec["budget"]["recharge_mv"] * 1e-3 / spec["margin"]["recharge"] - droop_term
+    budget = (spec["budget"]["recharge_mv"] / spec["margin"]["recharge"] - spec["power"]["wiring_mv"]) * 1e-3 - droop_term
     if budget <= 0:
-        raise ValueError("the recharge budget is used up by the exponential recovery; budget.recharge_mv or "
-                         "pulse.period_ns must change")
+        raise ValueError("the recharge budget is used up by the wiring and the exponential recovery; "
+                         "budget.recharge_mv, power.wiring_mv or pulse.period_ns must change")
     pmos = currents[0] * r_on[0] / ((1 - share) * budget)
     nmos = currents[1] * r_on[1] / (share * budget)
     return pmos, nmos

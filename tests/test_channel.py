@@ -119,7 +119,8 @@ def test_crosstalk_estimate_by_hand():
 # power switches
 
 def test_switch_widths_by_hand():
-    budget = 10e-3 / CHANNEL["margin"]["recharge"]
+    budget = 10e-3 / CHANNEL["margin"]["recharge"] - CHANNEL["power"]["wiring_mv"] * 1e-3
+    assert CHANNEL["power"]["wiring_mv"] > 0
     share = CHANNEL["power"]["sgnd_share"]
     pmos, nmos = stimulator.switch_widths(CHANNEL, (120e-6, 130e-6), (7000.0, 1900.0))
     assert pmos == pytest.approx(120e-6 * 7000 / ((1 - share) * budget))
@@ -130,7 +131,7 @@ def test_switch_widths_by_hand():
 
 def test_halving_s_gnd_spends_more_than_the_row():
     pmos, nmos = stimulator.switch_widths(CHANNEL, (120e-6, 130e-6), (7000.0, 1900.0))
-    halved = 120e-6 * 7000 / pmos + 130e-6 * 1900 / (nmos / 2)
+    halved = 120e-6 * 7000 / pmos + 130e-6 * 1900 / (nmos / 2) + CHANNEL["power"]["wiring_mv"] * 1e-3
     assert halved > CHANNEL["budget"]["recharge_mv"] * 1e-3
 
 

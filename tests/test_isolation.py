@@ -316,12 +316,8 @@ def node_voltages(path):
 
 # listed misses: with the bench element's p-well on GNDI (moved there so that two extracted channels find their
 # operating point) and the sparse solver, no operating point through 1 GOhm is found at tt and fast
-MISSED_1_GOHM = pytest.mark.xfail(strict=True, reason="no operating point through 1 GOhm at this corner")
-
-
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner", [pytest.param(CORNERS["tt"], marks=MISSED_1_GOHM), CORNERS["slow"],
-                                    pytest.param(CORNERS["fast"], marks=MISSED_1_GOHM)], ids=["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", [CORNERS["tt"], CORNERS["slow"], CORNERS["fast"]], ids=["tt", "slow", "fast"])
 def test_inductor_bias_agrees_with_1_gohm(corner, tmp_path):
     coupling = built(tmp_path / "wells")[3]
     inductor = batch.run_one(bench_run("inductor", bench(coupling, node_file="nodes.txt"), corner), tmp_path / "inductor")

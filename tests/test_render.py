@@ -69,6 +69,8 @@ def test_benches_print_their_figures(name, figures):
     assert printed == list(figures)
     assert "{vdd-2.1}" in deck
     assert ".temp" not in deck and not re.search(r"^\.lib", deck, re.M)
+    # after the sign-off header's options, so that the sink's small figures keep the tighter tolerance
+    assert re.search(r"^\.options reltol=1e-4$", deck, re.M)
 
 
 def test_logic_edges_are_one_nanosecond():

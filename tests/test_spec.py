@@ -49,6 +49,10 @@ def test_the_project_spec_reads():
     ("ramp", "clamp_w_um", 0.1499, "ramp.clamp_w_um = 0.1499 is out of range"),
     ("power", "sgnd_share", 1.0001, "power.sgnd_share = 1.0001 is out of range"),
     ("power", "sgnd_share", 0.0, "power.sgnd_share = 0.0 is out of range"),
+    ("power", "wiring_mv", None, "power.wiring_mv is missing"),
+    ("power", "wiring_mv", -0.001, "power.wiring_mv = -0.001 is out of range"),
+    ("power", "wiring_mv", 100.01, "power.wiring_mv = 100.01 is out of range"),
+    ("power", "wiring_mv", "3 mV", "power.wiring_mv must be a number"),
     ("layout", "tub_um2", -1.0, "layout.tub_um2 = -1.0 is out of range"),
     ("margin", "droop", 0.999, "margin.droop = 0.999 is out of range"),
     ("margin", "recharge", 10.01, "margin.recharge = 10.01 is out of range"),
@@ -94,14 +98,44 @@ def test_period_just_too_short():
         spec.parse(changed("pulse", "period_ns", window))
 
 
+def _least_share(wiring):
+    # (1 + share) * (recharge / margin - wiring) + wiring = recharge
+    recharge, margin = GOOD["budget"]["recharge_mv"], GOOD["margin"]["recharge"]
+    return (recharge - wiring) / (recharge / margin - wiring) - 1
+
+
 def test_sgnd_share_between_the_fault_and_the_whole_budget():
-    least = GOOD["margin"]["recharge"] - 1
+    least = _least_share(GOOD["power"]["wiring_mv"])
+    assert 0 < least < GOOD["power"]["sgnd_share"]
     spec.parse(changed("power", "sgnd_share", least + 1e-6))
     spec.parse(changed("power", "sgnd_share", 1 - 1e-6))
-    with pytest.raises(spec.SpecError, match="power.sgnd_share .* must exceed margin.recharge - 1"):
-        spec.parse(changed("power", "sgnd_share", least))
+    with pytest.raises(spec.SpecError, match="an S_GND of half the width would drop"):
+        spec.parse(changed("power", "sgnd_share", least - 1e-6))
     with pytest.raises(spec.SpecError, match="power.sgnd_share = 1 leaves nothing"):
         spec.parse(changed("power", "sgnd_share", 1.0))
+
+
+def test_wiring_leaves_room_for_the_switches():
+    table = changed("power", "sgnd_share", 0.99)
+    whole = GOOD["budget"]["recharge_mv"] / GOOD["margin"]["recharge"]
+    # with the whole budget spent on wiring nothing is left, and just short of it the fault rule decides
+    table["power"]["wiring_mv"] = whole
+    with pytest.raises(spec.SpecError, match="power.wiring_mv = .* leaves nothing"):
+        spec.parse(table)
+    table["power"]["wiring_mv"] = whole - 1e-6
+    with pytest.raises(spec.SpecError, match="half the width would drop"):
+        spec.parse(table)
+
+
+def test_the_fault_rule_moves_with_the_wiring():
+    # more wiring leaves less for the switches, so the share that still catches half an S_GND rises
+    assert _least_share(4.0) > _least_share(3.0) > _least_share(0.0)
+    table = changed("power", "wiring_mv", 4.0)
+    table["power"]["sgnd_share"] = _least_share(4.0) + 1e-6
+    spec.parse(table)
+    table["power"]["sgnd_share"] = _least_share(4.0) - 1e-6
+    with pytest.raises(spec.SpecError, match="half the width would drop"):
+        spec.parse(table)
 
 
 def test_mirror_ratio_must_be_whole():

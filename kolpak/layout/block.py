@@ -25,6 +25,7 @@ WIDE_SPINES = 6
 # fingers of the blocks are wide, because every finger is a device of the extracted netlist that each bench
 # evaluates
 FINGER = 20000
+P_FINGER = rules.LATCHUP_REACH - rules.TAP_GAP - 500
 RESISTOR_HEAD = 430       # poly head beyond the body, holding the contact (as the kit's rppd generator draws it)
 RESISTOR_CONTACT = 360    # length of the head contact across the body
 
@@ -77,12 +78,15 @@ class Resistor:
         return Placed(terminals, [])
 
 
-def _fingers(device, cell, target=0):
+def _fingers(device, cell, target=0, kind="n"):
     """The device's whole width, all units together, in the fewest equal fingers near target on the grid.
 
     The units of m are parallel devices, so LVS sums them and the fingers need not follow them.
     """
     target = target or FINGER
+    if kind == "p":
+        # the far end of a PMOS finger must stay within LU.a of the n-well tie below its row
+        target = min(target, P_FINGER)
     total = device.w * device.m
     count = max(1, math.ceil(total / target - 1e-9))
     while total % (count * GRID):
@@ -105,7 +109,7 @@ def islands(cell, band, devices):
         if KIND.get(device.model) != band.kind:
             raise LayoutError(f"{cell}: {name} is a {device.model}, band {band.name} holds {band.kind}-channel devices")
         checked(cell, devices, name, device.model)
-        width, fingers = _fingers(device, cell, band.finger)
+        width, fingers = _fingers(device, cell, band.finger, band.kind)
         found += chain(band.kind, width, device.l, fingers)
     return found
 

@@ -11,6 +11,8 @@ BRIDGE_PORTS = ("VDDI", "GNDI", "BRIDGE", "PHASE", "OUT", "E1", "E2")
 POWER_PORTS = ("VDDH", "GND", "CONN", "IREF", "VDDI", "GNDI", "IREF_I")
 # the power section's own tubs ride on the supply, above every p-well that they hold
 POWER_RING = "VDDH"
+SUPPLIES = ("VDDH", "GND", "VDDI", "GNDI")
+SUPPLY_SPINES = 16
 
 
 def _of(devices, model, body=None):
@@ -53,8 +55,11 @@ def power(devices):
     orphans = [name for name in _of(devices, RPPD) if not any(name in band.devices for band in bands)]
     if orphans:
         raise LayoutError(f"stim_power: no NMOS band on the body of {', '.join(orphans)}")
+    # sixteen spines for each supply net: with six, the wiring between the ports and the switches added 6.7 mV at
+    # tt to the extracted channel's static drop, against 3.3 mV with sixteen (doc/stim_channel.rst)
     block = build("stim_power", POWER_PORTS, devices, bands, 120000, capacitors=_of(devices, MIM),
-                  wide=("VDDH", "GND", "VDDI", "GNDI", "VMAX", "GMIN"))
+                  wide=("VDDH", "GND", "VDDI", "GNDI", "VMAX", "GMIN"),
+                  spines_of={net: SUPPLY_SPINES for net in SUPPLIES})
     return block.canvas, block
 
 
