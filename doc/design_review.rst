@@ -107,9 +107,9 @@ First review
      - The sign-off benches did not fit in 60 minutes on 2 cores.
      - Short bench records, each bench timed on 2 cores and given its ``minutes``.
      - Not met. ``doc/ci_budget.rst`` records the measured stages of this release. With every channel bench
-       on the channel extracted with resistance, CI does not end within 60 minutes on 2 cores, although the
-       benches were shortened (one packet in the crosstalk benches, three loads in the compliance bench, the
-       benches starting from the operating point).
+       on the channel extracted with resistance, CI does not end within 60 minutes on 2 cores (62 minutes on
+       6 cores), although the benches were shortened (one packet in the crosstalk benches, three loads in the
+       compliance bench, the benches starting from the operating point, ``reltol`` 1e-3).
 
 Second review
 -------------

@@ -616,14 +616,16 @@ current is the current through the electrode, averaged from 300 ns after the bri
 The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 2 ns. The sink's two
 benches set ``reltol`` 1e-4 again in their decks, because their figures are fractions of a percent and the sink
 alone is quick to simulate. On the channel extracted from commit 543218d, a sign-off run of the spec rows at
-1e-3 (largest step 5 ns) gave the figures of the CI run at 1e-4 within 0.03 uA of packet current, 0.15 % of
-compliance, 1.6 mV of droop and 0.02 mV of recharge deficit at every corner. At 5 ns the extracted channel
-stopped with "Timestep too small" in some runs, always where a large step met a fast edge: the end of the power
-section's 20 ns turn-off one-shot, or the bridge closing. ngspice blames the bench's ``IREF`` node, which is
-only the first unknown that it tests. In the run tried, the sparse solver stopped at the same moment as KLU,
-and neither ``itl4`` at 100, ``pivrel`` at 0.1, 1 pF instead of 10 pF on ``IREF``, ``IREF`` decoupled through
-1 kOhm nor extra points of ``CONN`` after each isolation removed the stops: each moved them. Of 20 mismatch runs
-of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns.
+1e-3 (largest step 5 ns, with extra points of ``CONN`` for 40 ns after each isolation) gave the figures of the
+CI run at 1e-4 within 0.03 uA of packet current, 0.15 % of compliance, 1.6 mV of droop and 0.02 mV of recharge
+deficit at every corner.
+
+At 5 ns the extracted channel stopped with "Timestep too small" in some runs, always where a large step met a
+fast edge: the end of the power section's 20 ns turn-off one-shot, or the bridge closing. ngspice names the
+bench's ``IREF`` node, although ``IREF`` moves smoothly up to the stop. In the run tried, the sparse solver
+stopped at the same moment as KLU, and neither ``itl4`` at 100, ``pivrel`` at 0.1, 1 pF instead of 10 pF on
+``IREF``, ``IREF`` decoupled through 1 kOhm nor extra points of ``CONN`` after each isolation removed the stops:
+each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +643,7 @@ of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns.
      - 81 s
      - 95 s
 
-Each new design of the power section is checked by the sign-off run itself (Channel results).
+No run of the sign-off run of this release stopped (Channel results).
 
 .. list-table::
    :header-rows: 1
