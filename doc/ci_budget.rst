@@ -32,15 +32,22 @@ on this project's 8-core machine: one under ``taskset -c 0,1`` (two cores) and o
      - 10.1
    * - sign-off
      - ``signoff run signoff/stim_channel.toml`` (lock, drc, lvs, pex, spec, faults)
-     - more than 42, not ended when this table was written
+     - more than 88 (pex 3.6, spec 71.6, faults more than 11), stopped
      - 44.5 (pex 3.4, spec 29.4, faults 15.1)
    * - whole run
      - ``bash .ci/run``
-     - more than 66, in the spec stage when this table was written
+     - more than 112, stopped in the faults stage
      - 62.3, ``SIGNOFF OPEN``, exit 0
 
 The six-core run ended green: every failing item is an open row of ``signoff/pending``, and all 8 faults were
-caught. On two cores the build and the sign-off stages scale with the cores, pytest does not.
+caught. On two cores the build and the sign-off stages scale with the cores, pytest does not. The two-core run
+was stopped at 112 minutes, in the faults stage.
+
+A third run, of commit 16bfc1d (the same sources with this document and ``signoff/pending`` reworded) under
+``taskset -c 2-7``, ended its spec stage in ``ERROR`` after 26.5 minutes: the packet, compliance and train
+benches at fast stopped with "Timestep too small" at 2 ns on that run's extraction of the same layout
+(``doc/stim_channel.rst``, Channel benches). The one-channel benches have stepped at most 1 ns since, which
+makes them slower than the runs in the tables, and no whole run of ``.ci/run`` was made at 1 ns.
 
 Run time of the sign-off benches in a sign-off run on all eight cores of this machine, with pytest running
 beside it (wall time of each ngspice run, from its deck and log files):
@@ -79,10 +86,11 @@ beside it (wall time of each ngspice run, from its deck and log files):
 
 What was changed for the budget, each with the runs that set it:
 
-* The channel benches run at ``reltol`` 1e-3 with a largest step of 2 ns. At 1e-4 with 5 ns, the setting of
-  the previous release, the extracted channel stopped with "Timestep too small" in some runs, and CI failed on
-  two of them. At 1e-3 with 5 ns more runs stopped (5 of 20 mismatch runs of the train), and at 2 ns none of
-  those 20 did, at about twice the run time of 5 ns (doc/stim_channel.rst, Channel benches).
+* The channel benches run at ``reltol`` 1e-3 with a largest step of 1 ns (2 ns for two channels). At 1e-4
+  with 5 ns, the setting of the previous release, the extracted channel stopped with "Timestep too small" in
+  some runs, and CI failed on two of them. At 1e-3 with 5 ns more runs stopped (5 of 20 mismatch runs of the
+  train), and at 2 ns none of those 20 did, at about twice the run time of 5 ns (doc/stim_channel.rst,
+  Channel benches), but three runs of another extraction did. The tables above are at 2 ns.
 * The channel benches start enabled and sampling from the operating point, with the first hold at 500 ns.
   The sink's own first settling stays in the ``sink_packet`` bench.
 * The crosstalk and excursion benches run one packet of each channel, and the compliance bench three loads

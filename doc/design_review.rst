@@ -108,7 +108,7 @@ First review
      - Short bench records, each bench timed on 2 cores and given its ``minutes``.
      - Not met. ``doc/ci_budget.rst`` records the measured stages of this release. With every channel bench
        on the channel extracted with resistance, CI does not end within 60 minutes on 2 cores (62 minutes on
-       6 cores), although the benches were shortened (one packet in the crosstalk benches, three loads in the
+       6 cores at a largest step of 2 ns, before the one-channel benches went to 1 ns), although the benches were shortened (one packet in the crosstalk benches, three loads in the
        compliance bench, the benches starting from the operating point, ``reltol`` 1e-3).
 
 Second review

@@ -613,7 +613,8 @@ selection pairs' thresholds and the trapezoidal method stopped with "Timestep to
 current is the current through the electrode, averaged from 300 ns after the bridge is on until 20 ns before
 ``PKT`` falls.
 
-The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 2 ns. The sink's two
+The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 1 ns, 2 ns for the
+benches of two channels. The sink's two
 benches set ``reltol`` 1e-4 again in their decks, because their figures are fractions of a percent and the sink
 alone is quick to simulate. On the channel extracted from commit 543218d, a sign-off run of the spec rows at
 1e-3 (largest step 5 ns, with extra points of ``CONN`` for 40 ns after each isolation) gave the figures of the
@@ -625,7 +626,11 @@ fast edge: the end of the power section's 20 ns turn-off one-shot, or the bridge
 bench's ``IREF`` node, although ``IREF`` moves smoothly up to the stop. In the run tried, the sparse solver
 stopped at the same moment as KLU, and neither ``itl4`` at 100, ``pivrel`` at 0.1, 1 pF instead of 10 pF on
 ``IREF``, ``IREF`` decoupled through 1 kOhm nor extra points of ``CONN`` after each isolation removed the stops:
-each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns.
+each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and none at 1 or 2 ns. Magic's
+resistance extraction of the same layout differs from run to run (10779 and 10809 lines of netlist in two CI
+runs of the same commit), and with the second of those the packet, compliance and train benches at fast all
+stopped at 2 ns, 57 ns after the bridge began to close. At 1 ns, and at 2 ns with ``reltol`` 1e-4, all three
+ran through (runs outside signoff). The benches of two channels ran through at 2 ns in every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -643,7 +648,7 @@ each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and
      - 81 s
      - 95 s
 
-No run of the sign-off run of this release stopped (Channel results).
+No run of the sign-off run behind the Channel results stopped.
 
 .. list-table::
    :header-rows: 1
@@ -1007,8 +1012,9 @@ Open items of the channel
   (a singular matrix at inner nodes of the HV PMOS model). The sign-off crosstalk and excursion benches are one
   packet each for that reason.
 * The extracted channel stops ngspice with "Timestep too small" where a step of 5 ns meets the end of the
-  power section's turn-off one-shot or the bridge closing (Channel benches). The benches step at most 2 ns,
-  at which no run of the train stopped in 20. The cause was not found. The same run stops at the same moment
+  power section's turn-off one-shot or the bridge closing (Channel benches). The one-channel benches step at
+  most 1 ns, because at 2 ns three runs at fast of one extraction still stopped. Whether 1 ns holds for every
+  extraction is not shown, and the cause was not found. The same run stops at the same moment
   with either solver, so it lies outside the linear solver, in the models or the step control.
 * The charge balance depends on the inter-phase gap. With the anodic phase in the slot right after the
   cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet train on the
@@ -1020,7 +1026,7 @@ Open items of the channel
   the bridge's connect is, would be needed.
 * With 1.3 V on ``C_dl`` the bridge peak is 58 % and the reconnect peak 564 % of the packet at tt, because the
   keepers park the electrodes at ``VDDI`` plus or minus half that voltage.
-* The transient benches stall at larger steps than 2 ns and with the trapezoidal method at some corners, so
+* The transient benches stall at larger steps and with the trapezoidal method at some corners, so
   their run time is bound to the step.
 * The excursion case moves the rails 0.64 V, not 0.75 V, so the switches are judged at that excursion.
 * Devices of the power section's gate drive and the bridge's pre-connect and slew-limiting gates exceed 3.6 V

@@ -200,7 +200,7 @@ def test_one_channel_train_has_the_asked_packets():
     deck = study.one_channel_train(CHANNEL, WINDOW, 8)
     assert deck.splitlines()[0].startswith("* train: 8 cathodic and 8 anodic packets")
     assert CHANNEL["pulse"]["train_packets"] != 8
-    assert re.search(r"^tran \S+ \S+ 0 2e-09$", deck, re.M)
+    assert re.search(r"^tran \S+ \S+ 0 1e-09$", deck, re.M)
     assert re.search(r"^tran \S+ \S+ 0 5e-09$", study.one_channel_train(CHANNEL, WINDOW, 20, step_max=5e-9), re.M)
 
 
