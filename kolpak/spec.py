@@ -98,7 +98,7 @@ def _relations(spec, source):
     recharge, margin = spec["budget"]["recharge_mv"], spec["margin"]["recharge"]
     if share >= 1.0:
         raise SpecError(f"{source}: power.sgnd_share = {share:g} leaves nothing of the recharge budget for S_VDDH")
-    switches = recharge / margin - wiring
+    switches = switch_budget_mv(spec)
     if switches <= 0:
         raise SpecError(f"{source}: power.wiring_mv = {wiring:g} leaves nothing of budget.recharge_mv / margin.recharge "
                         f"({recharge / margin:.3g} mV) for the switches")
@@ -110,6 +110,12 @@ def _relations(spec, source):
     ratio = pulse["packet_current_ua"] / pulse["iref_ua"]
     if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
         raise SpecError(f"{source}: pulse.packet_current_ua / pulse.iref_ua = {ratio:g} must be a whole mirror ratio")
+
+
+def switch_budget_mv(spec):
+    """The part of the recharge budget that the power switches may drop: the row over its margin, less the
+    wiring between the ports and the switches."""
+    return spec["budget"]["recharge_mv"] / spec["margin"]["recharge"] - spec["power"]["wiring_mv"]
 
 
 def mirror_ratio(spec):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import batch, corners, devices, equations, junctions, netlist, render
 from .layout import rules
-from .spec import headroom_drop, mirror_ratio
+from .spec import headroom_drop, mirror_ratio, switch_budget_mv
 
 # kit figures of the HV NMOS (sg13g2_moshv_parm.lib: toxo, lov) and of cap_cmim (cornerCAP.lib: cap_carea)
 COX = 3.9 * 8.854e-12 / 7.4256e-9
@@ -592,7 +592,7 @@ def switch_widths(spec, currents, r_on, droop_term=0.0):
     currents is (through S_VDDH, through S_GND) in A, r_on is (PMOS, NMOS) in ohm um at the crossing.
     """
     share = spec["power"]["sgnd_share"]
-    budget = (spec["budget"]["recharge_mv"] / spec["margin"]["recharge"] - spec["power"]["wiring_mv"]) * 1e-3 - droop_term
+    budget = switch_budget_mv(spec) * 1e-3 - droop_term
     if budget <= 0:
         raise ValueError("the recharge budget is used up by the wiring and the exponential recovery; "
                          "budget.recharge_mv, power.wiring_mv or pulse.period_ns must change")

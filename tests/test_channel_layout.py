@@ -343,13 +343,13 @@ def test_fingers_take_every_unit_of_m():
 
 def test_pmos_fingers_end_within_latch_up_reach_of_their_tie():
     devices = read_body("Xp OUT IN VDDI VDDI sg13_hv_pmos w=10u l=0.4u m=50")[1]
-    finger, fingers = _fingers(devices["Xp"], "tiny", kind="p")
+    finger, fingers = _fingers(devices["Xp"], "tiny")
     assert finger * len(fingers) == 500000
     # the finger starts TAP_GAP above its tap strip, whose activ is the tie
     assert rules.TAP_GAP + finger <= rules.LATCHUP_REACH
     # an NMOS of the same width keeps the wide fingers
     devices = read_body("Xn OUT IN GNDI GNDI sg13_hv_nmos w=10u l=0.45u m=50")[1]
-    finger, _ = _fingers(devices["Xn"], "tiny", kind="n")
+    finger, _ = _fingers(devices["Xn"], "tiny")
     assert finger == FINGER
 
 

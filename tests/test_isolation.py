@@ -314,8 +314,6 @@ def node_voltages(path):
     return found
 
 
-# listed misses: with the bench element's p-well on GNDI (moved there so that two extracted channels find their
-# operating point) and the sparse solver, no operating point through 1 GOhm is found at tt and fast
 @pytest.mark.ngspice
 @pytest.mark.parametrize("corner", [CORNERS["tt"], CORNERS["slow"], CORNERS["fast"]], ids=["tt", "slow", "fast"])
 def test_inductor_bias_agrees_with_1_gohm(corner, tmp_path):

@@ -33,6 +33,4 @@ def test_switches_meet_the_deficit_rule_at_the_worst_crossing(tmp_path):
     netlist = render.cell_netlist("stim_power", found["devices"])
     run = batch.run_one(stimulator.power_probe_run(CHANNEL, corner, netlist, found["static_ua"] * 1e-6, "power"),
                         tmp_path / "power")
-    # the switches' part of the budget: the wiring to the ports takes the rest
-    budget = CHANNEL["budget"]["recharge_mv"] / CHANNEL["margin"]["recharge"] - CHANNEL["power"]["wiring_mv"]
-    assert 0 < run.values["drop_mv"] <= budget
+    assert 0 < run.values["drop_mv"] <= spec.switch_budget_mv(CHANNEL)

@@ -78,13 +78,13 @@ class Resistor:
         return Placed(terminals, [])
 
 
-def _fingers(device, cell, target=0, kind="n"):
+def _fingers(device, cell, target=0):
     """The device's whole width, all units together, in the fewest equal fingers near target on the grid.
 
     The units of m are parallel devices, so LVS sums them and the fingers need not follow them.
     """
     target = target or FINGER
-    if kind == "p":
+    if KIND.get(device.model) == "p":
         # the far end of a PMOS finger must stay within LU.a of the n-well tie below its row
         target = min(target, P_FINGER)
     total = device.w * device.m
@@ -109,7 +109,7 @@ def islands(cell, band, devices):
         if KIND.get(device.model) != band.kind:
             raise LayoutError(f"{cell}: {name} is a {device.model}, band {band.name} holds {band.kind}-channel devices")
         checked(cell, devices, name, device.model)
-        width, fingers = _fingers(device, cell, band.finger, band.kind)
+        width, fingers = _fingers(device, cell, band.finger)
         found += chain(band.kind, width, device.l, fingers)
     return found
 
