@@ -49,6 +49,13 @@ benches at fast stopped with "Timestep too small" at 2 ns on that run's extracti
 (``doc/stim_channel.rst``, Channel benches). The one-channel benches have stepped at most 1 ns since, which
 makes them slower than the runs in the tables, and no whole run of ``.ci/run`` was made at 1 ns.
 
+The project's CI run of commit 157e952, at 1 ns, ended after 48 minutes with the spec stage in ``ERROR``: sample
+26 of the train found no operating point (doc/stim_channel.rst, Channel benches). Its spec stage took 24.2
+minutes and its faults stage 12.3, with all 8 faults caught. The one-channel benches now start from nodesets of
+the schematic's operating point. At 1 ns the train's 41 runs at tt took 91 minutes of CPU time in all
+(``signoff sim signoff/stim_channel.toml train --corner tt --samples 40`` on eight cores, 14.8 minutes), so
+the mismatch samples alone need about 45 minutes on two cores.
+
 Run time of the sign-off benches in a sign-off run on all eight cores of this machine, with pytest running
 beside it (wall time of each ngspice run, from its deck and log files):
 

@@ -650,6 +650,29 @@ ran through (runs outside signoff). The benches of two channels ran through at 2
 
 No run of the sign-off run behind the Channel results stopped.
 
+The stops were studied again on the extraction that ``signoff sim signoff/stim_channel.toml train --corner tt
+--samples 40`` made on commit 157e952 (10811 lines; at 1 ns none of its 41 runs stopped, 2.2 minutes of one
+core a run). The train's mismatch decks of that run were rerun outside signoff with a largest step of 50 ns,
+which makes the stops frequent. Samples 6 and 8 of the first eight stopped, both at 87 to 91 ns after an
+isolation, where the bridge's delayed copy of ``BRIDGE`` is about to switch the main switches on. The last
+accepted step was 12.7 ns long, and ngspice named ``IREF`` again. Each of the following ran both of those
+through: the trapezoidal method, ``maxord`` 1, ``trtol`` 1, ``chgtol`` 1e-16 and no shunt. ``itl4`` at 100,
+``vntol`` 1e-4, ``xmu`` 0.4 and plain resistors for the four ``rppd`` still stopped one or both, and
+``abstol`` 1e-9, which ran both through, stopped 6 of the next 16 samples. None of these was taken, because
+each only moves the stops. A largest step of 5 ns took 59 s of one core a run and 50 ns about 40 s, against
+125 s at 1 ns.
+
+Every operating point of the extracted channel took ngspice's dynamic gmin stepping from the zero start (41 of
+41 runs of that ``signoff sim``), and in the CI run of commit 157e952 sample 26 of the train found none: gmin
+stepping, source stepping and the transient fallback all failed. The one-channel benches therefore start from
+nodesets: ``kolpak render`` runs the schematic's operating point at tt in the benches' starting state
+(``kolpak/start.py``) and writes it as a ``.nodeset`` of each bench net and each net of the channel and its
+cells, under the name that the extracted net's own piece bears. From those, direct iteration found the
+operating point of every extracted run tried (samples 1, 6, 8 and 26 at tt, and slow and fast), in about 2 s
+instead of 5 to 7 s, and moved no node of the channel's nets by more than 0.7 mV. The values are numbers at
+3.3 V rather than shares of the corner's supply, because ngspice stops on an expression for a node that the
+netlist lacks, and takes a number as a warning only.
+
 .. list-table::
    :header-rows: 1
 
@@ -1011,11 +1034,13 @@ Open items of the channel
   of one core at reltol 1e-4 with the sparse solver, because the KLU solver finds no operating point for them
   (a singular matrix at inner nodes of the HV PMOS model). The sign-off crosstalk and excursion benches are one
   packet each for that reason.
-* The extracted channel stops ngspice with "Timestep too small" where a step of 5 ns meets the end of the
-  power section's turn-off one-shot or the bridge closing (Channel benches). The one-channel benches step at
-  most 1 ns, because at 2 ns three runs at fast of one extraction still stopped. Whether 1 ns holds for every
-  extraction is not shown, and the cause was not found. The same run stops at the same moment
-  with either solver, so it lies outside the linear solver, in the models or the step control.
+* The extracted channel stops ngspice with "Timestep too small" where a large step meets the end of the
+  power section's turn-off one-shot, the bridge closing, or the bridge's main switches closing 87 to 91 ns
+  after an isolation (Channel benches). The one-channel benches step at most 1 ns, because at 2 ns three runs at
+  fast of one extraction still stopped. Whether 1 ns holds for every extraction is not shown, and the cause was
+  not found. The same run stops at the same moment with either solver, so it lies outside the linear solver, in
+  the models or the step control. The step of 1 ns makes the 40 mismatch samples of the train cost about 90
+  minutes of one core, which keeps CI on two cores beyond 60 minutes (``doc/ci_budget.rst``).
 * The charge balance depends on the inter-phase gap. With the anodic phase in the slot right after the
   cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet train on the
   extracted channel read 3.60, 2.99 and 3.27 % at tt, slow and fast and 2.35 to 5.05 % over 40 samples

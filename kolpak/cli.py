@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import batch, extracted, render, spec, stimulator
+from . import batch, extracted, render, spec, start, stimulator
 
 BUILD = Path("build")
 
@@ -74,7 +74,10 @@ def render_views(arguments):
     coupling = None
     if arguments.extracted:
         coupling = render.substrate_coupling(_extracted_wells(channel, folder, arguments)[1])
-    benches = render.sink_benches(channel) | render.channel_benches(channel, _window(sizes), coupling, "".join(netlists.values()))
+    cells, window = "".join(netlists.values()), _window(sizes)
+    first = render.channel_benches(channel, window, cells=cells)["packet.sp"]
+    nodeset = start.nodeset(channel, first, cells, folder / "start")
+    benches = render.sink_benches(channel) | render.channel_benches(channel, window, coupling, cells, nodeset)
     for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
     for path in written:

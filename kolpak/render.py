@@ -268,20 +268,22 @@ def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_P
     }
 
 
-def bench_common(spec):
-    """Values every channel bench takes: supply, reference, electrode and the solver's largest step."""
+def bench_common(spec, nodeset=()):
+    """Values every channel bench takes: supply, reference, electrode, the solver's largest step and the nodesets
+    of the one-channel benches' starting state, from start.nodeset."""
     return {"vdd_default": spec["supply"]["vdd_nom"], "iref": spec["pulse"]["iref_ua"] * 1e-6, **_electrode(spec),
-            "step_max": STEP_MAX}
+            "step_max": STEP_MAX, "start_nodeset": list(nodeset)}
 
 
-def channel_benches(spec, window, coupling=None, cells=None):
+def channel_benches(spec, window, coupling=None, cells=None, nodeset=()):
     """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds.
 
     The benches of two channels and of the isolation need coupling, from substrate_coupling, and cells, the
-    channel's netlist with its cells; they are left out without coupling.
+    channel's netlist with its cells; they are left out without coupling. nodeset, from start.nodeset, gives the
+    one-channel benches their starting state as [(node, share of vdd)].
     """
     pulse = spec["pulse"]
-    common = bench_common(spec)
+    common = bench_common(spec, nodeset)
     one = channel_timing(spec, window, 1)
     first, last = _packet_span(one[0])
     stop = one[0]["sample"] + 100e-9
