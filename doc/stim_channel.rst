@@ -673,6 +673,13 @@ instead of 5 to 7 s, and moved no node of the channel's nets by more than 0.7 mV
 3.3 V rather than shares of the corner's supply, because ngspice stops on an expression for a node that the
 netlist lacks, and takes a number as a warning only.
 
+The benches of two channels take the same kind of nodeset from the schematic's operating point of two
+channels (234 nodes). With it, the sparse solver found the operating point of two extracted channels at tt by
+direct iteration in 7 s, against 74 s of gmin stepping from the zero start, and one packet of the crosstalk
+bench at tt read 3.398 % (runs outside signoff on the extraction of ``make``). KLU found that operating point
+as well, but its transient stopped 0.2 ns in with "Timestep too small" on a piece of channel b's ``GND``, so
+these benches keep the sparse solver.
+
 .. list-table::
    :header-rows: 1
 
@@ -1041,11 +1048,17 @@ Open items of the channel
   not found. The same run stops at the same moment with either solver, so it lies outside the linear solver, in
   the models or the step control. The step of 1 ns makes the 40 mismatch samples of the train cost about 90
   minutes of one core, which keeps CI on two cores beyond 60 minutes (``doc/ci_budget.rst``).
-* The charge balance depends on the inter-phase gap. With the anodic phase in the slot right after the
-  cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet train on the
-  extracted channel read 3.60, 2.99 and 3.27 % at tt, slow and fast and 2.35 to 5.05 % over 40 samples
-  (``signoff sim signoff/stim_channel.toml train --samples 40`` of a trial rendering), against 0.006 to 0.108 %
-  with one empty period between the phases as the bench runs. The cause was not traced.
+* A packet in the slot right after another carries more charge than the first. With the anodic phase in the slot
+  right after the cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet
+  train on the extracted channel read 3.57, 2.92 and 3.30 % at tt, slow and fast, against 0.049, 0.014 and 0.010 %
+  with one empty period between the phases as the bench runs (``python3 -m studies.channel_trains
+  build/studies/gap gap`` on the extraction that ``make`` built of commit 157e952; 2.35 to 5.05 % over 40 samples
+  in an earlier trial rendering). In a copy of the tt deck with ``PHASE`` held low, run with ngspice outside the
+  study, the second packet carried 54.09 pC against 52.24 pC for the first, so the excess belongs to the second
+  packet at the shortest period and not to the anodic phase. The first packet follows the operating point and 500
+  ns of sampling, the second only the 314 ns between packets, so a train at the shortest period runs its packets
+  about 3.5 % above the first one. The cause (the held bias, ``C_S`` or the ramp not settled within the interval)
+  was not traced, and no sign-off row reads a later packet's current.
 * The power switches reconnect in about 1 ns, so any offset that ``C_dl`` leaves between two channels crosses
   the tissue path at 0.42 uA per mV (``kolpak:crosstalk:long_train``). A reconnect whose speed is limited, as
   the bridge's connect is, would be needed.

@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import batch, extracted, render, spec, start, stimulator
+from . import batch, extracted, netlist, render, spec, start, stimulator
 
 BUILD = Path("build")
 
@@ -75,9 +75,13 @@ def render_views(arguments):
     if arguments.extracted:
         coupling = render.substrate_coupling(_extracted_wells(channel, folder, arguments)[1])
     cells, window = "".join(netlists.values()), _window(sizes)
-    first = render.channel_benches(channel, window, cells=cells)["packet.sp"]
-    nodeset = start.nodeset(channel, first, cells, folder / "start")
-    benches = render.sink_benches(channel) | render.channel_benches(channel, window, coupling, cells, nodeset)
+    first = render.channel_benches(channel, window, coupling, cells)
+    nodeset = start.nodeset(channel, first["packet.sp"], cells, folder / "start")
+    pair = ()
+    if coupling is not None:
+        pair = start.nodeset(channel, first["crosstalk.sp"], cells, folder / "start_pair", netlist.CHANNEL_INSTANCES,
+                             render.PAIR_RAILS)
+    benches = render.sink_benches(channel) | render.channel_benches(channel, window, coupling, cells, nodeset, pair)
     for name, text in benches.items():
         written.append(render.write(folder / "benches" / name, text))
     for path in written:

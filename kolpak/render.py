@@ -247,15 +247,20 @@ def two_channel_drive(slots):
     return {"a": channel_drive(slots), "b": channel_drive(slots, phase_high=True)}
 
 
-def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_PACKETS):
+# the rails of the two channels, which the operating point for their nodesets prints as a check
+PAIR_RAILS = (("vddi_a", "gndi_a"), ("vddi_b", "gndi_b"))
+
+
+def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_PACKETS, nodeset=()):
     """The crosstalk deck and its excursion case, which has EXCURSION_R_S on channel a.
 
-    cells is the channel's netlist with its cells, which the excursion case reads its devices from.
+    cells is the channel's netlist with its cells, which the excursion case reads its devices from. nodeset,
+    from start.nodeset on the two channels, gives both decks their starting state.
     """
     slots = channel_timing(spec, window, packets)
     spans = crosstalk_spans(spec, slots)
     values = {**common, "coupling": coupling, "drive": two_channel_drive(slots), "spans": spans, "packets": packets,
-              "step": 1e-9, "step_max": CROSSTALK_STEP_MAX, "t_stop": spans["whole"][1]}
+              "step": 1e-9, "step_max": CROSSTALK_STEP_MAX, "t_stop": spans["whole"][1], "start_nodeset": list(nodeset)}
     excursion = {**values, "bench": "excursion", "excursion": True, "r_s_a": EXCURSION_R_S}
 
     # the channel instances' nets are read back from a first rendering, so that they follow the template
@@ -275,12 +280,12 @@ def bench_common(spec, nodeset=()):
             "step_max": STEP_MAX, "start_nodeset": list(nodeset)}
 
 
-def channel_benches(spec, window, coupling=None, cells=None, nodeset=()):
+def channel_benches(spec, window, coupling=None, cells=None, nodeset=(), pair_nodeset=()):
     """{file name: deck text} of the channel's benches; window holds bridge_on, bridge_off and tail in seconds.
 
     The benches of two channels and of the isolation need coupling, from substrate_coupling, and cells, the
-    channel's netlist with its cells; they are left out without coupling. nodeset, from start.nodeset, gives the
-    one-channel benches their starting state as [(node, share of vdd)].
+    channel's netlist with its cells; they are left out without coupling. nodeset and pair_nodeset, from
+    start.nodeset, give the one-channel and the two-channel benches their starting state as [(node, volts)].
     """
     pulse = spec["pulse"]
     common = bench_common(spec, nodeset)
@@ -302,7 +307,7 @@ def channel_benches(spec, window, coupling=None, cells=None, nodeset=()):
     if coupling is not None:
         if cells is None:
             raise ValueError("the benches of two channels need the channel's netlist with its cells")
-        benches |= crosstalk_benches(spec, window, coupling, common, cells)
+        benches |= crosstalk_benches(spec, window, coupling, common, cells, nodeset=pair_nodeset)
         benches["isolation.sp"] = render("benches/isolation.sp.j2", **common, coupling=coupling)
     return benches
 

@@ -9,25 +9,28 @@ NODES_FILE = "nodes.txt"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
-def channel_nets(cells, cell="stim_channel"):
+def channel_nets(cells, instances=("xdut",), cell="stim_channel"):
     """{name in the schematic's operating point: name in the extracted channel} of the channel's own nets.
 
-    A net of the channel itself is xdut.NET in both. A net inside one of its cells is xdut.INSTANCE.NET in the
-    schematic and xdut.INSTANCE_NET in the extracted channel, where one piece of each net bears the net's name.
-    Ports are left out, because they are the nets of the level above, and so are nets inside kit devices.
+    A net of the channel itself is INSTANCE.NET in both, for each of the bench's channel instances. A net inside
+    one of its cells is INSTANCE.CELL.NET in the schematic and INSTANCE.CELL_NET in the extracted channel, where
+    one piece of each net bears the net's name. Ports are left out, because they are the nets of the level
+    above, and so are nets inside kit devices.
     """
     parts = netlist.subcircuits(cells)
     if cell not in parts:
         raise ValueError(f"the netlist has no subcircuit {cell}")
 
     def inner(name):
-        ports, instances = parts[name]
-        return sorted({net for _, _, nets, _ in instances for net in nets} - set(ports) - {"0"})
+        ports, members = parts[name]
+        return sorted({net for _, _, nets, _ in members for net in nets} - set(ports) - {"0"})
 
-    names = {f"xdut.{net}": f"xdut.{net}" for net in inner(cell)}
-    for _, instance, _, target in parts[cell][1]:
-        if target in parts:
-            names |= {f"xdut.{instance}.{net}": f"xdut.{instance}_{net}" for net in inner(target)}
+    names = {}
+    for prefix in instances:
+        names |= {f"{prefix}.{net}": f"{prefix}.{net}" for net in inner(cell)}
+        for _, member, _, target in parts[cell][1]:
+            if target in parts:
+                names |= {f"{prefix}.{member}.{net}": f"{prefix}.{member}_{net}" for net in inner(target)}
     return names
 
 
@@ -67,27 +70,30 @@ def voltages(values, nets):
     return sorted((name, round(value, 5)) for name, value in found.items())
 
 
-def operating_point(deck, cells, corner, folder):
-    """Node voltages of a one-channel bench's operating point on the schematic at corner."""
+def operating_point(deck, cells, corner, folder, rails=(("vddi", "gndi"),)):
+    """Node voltages of a bench's operating point at corner, with the rails (upper, lower) printed as a check."""
     if "\n.control" not in deck or "\n.endc" not in deck:
         raise ValueError("the deck has no .control block")
     head, rest = deck.split("\n.control", 1)
     tail = rest.split("\n.endc", 1)[1]
-    control = f"op\nset width=400\nprint all > {NODES_FILE}\nlet rail_op_v = v(vddi) - v(gndi)\nprint rail_op_v"
-    text, files = predict.standalone(f"{head}\n.control\n{control}\n.endc{tail}", cells, corner)
-    result = batch.run_one(batch.Run("start", text, files=files, expect=("rail_op_v",)), Path(folder))
+    checks = [f"rail_op_{number}" for number in range(len(rails))]
+    control = ["op", "set width=400", f"print all > {NODES_FILE}"]
+    control += [f"let {name} = v({upper}) - v({lower})" for name, (upper, lower) in zip(checks, rails)]
+    control.append(f"print {' '.join(checks)}")
+    text, files = predict.standalone(f"{head}\n.control\n" + "\n".join(control) + f"\n.endc{tail}", cells, corner)
+    result = batch.run_one(batch.Run("start", text, files=files, expect=tuple(checks)), Path(folder))
     path = result.folder / NODES_FILE
     if not path.is_file():
         raise batch.BatchError("start", result.folder, f"ngspice wrote no {NODES_FILE}")
     return read_nodes(path.read_text(), str(path))
 
 
-def nodeset(spec, deck, cells, folder):
-    """The channel benches' nodesets: the schematic's operating point at tt in the benches' starting state.
+def nodeset(spec, deck, cells, folder, instances=("xdut",), rails=(("vddi", "gndi"),)):
+    """A bench's nodesets: the schematic's operating point at tt in the bench's starting state.
 
     The values are numbers, not shares of the corner's supply, because ngspice takes a nodeset on a node that
     the netlist lacks as a warning only when its value is a number. Direct iteration from the tt values found
     the extracted channel's operating point at slow and fast as well.
     """
     corner = corners.Corner("tt", spec["supply"]["vdd_nom"], 27.0, name="tt")
-    return voltages(operating_point(deck, cells, corner, folder), channel_nets(cells))
+    return voltages(operating_point(deck, cells, corner, folder, rails), channel_nets(cells, instances))

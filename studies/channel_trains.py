@@ -1,12 +1,12 @@
 """Long trains and offsets of the channel, run outside CI: two channels running datasheet trains in opposite
-phases (S1), the crosstalk bench against a C_dl offset on channel a (T1), and the one-channel train at 8 and 20
-packets.
+phases (S1), the crosstalk bench against a C_dl offset on channel a (T1), the one-channel train at 8 and 20
+packets, and the sign-off train with its anodic phase in the slot right after the cathodic one (gap).
 
 The decks of two channels run on the channel's extracted netlist, with the bench element for the well junction
-that it lacks. The one-channel trains run on the schematic.
+that it lacks, and so do the gap decks, which need none. The one-channel trains run on the schematic.
 
-Usage, from the project root: python3 -m studies.channel_trains [folder] [s1] [offset] [train]
-Needs make to have sized, rendered, laid out and extracted the channel. With no group named, all three run.
+Usage, from the project root: python3 -m studies.channel_trains [folder] [s1] [offset] [train] [gap]
+Needs make to have sized, rendered, laid out and extracted the channel. With no group named, all four run.
 """
 
 import copy
@@ -18,19 +18,20 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from kolpak import batch, extracted, junctions, predict, render, spec, stimulator
+from kolpak import batch, extracted, junctions, predict, render, spec, start, stimulator
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
 EXTRACTED = ROOT / "build" / "extracted" / "stim_channel.spice"
 
-GROUPS = ("s1", "offset", "train")
+GROUPS = ("s1", "offset", "train", "gap")
 COUPLED_GROUPS = ("s1", "offset")
+EXTRACTED_GROUPS = COUPLED_GROUPS + ("gap",)
 OFFSETS = (0.0, 0.3, 0.65, 1.0, 1.3)
 TRAIN_COUNTS = (8, 20)
 # the machine is shared, so at most two ngspice runs at a time
 JOBS = 2
-TIMEOUT = {"s1": 4 * 3600, "offset": 3600, "train": 3600}
+TIMEOUT = {"s1": 4 * 3600, "offset": 3600, "train": 3600, "gap": 1800}
 
 # the offset source rises while the channel is still connected, long before the first hold. A source at its
 # full value from the start would do nothing, because the operating point charges C_dl to cancel it.
@@ -212,6 +213,21 @@ def one_channel_train(channel, window, packets, step_max=render.STEP_MAX):
     return render.render("benches/train.sp.j2", **common, **render.train_values(changed, window))
 
 
+def adjacent_train(channel, window, nodeset=()):
+    """The sign-off train with its anodic phase in the slot right after the cathodic one, where the bench leaves
+    one slot out between them. PHASE changes halfway between the last cathodic sample and the first anodic hold."""
+    packets = channel["pulse"]["train_packets"]
+    slots = render.channel_timing(channel, window, 2 * packets)
+    cathodic, anodic = slots[:packets], slots[packets:]
+    flip = (cathodic[-1]["sample"] + anodic[0]["hold"]) / 2
+    drive = render.channel_drive(slots) | {"phase": render._pwl([(0, False), (flip, True)], "{vdd}")}
+    windows = {name: (part[0]["isolate"], part[-1]["sample"]) for name, part in (("cathodic", cathodic), ("anodic", anodic))}
+    deck = render.render("benches/train.sp.j2", **render.bench_common(channel, nodeset), drive=drive, windows=windows,
+                         packets=packets, step=1e-9, t_stop=anodic[-1]["sample"] + 50e-9)
+    return with_title(deck, f"* train without a gap: {packets} cathodic packets, then {packets} anodic packets in "
+                            "the next slots")
+
+
 def substrate_element(channel, build, extraction, folder, jobs=JOBS):
     """The bench element for the well junction that the channel's extraction lacks, as kolpak render --extracted
     makes it, with the wells' runs in folder."""
@@ -231,10 +247,10 @@ def run_cells(group, schematic, extraction):
     """The cells that a group's decks run on: the extraction where they carry the substrate element."""
     if group not in GROUPS:
         raise ValueError(f"unknown group {group!r}; choose from {', '.join(GROUPS)}")
-    return extraction if group in COUPLED_GROUPS else schematic
+    return extraction if group in EXTRACTED_GROUPS else schematic
 
 
-def cases(channel, window, coupling, cells, groups):
+def cases(channel, window, coupling, cells, groups, nodeset=()):
     """(group, name, deck, corner, reconnect times) of every run, in the order they start."""
     tt, slow, fast = stimulator.signoff_like_corners(channel)
     found = []
@@ -253,13 +269,20 @@ def cases(channel, window, coupling, cells, groups):
             found += [("train", f"train_{packets}_tt", one_channel_train(channel, window, packets), tt, ()),
                       ("train", f"train_{packets}_tt_step_2ns",
                        one_channel_train(channel, window, packets, step_max=render.CROSSTALK_STEP_MAX), tt, ())]
+    if "gap" in groups:
+        # the bench's own train beside each, on the same extraction
+        bench = render.render("benches/train.sp.j2", **render.bench_common(channel, nodeset),
+                              **render.train_values(channel, window))
+        for corner in (tt, slow, fast):
+            found += [("gap", f"gap_none_{corner.name}", adjacent_train(channel, window, nodeset), corner, ()),
+                      ("gap", f"gap_period_{corner.name}", bench, corner, ())]
     return found
 
 
 def report(group, name, result, marks, seconds):
     values = result.values
     print(f"{name} ({seconds:.0f} s, deck {result.folder / batch.DECK_NAME})")
-    if group == "train":
+    if group in ("train", "gap"):
         print("  " + ", ".join(f"{figure} = {_value(values, figure):.5g}"
                                for figure in ("q_cathodic_nc", "q_anodic_nc", "charge_mismatch_pct")))
         return
@@ -321,15 +344,21 @@ def main(folder, groups=GROUPS):
     sizes = json.loads((BUILD / "sizes.json").read_text())
     window = sizes["stim_channel"]["window"]
     cells = predict.cells_text(BUILD)
-    coupling, extraction = None, None
+    coupling, extraction, nodeset = None, None, ()
     if any(group in COUPLED_GROUPS for group in groups):
         coupling = substrate_element(channel, BUILD, EXTRACTED, folder / "wells")
+    if any(group in EXTRACTED_GROUPS for group in groups):
+        if not EXTRACTED.is_file():
+            raise SystemExit(f"{EXTRACTED} is missing; run make first")
         extraction = EXTRACTED.read_text()
+    if "gap" in groups:
+        first = render.render("benches/train.sp.j2", **render.bench_common(channel), **render.train_values(channel, window))
+        nodeset = start.nodeset(channel, first, cells, folder / "start")
 
     failures = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {}
-        for group, name, deck, corner, marks in cases(channel, window, coupling, cells, groups):
+        for group, name, deck, corner, marks in cases(channel, window, coupling, cells, groups, nodeset):
             text, files = predict.standalone(deck, run_cells(group, cells, extraction), corner)
             run = batch.Run(name, text, files=files)
             futures[pool.submit(timed, run, folder / name, TIMEOUT[group])] = (group, name, marks)

@@ -284,3 +284,28 @@ def test_decks_with_the_element_run_on_the_extraction():
     assert study.run_cells("train", "schematic", "extraction") == "schematic"
     with pytest.raises(ValueError, match="unknown group 's2'"):
         study.run_cells("s2", "schematic", "extraction")
+
+
+def test_gap_decks_run_on_the_extraction():
+    assert study.run_cells("gap", "schematic", "extraction") == "extraction"
+
+
+def window_of(deck, name):
+    return [float(word) for word in re.search(rf"^meas tran q_{name} integ i\(ve\) from=(\S+) to=(\S+)$", deck, re.M).groups()]
+
+
+def test_adjacent_train_takes_the_next_slot_where_the_bench_leaves_one_out():
+    period = CHANNEL["pulse"]["period_ns"] * 1e-9
+    bench = render.render("benches/train.sp.j2", **render.bench_common(CHANNEL), **render.train_values(CHANNEL, WINDOW))
+    adjacent = study.adjacent_train(CHANNEL, WINDOW)
+    assert window_of(adjacent, "cathodic") == window_of(bench, "cathodic")
+    assert window_of(adjacent, "anodic")[0] - window_of(adjacent, "cathodic")[0] == pytest.approx(period)
+    assert window_of(bench, "anodic")[0] - window_of(bench, "cathodic")[0] == pytest.approx(2 * period)
+    assert adjacent.splitlines()[0].startswith("* train without a gap")
+
+
+def test_adjacent_train_flips_phase_between_the_phases():
+    adjacent = study.adjacent_train(CHANNEL, WINDOW)
+    cathodic, anodic = window_of(adjacent, "cathodic"), window_of(adjacent, "anodic")
+    assert phase_level(adjacent, "vphase", cathodic[1]) == 0.0
+    assert phase_level(adjacent, "vphase", anodic[0]) == 1.0

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kolpak import batch, corners, equations, predict, render, spec, stimulator
+from kolpak import batch, corners, equations, predict, render, spec, start, stimulator
+from kolpak.netlist import CHANNEL_INSTANCES
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -187,9 +188,11 @@ def test_crosstalk_prediction_against_the_crosstalk_bench(tmp_path):
     # through eq. (3)
     found = sizes()
     window, coupling, wells, netlist = coupled(found, tmp_path / "wells")
-    common = render.bench_common(CHANNEL)
-    deck = render.crosstalk_benches(CHANNEL, window, render.substrate_coupling(wells), common,
-                                    predict.cells_text(BUILD), packets=1)["crosstalk.sp"]
+    common, cells = render.bench_common(CHANNEL), predict.cells_text(BUILD)
+    element = render.substrate_coupling(wells)
+    bare = render.crosstalk_benches(CHANNEL, window, element, common, cells, packets=1)["crosstalk.sp"]
+    nodeset = start.nodeset(CHANNEL, bare, cells, tmp_path / "start", CHANNEL_INSTANCES, render.PAIR_RAILS)
+    deck = render.crosstalk_benches(CHANNEL, window, element, common, cells, packets=1, nodeset=nodeset)["crosstalk.sp"]
     deck = deck.replace("\n.endc", "\nwrdata packet.txt i(vea)\n.endc")
     slots = render.channel_timing(CHANNEL, window, 1)
     ramps = render.crosstalk_spans(CHANNEL, slots)["ramp"]

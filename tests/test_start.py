@@ -33,6 +33,11 @@ def test_channel_nets_inside_cells_and_at_the_channel():
     assert start.channel_nets(CELLS) == {"xdut.mid": "xdut.mid", "xdut.xi.g": "xdut.xi_g"}
 
 
+def test_channel_nets_of_two_channel_instances():
+    assert start.channel_nets(CELLS, ("xdut_a", "xdut_b")) == {
+        "xdut_a.mid": "xdut_a.mid", "xdut_a.xi.g": "xdut_a.xi_g", "xdut_b.mid": "xdut_b.mid", "xdut_b.xi.g": "xdut_b.xi_g"}
+
+
 def test_channel_nets_needs_the_channel():
     with pytest.raises(ValueError, match="no subcircuit stim_channel"):
         start.channel_nets(CELLS.replace("stim_channel", "other"))
@@ -71,13 +76,15 @@ def rendered_nodeset(deck):
             for line in deck.splitlines() if line.startswith(".nodeset")]
 
 
-def test_every_channel_net_of_the_nodeset_is_in_the_extracted_channel():
-    deck = built(BUILD / "benches" / "train.sp").read_text()
+@pytest.mark.parametrize("bench, instances", [("train", ("xdut",)), ("crosstalk", ("xdut_a", "xdut_b"))])
+def test_every_channel_net_of_the_nodeset_is_in_the_extracted_channel(bench, instances):
+    deck = built(BUILD / "benches" / f"{bench}.sp").read_text()
     names = [name for name, _ in rendered_nodeset(deck)]
     words = {word.lower() for word in built(EXTRACTED).read_text().split()}
-    inner = [name for name in names if name.startswith("xdut.")]
-    assert len(inner) > 50
-    assert [name for name in inner if name[len("xdut."):] not in words] == []
+    for prefix in instances:
+        inner = [name[len(prefix) + 1:] for name in names if name.startswith(prefix + ".")]
+        assert len(inner) > 50
+        assert [name for name in inner if name not in words] == []
 
 
 @pytest.mark.ngspice
@@ -97,12 +104,29 @@ def test_nodeset_moves_the_start_not_the_operating_point(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_extracted_channel_starts_by_direct_iteration(tmp_path):
-    deck = built(BUILD / "benches" / "train.sp").read_text()
-    values = start.operating_point(deck, built(EXTRACTED).read_text(), TT, tmp_path)
+@pytest.mark.parametrize("bench, rails", [("train", (("vddi", "gndi"),)), ("crosstalk", render.PAIR_RAILS)])
+def test_extracted_channel_starts_by_direct_iteration(tmp_path, bench, rails):
+    deck = built(BUILD / "benches" / f"{bench}.sp").read_text()
+    values = start.operating_point(deck, built(EXTRACTED).read_text(), TT, tmp_path, rails)
     log = (tmp_path / batch.LOG_NAME).read_text()
-    assert "gmin stepping" not in log and "source stepping" not in log
-    assert values["vddi"] - values["gndi"] == pytest.approx(3.3, abs=0.01)
+    assert "gmin stepping" not in log and "source stepping" not in log and "non-existent node" not in log
+    for upper, lower in rails:
+        assert values[upper] - values[lower] == pytest.approx(3.3, abs=0.01)
+
+
+def test_operating_point_prints_each_rail(tmp_path, monkeypatch):
+    seen = {}
+
+    def run_one(run, folder, timeout=None):
+        seen["deck"], seen["expect"] = run.deck, run.expect
+        raise batch.BatchError(run.name, folder, "stopped here")
+
+    monkeypatch.setattr(batch, "run_one", run_one)
+    deck = "* bench\n.include ../stim_channel.spice\n.control\ntran 1n 1u\n.endc\n.end\n"
+    with pytest.raises(batch.BatchError, match="stopped here"):
+        start.operating_point(deck, CELLS, TT, tmp_path, render.PAIR_RAILS)
+    assert "let rail_op_1 = v(vddi_b) - v(gndi_b)" in seen["deck"] and "tran" not in seen["deck"]
+    assert seen["expect"] == ("rail_op_0", "rail_op_1")
 
 
 def window():
