@@ -1057,8 +1057,13 @@ Open items of the channel
   study, the second packet carried 54.09 pC against 52.24 pC for the first, so the excess belongs to the second
   packet at the shortest period and not to the anodic phase. The first packet follows the operating point and 500
   ns of sampling, the second only the 314 ns between packets, so a train at the shortest period runs its packets
-  about 3.5 % above the first one. The cause (the held bias, ``C_S`` or the ramp not settled within the interval)
-  was not traced, and no sign-off row reads a later packet's current.
+  about 3.5 % above the first one. With 1 pF instead of the bench's 10 pF on ``IREF`` the second packet carried
+  1.95 % more than the first, and with 0.1 pF 0.41 % (the same copy, run the same way). That points at the
+  settling of ``IREF`` after the reconnect, with the time constant of its capacitance against the reference branch
+  (about 100 ns for 10 pF at a transconductance near 0.1 mS), within the 314 ns in which the bias is sampled
+  again. While the channel is isolated, ``IREF_I`` of the sink's reference branch falls from 0.80 V to about 0.57
+  V. The mechanism was not traced further. How much capacitance the reference source of an implant puts on
+  ``IREF`` is not specified, and no sign-off row reads a later packet's current.
 * The power switches reconnect in about 1 ns, so any offset that ``C_dl`` leaves between two channels crosses
   the tissue path at 0.42 uA per mV (``kolpak:crosstalk:long_train``). A reconnect whose speed is limited, as
   the bridge's connect is, would be needed.
