@@ -1,120 +1,139 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. It does not in this release. Since the whole channel
-is laid out, sign-off simulates every channel bench on the channel extracted with resistance, and one run of a
-bench takes two to five times as long as on the schematic. The figures below come from two runs of ``.ci/run``
-on clean clones of commit 63c13ab beside ``../shared``, with ``CI=true`` and an empty ``HOME``, started together
-on this project's 8-core machine: one under ``taskset -c 0,1`` (two cores) and one under ``taskset -c 2-7``
-(six cores). Stage times are read from the times of the files each stage writes and from signoff's own times.
+CI must end within 60 minutes on a machine with 2 cores. It does not in this release: a clean run on two cores
+took 134 minutes. Since the whole channel is laid out, sign-off simulates every channel bench on the channel
+extracted with resistance, and one run of a bench takes two to five times as long as on the schematic. The
+one-channel benches step at most 1 ns, because larger steps stop ngspice on the extracted channel
+(doc/stim_channel.rst, Channel benches), and at that step the train's 43 runs alone take 80 to 90 minutes of
+one core.
+
+The figures below come from three runs of ``.ci/run`` on clean clones beside ``../shared``, with ``CI=true``
+and an empty ``HOME``, on this project's 8-core machine: commit 4822f0e under ``taskset -c 0,1`` (two cores)
+and under ``taskset -c 2-7`` (six cores), started together, and commit f6f6a91 under
+``taskset -c 2-7`` while the two-core run still went on. Runs outside CI shared the six cores with the first
+six-core run. Stage times are read from the times of the files each stage writes and from signoff's own times.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - command
-     - minutes on 2 cores
-     - minutes on 6 cores
+     - 4822f0e, 2 cores
+     - 4822f0e, 6 cores
+     - f6f6a91, 6 cores
    * - install
      - ``apt-get`` and ``pip install -e '.[test]'``
-     - 0.4
+     - 0.3
+     - 0.3
      - 0.3
    * - build
-     - ``make`` from an empty ``build/``: sizing with its probes, render, Magic for the five cells,
-       ``signoff extract`` of the channel with resistance, the benches with the channel's well junction,
-       predictions
-     - 12.7
-     - 7.4
+     - ``make`` from an empty ``build/``: sizing with its probes, render with the benches' starting operating
+       points, Magic for the five cells, ``signoff extract`` of the channel with resistance, the benches with
+       the channel's well junction, predictions
+     - 13.3
+     - 6.9
+     - 5.9
    * - pytest
-     - ``python3 -m pytest -q``, 983 tests; the crosstalk prediction test runs one packet of two extracted
-       channels, 6 to 9 minutes of one core, and pytest runs its tests one after another
-     - 10.6
-     - 10.1
+     - ``python3 -m pytest -q`` (997 and 1004 tests); the crosstalk prediction test runs one packet of two
+       extracted channels, and pytest runs its tests one after another
+     - 11.7
+     - 12.0
+     - 8.4
    * - sign-off
      - ``signoff run signoff/stim_channel.toml`` (lock, drc, lvs, pex, spec, faults)
-     - more than 88 (pex 3.6, spec 71.6, faults more than 11), stopped
-     - 44.5 (pex 3.4, spec 29.4, faults 15.1)
+     - 108.3 (pex 3.5, spec 85.6, faults 22.7)
+     - 58.7 (pex 3.1, spec 44.2, faults 14.5)
+     - 37.2 (pex 2.1, spec 27.4, faults 9.8)
    * - whole run
      - ``bash .ci/run``
-     - more than 112, stopped in the faults stage
-     - 62.3, ``SIGNOFF OPEN``, exit 0
+     - 133.7, ``SIGNOFF OPEN``, exit 0
+     - 78.0, ``SIGNOFF OPEN``, exit 0
+     - 51.5, ``SIGNOFF OPEN``, exit 0
 
-The six-core run ended green: every failing item is an open row of ``signoff/pending``, and all 8 faults were
-caught. On two cores the build and the sign-off stages scale with the cores, pytest does not. The two-core run
-was stopped at 112 minutes, in the faults stage.
+Every run ended green: each failing item is an open row of ``signoff/pending``, and all 8 faults were caught.
+In the first six-core run the isolation bench at fast did not finish within its 6 minutes under the load of
+the runs beside it, and in the other two it ended on the false rail that its pending row names. On two cores
+the build and the sign-off stages scale with the cores, pytest does not.
 
-A third run, of commit 16bfc1d (the same sources with this document and ``signoff/pending`` reworded) under
-``taskset -c 2-7``, ended its spec stage in ``ERROR`` after 26.5 minutes: the packet, compliance and train
-benches at fast stopped with "Timestep too small" at 2 ns on that run's extraction of the same layout
-(``doc/stim_channel.rst``, Channel benches). The one-channel benches have stepped at most 1 ns since, which
-makes them slower than the runs in the tables, and no whole run of ``.ci/run`` was made at 1 ns.
+Earlier runs: commit 63c13ab at 2 ns took 62.3 minutes on six cores, and on two cores it was stopped at 112
+minutes in the faults stage. A run of 16bfc1d ended its spec stage in ``ERROR`` on three timestep stops at
+fast on 2 ns, which is why the one-channel benches step at most 1 ns. The project's CI run of 157e952 at 1 ns
+ended after 48 minutes in ``ERROR`` because sample 26 of the train found no operating point; the benches have
+started from nodesets of the schematic's operating point since (doc/stim_channel.rst, Channel benches).
 
-The project's CI run of commit 157e952, at 1 ns, ended after 48 minutes with the spec stage in ``ERROR``: sample
-26 of the train found no operating point (doc/stim_channel.rst, Channel benches). Its spec stage took 24.2
-minutes and its faults stage 12.3, with all 8 faults caught. The one-channel benches now start from nodesets of
-the schematic's operating point. At 1 ns the train's 41 runs at tt took 91 minutes of CPU time in all
-(``signoff sim signoff/stim_channel.toml train --corner tt --samples 40`` on eight cores, 14.8 minutes), so
-the mismatch samples alone need about 45 minutes on two cores.
-
-Run time of the sign-off benches in a sign-off run on all eight cores of this machine, with pytest running
-beside it (wall time of each ngspice run, from its deck and log files):
+Run time of the sign-off benches in the run of f6f6a91 on six cores (wall time of each ngspice run, from its
+deck and log files) and, for the train, in the two-core run of 4822f0e:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - minutes a run
+     - minutes a run, median
      - minutes in all
-   * - ``train``, 40 mismatch samples
-     - 40
-     - 1.7
-     - 67.8
+   * - ``train``, tt, slow, fast and 40 mismatch samples
+     - 43
+     - 1.82 (2.08 on two cores)
+     - 78.8 (89.4 on two cores)
    * - ``excursion``
      - 3
-     - 8.4
-     - 25.2
+     - 6.07
+     - 17.7
    * - ``crosstalk``
      - 3
-     - 8.2
-     - 24.7
-   * - ``droop`` under the faults ``storage_quartered`` and ``sgnd_halved``
-     - 6
-     - 4.1
-     - 24.5
-   * - ``droop``, ``compliance``, ``train``, ``isolation``, ``packet``
-     - 15
-     - 1.0 to 1.9
-     - 20.7
+     - 6.10
+     - 17.8
+   * - ``droop``
+     - 3
+     - 2.79
+     - 8.4
+   * - ``compliance`` (three loads a run)
+     - 3
+     - 2.19
+     - 6.6
+   * - ``packet`` (two transients a run)
+     - 3
+     - 1.39
+     - 4.2
+   * - ``isolation``
+     - 3
+     - 0.72
+     - 3.4
    * - ``sink_packet``, ``switch_leak``, ``sink_headroom``
      - 9
      - under 0.6
-     - 2.5
+     - 2.0
+
+The faults ``storage_quartered`` and ``sgnd_halved`` each rebuild, extract and run ``droop`` again, and the
+fault ``tau_swapped`` runs the crosstalk prediction test, one packet of two extracted channels, twice.
 
 What was changed for the budget, each with the runs that set it:
 
 * The channel benches run at ``reltol`` 1e-3 with a largest step of 1 ns (2 ns for two channels). At 1e-4
-  with 5 ns, the setting of the previous release, the extracted channel stopped with "Timestep too small" in
+  with 5 ns, the setting of an earlier release, the extracted channel stopped with "Timestep too small" in
   some runs, and CI failed on two of them. At 1e-3 with 5 ns more runs stopped (5 of 20 mismatch runs of the
   train), and at 2 ns none of those 20 did, at about twice the run time of 5 ns (doc/stim_channel.rst,
-  Channel benches), but three runs of another extraction did. The tables above are at 2 ns.
+  Channel benches), but three runs of another extraction did.
 * The channel benches start enabled and sampling from the operating point, with the first hold at 500 ns.
   The sink's own first settling stays in the ``sink_packet`` bench.
+* The one-channel and the two-channel benches start from nodesets of the schematic's operating point, which
+  cut the operating point of two extracted channels from 74 s of gmin stepping to 7 s.
 * The crosstalk and excursion benches run one packet of each channel, and the compliance bench three loads
   (0.1, 0.8 and 1.5 V across the electrode).
 * Every run uses ngspice's KLU solver (``[spice] options``), except the benches of two channels and the
-  isolation bench, for which KLU finds no operating point.
+  isolation bench. KLU finds no operating point for the isolation bench, and for two channels it found one from
+  the nodesets but stopped the transient 0.2 ns in.
 
-A trial that ran the train's anodic phase in the slot right after the cathodic one, which would have cut the
-train by a third, moved the charge mismatch to 3 to 5 % (doc/stim_channel.rst, Open items), so the train keeps
-its empty period. The 40 mismatch samples stay the largest part of the spec stage, and the fault
-``tau_swapped`` runs the crosstalk prediction test, one packet of two extracted channels, twice.
+A train with its anodic phase in the slot right after the cathodic one would cut the train by a third, but its
+second packet carries about 3.5 % more charge than the first (doc/stim_channel.rst, Open items), so the train
+keeps its empty period.
 
 Bench time limits
 -----------------
 
 Each bench's ``minutes`` in ``signoff/stim_channel.toml`` was set for the extracted channel before this release
-and was not changed. The longest run of each bench in the two runs above:
+and was not changed. The longest run of each bench in the runs of 4822f0e on two cores and f6f6a91 on six:
 
 .. list-table::
    :header-rows: 1
@@ -123,23 +142,23 @@ and was not changed. The longest run of each bench in the two runs above:
      - longest run, minutes
      - minutes
    * - ``packet``
-     - 1.53 on two cores
+     - 2.51 on two cores
      - 8
    * - ``compliance``
-     - 2.53 on six cores
+     - 3.03 on two cores
      - 10
    * - ``droop``
-     - 2.92 on two cores
+     - 4.31 on two cores
      - 10
    * - ``train``
-     - 1.94 on six cores
+     - 2.81 on two cores
      - 6
    * - ``crosstalk``, ``excursion``
-     - 7.72 and 8.24 on six cores
+     - 6.13 and 6.45 on two cores
      - 20
    * - ``isolation``
-     - 2.44 on six cores
+     - 2.07 on six cores (its fast run did not finish within 6 minutes in the loaded six-core run of 4822f0e)
      - 6
    * - ``sink_packet``, ``sink_headroom``, ``switch_leak``
-     - 0.80, 0.02 and 0.14 on six cores
+     - 0.64, 0.02 and 0.18 on two cores
      - 6, 1 and 5

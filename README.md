@@ -38,7 +38,7 @@ is an open row of `signoff/pending`.
 
 | path | contents |
 |---|---|
-| `kolpak/` | the package: specification reader, equations, corners, batch runner, device tables, sizing, rendering, layout writers |
+| `kolpak/` | the package: specification reader, equations, corners, batch runner, device tables, sizing, rendering, the benches' starting operating points, layout writers |
 | `templates/` | netlist, bench, probe and layout templates |
 | `specs/stim_channel.toml` | the user's inputs for the channel |
 | `signoff/` | sign-off configuration, the locked limits files and the pending list |
