@@ -308,7 +308,8 @@ def channel_benches(spec, window, coupling=None, cells=None, nodeset=(), pair_no
         if cells is None:
             raise ValueError("the benches of two channels need the channel's netlist with its cells")
         benches |= crosstalk_benches(spec, window, coupling, common, cells, nodeset=pair_nodeset)
-        benches["isolation.sp"] = render("benches/isolation.sp.j2", **common, coupling=coupling)
+        # the isolated bench starts in another state than the nodesets'
+        benches["isolation.sp"] = render("benches/isolation.sp.j2", **common | {"start_nodeset": []}, coupling=coupling)
     return benches
 
 

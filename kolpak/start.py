@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -6,7 +5,7 @@ from . import batch, corners, netlist, predict
 
 # the file that the operating point's node voltages are printed to
 NODES_FILE = "nodes.txt"
-NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+NODE_LINE = re.compile(r"^\s*([A-Za-z_@\-][^\s=]*)\s*=\s*(\S+)\s*$")
 
 
 def channel_nets(cells, instances=("xdut",), cell="stim_channel"):
@@ -35,25 +34,17 @@ def channel_nets(cells, instances=("xdut",), cell="stim_channel"):
 
 
 def read_nodes(text, source="the operating point"):
-    """{node: volts} from the lines that ngspice's 'print all' writes."""
-    values = {}
+    """{node: volts} from the lines that ngspice's 'print all' writes; every line must be one."""
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        found = NODE_LINE.match(line)
-        if not found:
+        if line.strip() and not NODE_LINE.match(line):
             raise ValueError(f"{source}, line {number}: cannot read {line.strip()!r}")
-        name, word = found.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ValueError(f"{source}, line {number}: {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{source}, line {number}: {name} is not finite")
-        values[name.lower()] = value
+    try:
+        values = batch.parse_values(text)
+    except ValueError as error:
+        raise ValueError(f"{source}, {error}") from None
     if not values:
         raise ValueError(f"{source} holds no node voltage")
-    return values
+    return {name.lower(): value for name, value in values.items()}
 
 
 def voltages(values, nets):

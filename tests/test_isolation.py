@@ -264,6 +264,7 @@ def offset_bias(deck, offset):
 
 
 def bench(coupling, **variant):
+    variant.setdefault("start_nodeset", [])
     return render.render("benches/isolation.sp.j2", vdd_default=CHANNEL["supply"]["vdd_nom"],
                          iref=CHANNEL["pulse"]["iref_ua"] * 1e-6, r_s=CHANNEL["electrode"]["r_s_kohm"] * 1e3,
                          c_dl=CHANNEL["electrode"]["c_dl_nf"] * 1e-9, coupling=coupling, **variant)
@@ -322,7 +323,7 @@ def test_inductor_bias_agrees_with_1_gohm(corner, tmp_path):
     assert inductor.values["rail_op_v"] == pytest.approx(corner.vdd, abs=1e-6)
     # the 1 GOhm operating point is found only from the inductor's, and leakage moves its rail by tens of mV, so
     # its rail is printed and the two AC figures are compared
-    resistor = bench(coupling, bias_resistance=1e9, nodeset=node_voltages(inductor.folder / "nodes.txt"), rail_tolerance=1.0)
+    resistor = bench(coupling, bias_resistance=1e9, start_nodeset=list(node_voltages(inductor.folder / "nodes.txt").items()), rail_tolerance=1.0)
     try:
         found = batch.run_one(bench_run("resistor", resistor, corner), tmp_path / "resistor").values
     except batch.BatchError as error:

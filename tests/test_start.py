@@ -1,9 +1,10 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 
-from kolpak import batch, corners, predict, render, spec, start
+from kolpak import batch, cli, corners, predict, render, spec, start
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -21,6 +22,10 @@ xi P MID inner
 xr MID Q Q Q sg13_hv_nmos w=1u l=0.45u
 .ends stim_channel
 """
+
+
+def window():
+    return cli._window(json.loads(built(BUILD / "sizes.json").read_text()))
 
 
 def built(path):
@@ -128,9 +133,3 @@ def test_operating_point_prints_each_rail(tmp_path, monkeypatch):
     assert "let rail_op_1 = v(vddi_b) - v(gndi_b)" in seen["deck"] and "tran" not in seen["deck"]
     assert seen["expect"] == ("rail_op_0", "rail_op_1")
 
-
-def window():
-    import json
-
-    found = json.loads(built(BUILD / "sizes.json").read_text())["stim_channel"]["window"]
-    return {name: float(found[name]) for name in ("bridge_on", "bridge_off", "tail", "lead", "early")}
