@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 from . import batch, extracted, netlist, render, spec, start, stimulator
+from .sizing import budget
+from .sizing.common import signoff_like_corners
 
 BUILD = Path("build")
 
@@ -43,7 +45,7 @@ def size(arguments):
     cells, bounds, estimates = stimulator.size_channel(channel, folder, arguments.jobs)
     for bound in bounds:
         print(bound.line())
-    for line in stimulator.estimate_lines(channel, estimates):
+    for line in budget.estimate_lines(channel, estimates):
         print(line)
     path = stimulator.write_sizes(_sizes_path(channel["block"]), channel["block"], cells)
     print(f"wrote {path}")
@@ -59,7 +61,7 @@ def _extracted_wells(channel, folder, arguments):
         raise SystemExit(f"kolpak: {schematic} is missing; run 'kolpak render' first")
     coupling = extracted.coupling(arguments.extracted, sections=extracted.sections(schematic.read_text(), cell))
     tubs = junctions.isolated_tubs(junctions.channel_wells(folder, cell))
-    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(channel),
+    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(channel),
                                                folder / "wells", arguments.jobs)
     return coupling, wells
 

@@ -3,7 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, corners, devices, equations, extracted, junctions, render, stimulator
+from . import corners, devices, equations, extracted, junctions, render
+from .sizing.budget import isolation_estimate
+from .sizing.common import MIM, MIM_PER_AREA, NMOS, PMOS, signoff_like_corners
+from .sizing.power import SWITCH_LENGTH
+from .sizing.storage import GATE_PER_AREA
 
 CELL_FILES = ("stim_sink", "stim_ramp", "stim_bridge", "stim_power", "stim_channel")
 
@@ -29,7 +33,7 @@ def cells_text(folder):
     return "".join((folder / f"{name}.spice").read_text() for name in CELL_FILES)
 
 
-STORAGE_PARTS = {"cs": stimulator.MIM, "cs_mos": stimulator.NMOS}
+STORAGE_PARTS = {"cs": MIM, "cs_mos": NMOS}
 
 
 def _storage_area(name, part):
@@ -52,9 +56,9 @@ def storage_capacitance(devices, cap_scale=1.0):
             or cap_scale <= 0:
         raise ValueError(f"the cap scale must be a number above 0, not {cap_scale!r}")
     areas = {name: _storage_area(name, devices[name]) for name in STORAGE_PARTS if name in devices}
-    plates = areas.get("cs", 0.0) * stimulator.MIM_PER_AREA * cap_scale
+    plates = areas.get("cs", 0.0) * MIM_PER_AREA * cap_scale
     # the gate part does not follow the cap corner, so it stays at the least per area that sizing takes
-    gate = areas.get("cs_mos", 0.0) * stimulator.GATE_PER_AREA
+    gate = areas.get("cs_mos", 0.0) * GATE_PER_AREA
     return (plates + gate) * 1e-12
 
 
@@ -74,8 +78,8 @@ def recharge_deficit(spec, sizes, corner, folder, droop_v):
     channel = sizes["stim_channel"]
     current = channel["estimates"]["static_ua"] * 1e-6
     iref = spec["pulse"]["iref_ua"] * 1e-6
-    requests = [(name, stimulator.SWITCH_LENGTH[name], corner.process, corner.vdd, corner.temp)
-                for name in (stimulator.PMOS, stimulator.NMOS)]
+    requests = [(name, SWITCH_LENGTH[name], corner.process, corner.vdd, corner.temp)
+                for name in (PMOS, NMOS)]
     pmos, nmos = devices.tables(requests, cache_dir=Path(folder) / "devices")
     r_p = pmos.r_on(corner.vdd) / (power["svddh"]["w"] * power["svddh"]["m"])
     r_n = nmos.r_on(corner.vdd) / (power["sgnd"]["w"] * power["sgnd"]["m"])
@@ -90,7 +94,7 @@ def estimated_wells(spec, sizes, folder, jobs=None):
     """The isolbox junction of layout.tub_um2 that kolpak's estimate of the power section and wells (c_fixed_pf)
     holds, at the corner of that estimate, in F: the square well of templates/probes/csub_probe.sp.j2."""
     estimates = sizes["stim_channel"]["estimates"]
-    named = {corner.name: corner for corner in stimulator.signoff_like_corners(spec)}
+    named = {corner.name: corner for corner in signoff_like_corners(spec)}
     if estimates["c_fixed_corner"] not in named:
         raise ValueError(f"the sizes' c_fixed_corner {estimates['c_fixed_corner']!r} is not one of {', '.join(named)}")
     side = round(math.sqrt(spec["layout"]["tub_um2"]), 3)
@@ -152,7 +156,7 @@ def predictions(spec, sizes, folder, coupling, wells, jobs=None):
                            "vddi_pf": parts["vddi"] * 1e12, "other_pf": parts["other"] * 1e12},
              "corners": {}}
     c_subs = {}
-    for corner in stimulator.signoff_like_corners(spec):
+    for corner in signoff_like_corners(spec):
         droop_v = droop(sizes, corner)
         compared = wells["corners"][corner.name]
         c_subs[corner.name] = coupling_capacitance(coupling, compared["added"], power)
@@ -160,7 +164,7 @@ def predictions(spec, sizes, folder, coupling, wells, jobs=None):
             "droop_v": droop_v, "recharge_deficit_mv": recharge_deficit(spec, sizes, corner, folder, droop_v),
             "wells_ff": compared["model"] * 1e15, "wells_extracted_ff": compared["extracted"] * 1e15,
             "wells_added_ff": compared["added"] * 1e15, "c_sub_pf": c_subs[corner.name] * 1e12,
-            "isolation_db": stimulator.isolation_estimate(c_subs[corner.name], spec),
+            "isolation_db": isolation_estimate(c_subs[corner.name], spec),
             "crosstalk_ramp_pct": estimates["crosstalk_ramp_pct"] * c_subs[corner.name] / (estimates["c_sub_pf"] * 1e-12)}
     # isolation and crosstalk both grow with C_sub
     worst, c_sub = corners.worst(c_subs, "max")

@@ -5,13 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from kolpak import batch, cli, corners, extracted, junctions, predict, render, spec, stimulator
+from kolpak import batch, cli, corners, extracted, junctions, predict, render, spec
+from kolpak.sizing.budget import isolation_estimate
+from kolpak.sizing.common import signoff_like_corners
 from kolpak.layout.canvas import Rect
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "channel_wells"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
-CORNERS = stimulator.signoff_like_corners(CHANNEL)
+CORNERS = signoff_like_corners(CHANNEL)
 TT = {corner.name: corner for corner in
       corners.read_corners(tomllib.loads((ROOT / "signoff" / "stim_channel.limits.toml").read_text()))}["tt"]
 
@@ -282,7 +284,7 @@ def test_predictions_by_hand_with_the_worst_corner_in_either_order(monkeypatch, 
         c_sub = 128.5e-15 + value + 0.13e-12
         assert found["corners"][name]["c_sub_pf"] == pytest.approx(c_sub * 1e12)
         assert found["corners"][name]["wells_added_ff"] == pytest.approx(value * 1e15)
-        assert found["corners"][name]["isolation_db"] == pytest.approx(stimulator.isolation_estimate(c_sub, CHANNEL))
+        assert found["corners"][name]["isolation_db"] == pytest.approx(isolation_estimate(c_sub, CHANNEL))
         assert found["corners"][name]["crosstalk_ramp_pct"] == pytest.approx(2.4 * c_sub / 3e-12)
     worst = max(added, key=added.get)
     assert found["c_sub_corner"] == worst

@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kolpak import batch, corners, extracted, junctions, predict, render, spec, stimulator
+from kolpak import batch, corners, extracted, junctions, predict, render, spec
+from kolpak.sizing.budget import isolation_estimate
+from kolpak.sizing.common import signoff_like_corners
 from kolpak.layout import sink, table
 from kolpak.layout.canvas import Canvas, Rect
 
@@ -31,7 +33,7 @@ def electrode_admittance():
 def test_whole_c_sub_is_a_divider_against_both_terminations():
     # 1.5 pF into two electrode models in parallel
     rail = 1j * OMEGA * 1.5e-12 / (2 * electrode_admittance() + 1j * OMEGA * 1.5e-12)
-    assert stimulator.isolation_estimate(1.5e-12, CHANNEL) == pytest.approx(20 * math.log10(abs(rail)))
+    assert isolation_estimate(1.5e-12, CHANNEL) == pytest.approx(20 * math.log10(abs(rail)))
 
 
 def test_parts_against_two_rails_joined_by_c_s():
@@ -46,7 +48,7 @@ def test_parts_against_two_rails_joined_by_c_s():
             current[index] = 1j * OMEGA * parts[rail, driven]
         admittance[0, 1] = admittance[1, 0] = -1j * OMEGA * storage
         expected[driven] = 20 * math.log10(np.abs(np.linalg.solve(admittance, current)).max())
-    found = stimulator.isolation_estimate(parts, CHANNEL, c_storage=storage)
+    found = isolation_estimate(parts, CHANNEL, c_storage=storage)
     assert found == pytest.approx(max(expected.values()))
     assert found == pytest.approx(expected["GND"])
 
@@ -54,19 +56,19 @@ def test_parts_against_two_rails_joined_by_c_s():
 def test_worst_rail_in_both_orders():
     on_vddh = {("GNDI", "VDDH"): 2e-12, ("GNDI", "GND"): 1e-12}
     on_gnd = {("GNDI", "VDDH"): 1e-12, ("GNDI", "GND"): 2e-12}
-    assert stimulator.isolation_estimate(on_vddh, CHANNEL) == pytest.approx(stimulator.isolation_estimate(on_gnd, CHANNEL))
+    assert isolation_estimate(on_vddh, CHANNEL) == pytest.approx(isolation_estimate(on_gnd, CHANNEL))
     # the larger part sets it: 2 pF driven against the 3 pF of both parts loading the rail
     rail = 1j * OMEGA * 2e-12 / (2 * electrode_admittance() + 1j * OMEGA * 3e-12)
-    assert stimulator.isolation_estimate(on_vddh, CHANNEL) == pytest.approx(20 * math.log10(abs(rail)))
-    assert stimulator.isolation_estimate(on_gnd, CHANNEL, c_storage=300e-12) == \
-        pytest.approx(stimulator.isolation_estimate(on_vddh, CHANNEL, c_storage=300e-12))
+    assert isolation_estimate(on_vddh, CHANNEL) == pytest.approx(20 * math.log10(abs(rail)))
+    assert isolation_estimate(on_gnd, CHANNEL, c_storage=300e-12) == \
+        pytest.approx(isolation_estimate(on_vddh, CHANNEL, c_storage=300e-12))
 
 
 def test_large_c_s_joins_the_rails():
     parts = {("VDDI", "GND"): 0.3e-12, ("GNDI", "GND"): 1.7e-12}
-    tied = stimulator.isolation_estimate(parts, CHANNEL)
-    assert stimulator.isolation_estimate(parts, CHANNEL, c_storage=1e-6) == pytest.approx(tied, abs=1e-4)
-    assert stimulator.isolation_estimate(parts, CHANNEL, c_storage=300e-12) != pytest.approx(tied, abs=1e-4)
+    tied = isolation_estimate(parts, CHANNEL)
+    assert isolation_estimate(parts, CHANNEL, c_storage=1e-6) == pytest.approx(tied, abs=1e-4)
+    assert isolation_estimate(parts, CHANNEL, c_storage=300e-12) != pytest.approx(tied, abs=1e-4)
 
 
 @pytest.mark.parametrize("c_sub, words", [
@@ -82,12 +84,12 @@ def test_large_c_s_joins_the_rails():
 ])
 def test_garbled_c_sub_is_refused(c_sub, words):
     with pytest.raises(ValueError, match=re.escape(words)):
-        stimulator.isolation_estimate(c_sub, CHANNEL)
+        isolation_estimate(c_sub, CHANNEL)
 
 
 def test_garbled_c_storage_is_refused():
     with pytest.raises(ValueError, match="c_storage"):
-        stimulator.isolation_estimate(1e-12, CHANNEL, c_storage=-1e-12)
+        isolation_estimate(1e-12, CHANNEL, c_storage=-1e-12)
 
 
 # drawn wells
@@ -235,7 +237,7 @@ def built(folder):
     sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
     coupling = extracted.coupling(EXTRACTED, sections=sections)
     tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
-    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(CHANNEL), folder)
+    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(CHANNEL), folder)
     return sizes, coupling, wells, render.substrate_coupling(wells)
 
 
@@ -408,8 +410,8 @@ def test_isolation_prediction_within_3_db_of_the_bench(tmp_path):
         parts[key] += value
     parts["VDDI", "GND"] += element["scale"] * wells["corners"]["tt"]["combined"]
     storage = predict.storage_capacitance(sizes["stim_channel"]["devices"])
-    predicted = stimulator.isolation_estimate(parts, CHANNEL, c_storage=storage)
-    whole = stimulator.isolation_estimate(sum(parts.values()), CHANNEL)
+    predicted = isolation_estimate(parts, CHANNEL, c_storage=storage)
+    whole = isolation_estimate(sum(parts.values()), CHANNEL)
     print(f"tt: bench {measured.values['isolation_db']:.2f} dB (VDDH {measured.values['isolation_vddh_db']:.2f} dB, "
           f"GND {measured.values['isolation_gnd_db']:.2f} dB), predicted {predicted:.2f} dB from "
           + ", ".join(f"{rail}-{other} {value * 1e15:.1f} fF" for (rail, other), value in parts.items())
@@ -419,5 +421,5 @@ def test_isolation_prediction_within_3_db_of_the_bench(tmp_path):
     # kolpak predict's figure at tt, from the extracted C_sub, the added junction and the power section's devices
     power_devices = sizes["stim_channel"]["estimates"]["c_fixed_pf"] * 1e-12 - predict.estimated_wells(CHANNEL, sizes, tmp_path)
     c_sub = predict.coupling_capacitance(coupling, wells["corners"]["tt"]["added"], power_devices)
-    print(f"kolpak predict: C_sub {c_sub * 1e12:.3f} pF, isolation {stimulator.isolation_estimate(c_sub, CHANNEL):.2f} dB")
-    assert stimulator.isolation_estimate(c_sub, CHANNEL) == pytest.approx(measured.values["isolation_db"], abs=3.0)
+    print(f"kolpak predict: C_sub {c_sub * 1e12:.3f} pF, isolation {isolation_estimate(c_sub, CHANNEL):.2f} dB")
+    assert isolation_estimate(c_sub, CHANNEL) == pytest.approx(measured.values["isolation_db"], abs=3.0)

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kolpak import batch, corners, equations, predict, render, spec, start, stimulator
+from kolpak import batch, corners, equations, predict, render, spec, start
+from kolpak.sizing.common import MIM_PER_AREA, signoff_like_corners
+from kolpak.sizing.storage import GATE_PER_AREA
 from kolpak.netlist import CHANNEL_INSTANCES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,8 +47,8 @@ GATE = {"model": "sg13_hv_nmos", "w": 20.0, "l": 20.0, "m": 3}
 
 
 def test_storage_capacitance_by_hand():
-    plates = 2 * 75.0**2 * stimulator.MIM_PER_AREA * 1e-12
-    gate = 3 * 20.0**2 * stimulator.GATE_PER_AREA * 1e-12
+    plates = 2 * 75.0**2 * MIM_PER_AREA * 1e-12
+    gate = 3 * 20.0**2 * GATE_PER_AREA * 1e-12
     assert predict.storage_capacitance({"cs": PLATES}) == pytest.approx(plates)
     assert predict.storage_capacitance({"cs_mos": GATE}) == pytest.approx(gate)
     assert predict.storage_capacitance({"cs": PLATES, "cs_mos": GATE}) == pytest.approx(plates + gate)
@@ -72,7 +74,7 @@ def test_garbled_storage_part_is_named(name, change):
 
 def test_least_storage_parts_are_taken():
     found = predict.storage_capacitance({"cs": PLATES | {"m": 1}, "cs_mos": GATE | {"w": 0.05, "m": 1}})
-    assert found == pytest.approx((75.0**2 * stimulator.MIM_PER_AREA + 0.05 * 20.0 * stimulator.GATE_PER_AREA) * 1e-12)
+    assert found == pytest.approx((75.0**2 * MIM_PER_AREA + 0.05 * 20.0 * GATE_PER_AREA) * 1e-12)
 
 
 def test_storage_part_of_the_wrong_model_or_missing_is_refused():
@@ -178,7 +180,7 @@ def coupled(found, folder):
     sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
     coupling = extracted.coupling(netlist, sections=sections)
     tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
-    wells = junctions.wells_against_extraction(tubs, coupling, stimulator.signoff_like_corners(CHANNEL), folder)
+    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(CHANNEL), folder)
     return found["stim_channel"]["window"], coupling, wells, netlist
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from kolpak import render, spec, stimulator
+from kolpak import render, spec
+from kolpak.sizing import power
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
@@ -151,7 +152,7 @@ def test_cells_hold_only_kit_devices(cell, case, ports):
 
     devices = json.loads((CASES / case).read_text())["devices"]
     if cell == "stim_power":
-        devices = {**stimulator.POWER_DEVICES, **devices}
+        devices = {**power.POWER_DEVICES, **devices}
     text = render.cell_netlist(cell, devices)
     assert re.search(rf"^\.subckt {cell} {ports}$", text, re.M)
     body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from kolpak import cli, corners, spec, stimulator
+from kolpak import cli, corners, spec
+from kolpak.sizing import sink
+from kolpak.sizing.common import on_grid
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
@@ -14,14 +16,14 @@ CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
 def figures():
     """Probe figures of two conditions, each a plausible operating point."""
     base = {"vgs_ref": 0.8, "gm_over_id": 8.0, "steer_r_on_um": 4000.0, "sample_r_on_um": 2000.0, "sample_vth": 0.75}
-    base |= {f"x_{index}": 0.6 - 0.05 * index for index in range(1, len(stimulator.BIAS_WIDTHS) + 1)}
+    base |= {f"x_{index}": 0.6 - 0.05 * index for index in range(1, len(sink.BIAS_WIDTHS) + 1)}
     return {("tt", 3.3, 27.0): dict(base), ("ss", 3.0, 85.0): dict(base)}
 
 
 def test_on_grid_rounds_up():
-    assert stimulator.on_grid(16.101) == 16.15
-    assert stimulator.on_grid(16.15) == 16.15
-    assert stimulator.on_grid(0.3) == 0.3
+    assert on_grid(16.101) == 16.15
+    assert on_grid(16.15) == 16.15
+    assert on_grid(0.3) == 0.3
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
@@ -30,10 +32,10 @@ def test_steering_width_takes_the_worst_crossing(slow_first):
     found[("ss", 3.0, 85.0)]["steer_r_on_um"] = 5000.0
     if slow_first:
         found = dict(reversed(list(found.items())))
-    width, key = stimulator.steering_width(CHANNEL, found)
+    width, key = sink.steering_width(CHANNEL, found)
     allowed = CHANNEL["budget"]["steer_drop_v"] / CHANNEL["margin"]["steer"]
     assert key == ("ss", 3.0, 85.0)
-    assert width == stimulator.on_grid(100e-6 * 5000.0 / allowed)
+    assert width == on_grid(100e-6 * 5000.0 / allowed)
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
@@ -42,22 +44,22 @@ def test_cascode_bias_keeps_every_crossing_saturated(slow_first):
     vdsat = {("tt", 3.3, 27.0): 0.2, ("ss", 3.0, 85.0): 0.25}
     least = margin * 0.25
     # the slow crossing's mirror drain falls below the least at the fourth candidate
-    slow = {f"x_{index}": least + 0.1 - 0.03 * index for index in range(1, len(stimulator.BIAS_WIDTHS) + 1)}
+    slow = {f"x_{index}": least + 0.1 - 0.03 * index for index in range(1, len(sink.BIAS_WIDTHS) + 1)}
     found = figures()
     found[("ss", 3.0, 85.0)] |= slow
     if slow_first:
         found = dict(reversed(list(found.items())))
-    width, key, drain = stimulator.cascode_bias(CHANNEL, found, vdsat)
-    assert width == stimulator.BIAS_WIDTHS[2]
+    width, key, drain = sink.cascode_bias(CHANNEL, found, vdsat)
+    assert width == sink.BIAS_WIDTHS[2]
     assert key == ("ss", 3.0, 85.0)
     assert drain == pytest.approx(least + 0.01)
 
 
 def test_cascode_bias_that_cannot_be_met_fails():
     found = figures()
-    found[("tt", 3.3, 27.0)] |= {f"x_{index}": 0.1 for index in range(1, len(stimulator.BIAS_WIDTHS) + 1)}
+    found[("tt", 3.3, 27.0)] |= {f"x_{index}": 0.1 for index in range(1, len(sink.BIAS_WIDTHS) + 1)}
     with pytest.raises(ValueError, match="no cascode bias width"):
-        stimulator.cascode_bias(CHANNEL, found, dict.fromkeys(found, 0.2))
+        sink.cascode_bias(CHANNEL, found, dict.fromkeys(found, 0.2))
 
 
 def crossings():
@@ -66,7 +68,7 @@ def crossings():
 
 
 def test_hold_capacitor_by_hand():
-    width, plates, corner, capacitance, _, _ = stimulator.hold_parts(CHANNEL, figures(), crossings())
+    width, plates, corner, capacitance, _, _ = sink.hold_parts(CHANNEL, figures(), crossings())
     # by hand at 3.3 V, cap bcs: overdrive 3.3 - 0.8 - 0.75 = 1.75 V
     cox = 3.9 * 8.854e-12 / 7.4256e-9
     charge = 0.5 * 0.3e-6 * 0.45e-6 * cox * 1.75 + 0.3e-6 * cox * 6.3866e-8 * 3.3
@@ -84,26 +86,26 @@ def test_hold_capacitor_of_exactly_one_plate():
     # a loose budget needs less than one plate, so the plate itself is the capacitance
     loose = copy.deepcopy(CHANNEL)
     loose["budget"]["hold_error_pct"] = 5.0
-    _, plates, _, capacitance, _, _ = stimulator.hold_parts(loose, figures(), crossings())
+    _, plates, _, capacitance, _, _ = sink.hold_parts(loose, figures(), crossings())
     assert capacitance == pytest.approx(1.5e-3 * 28.0 ** 2 * 1e-12, rel=1e-12)
     assert plates == 1
 
 
 def test_first_sample_window_just_too_short():
-    width, plates, _, _, corner, settle = stimulator.hold_parts(CHANNEL, figures(), crossings())
+    width, plates, _, _, corner, settle = sink.hold_parts(CHANNEL, figures(), crossings())
     assert corner.cap == "wcs"
     window = settle * CHANNEL["margin"]["settle"]
     roomy = copy.deepcopy(CHANNEL)
     roomy["pulse"]["first_settle_ns"] = window * 1e9 * 1.0001
-    stimulator.hold_parts(roomy, figures(), crossings())
+    sink.hold_parts(roomy, figures(), crossings())
     tight = copy.deepcopy(CHANNEL)
     tight["pulse"]["first_settle_ns"] = window * 1e9 * 0.9999
     with pytest.raises(ValueError, match="pulse.first_settle_ns"):
-        stimulator.hold_parts(tight, figures(), crossings())
+        sink.hold_parts(tight, figures(), crossings())
 
 
 def test_settling_by_hand():
-    _, plates, _, _, corner, settle = stimulator.hold_parts(CHANNEL, figures(), crossings())
+    _, plates, _, _, corner, settle = sink.hold_parts(CHANNEL, figures(), crossings())
     cox = 3.9 * 8.854e-12 / 7.4256e-9
     gate = 2 / 3 * cox * 10e-6 * 2e-6 * 11
     tau = (2000.0 / 0.3 + 1 / (8.0 * 10e-6)) * (plates * 1.5e-3 * 784e-12 * 1.1 + gate)
@@ -115,7 +117,7 @@ def test_probe_against_separate_runs(tmp_path):
     from kolpak import batch
 
     corner = corners.Corner("tt", 3.3, 27.0, cap="typ")
-    probe = stimulator.probes(CHANNEL, [corner], tmp_path / "probe")[("tt", 3.3, 27.0)]
+    probe = sink.probes(CHANNEL, [corner], tmp_path / "probe")[("tt", 3.3, 27.0)]
     # a diode-connected unit at 10 uA read 0.792 V in a run of its own
     assert probe["vgs_ref"] == pytest.approx(0.792, abs=0.002)
     deck = "\n".join([
@@ -132,7 +134,7 @@ def test_mirror_vdsat_against_separate_run(tmp_path):
     from kolpak import batch
 
     key = ("tt", 3.3, 27.0)
-    vdsat = stimulator.mirror_vdsat(CHANNEL, [key], tmp_path / "devices")[key]
+    vdsat = sink.mirror_vdsat(CHANNEL, [key], tmp_path / "devices")[key]
 
     # a unit on a diode of its own size at IREF, its drain swept in 1 mV steps
     deck = "\n".join([

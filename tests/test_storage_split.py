@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from kolpak import batch, corners, junctions, render, spec, stimulator
+from kolpak import batch, corners, junctions, render, spec
+from kolpak.sizing import budget, storage
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
-PLATE = stimulator.MIM_PLATE_MAX**2
-ALLOWANCE = stimulator.MIM_GR - stimulator.MIM_GR_MARGIN
+PLATE = storage.MIM_PLATE_MAX**2
+ALLOWANCE = storage.MIM_GR - storage.MIM_GR_MARGIN
 GATE_CHECKS = ((corners.Corner("tt", 3.3, 27.0), (2.5, 2.8, 3.3)),
                (corners.Corner("ss", 3.0, 85.0), (2.5, 2.8, 3.3)),
                (corners.Corner("ff", 3.6, -20.0), (2.5, 2.8, 3.3)))
@@ -25,7 +26,7 @@ def sizes():
 
 
 def other_mim(found):
-    return stimulator.mim_area(render.cell_netlist(cell, found[cell]["devices"]) for cell in render.CELLS)
+    return storage.mim_area(render.cell_netlist(cell, found[cell]["devices"]) for cell in render.CELLS)
 
 
 # MIM area under MIM.gR
@@ -33,28 +34,28 @@ def other_mim(found):
 def test_mim_area_by_hand():
     text = "\n".join([".subckt a p n", "XC1 p n cap_cmim w=10u l=20u m=3", "XC2 p n cap_cmim w=7u l=7u",
                       "XM1 p n p p sg13_hv_nmos w=20u l=20u m=5", ".ends a", ""])
-    assert stimulator.mim_area([text]) == pytest.approx(3 * 200 + 49)
-    assert stimulator.mim_area([text, text]) == pytest.approx(2 * 649)
+    assert storage.mim_area([text]) == pytest.approx(3 * 200 + 49)
+    assert storage.mim_area([text, text]) == pytest.approx(2 * 649)
 
 
 @pytest.mark.parametrize("card", ["XC1 p n cap_cmim l=20u", "XC1 p n cap_cmim w=1e-5 l=20u", "XC1 p n cap_cmim w=abc l=20u",
                                   "XC1 p n cap_cmim w=10u l=20u m=0", "XC1 p n cap_cmim w=10u l=20u m=2.5"])
 def test_garbled_mim_is_refused(card):
     with pytest.raises(ValueError, match="XC1 has no readable w, l and m"):
-        stimulator.mim_area([f".subckt a p n\n{card}\n.ends a\n"])
+        storage.mim_area([f".subckt a p n\n{card}\n.ends a\n"])
 
 
 def test_plate_limit_just_past_each_plate():
     five = ALLOWANCE - 5 * PLATE
-    assert stimulator.storage_plate_limit(five) == 5
-    assert stimulator.storage_plate_limit(five - 0.01) == 5
-    assert stimulator.storage_plate_limit(five + 0.01) == 4
+    assert storage.storage_plate_limit(five) == 5
+    assert storage.storage_plate_limit(five - 0.01) == 5
+    assert storage.storage_plate_limit(five + 0.01) == 4
 
 
 @pytest.mark.parametrize("other", [-1.0, math.nan, math.inf, True, "7479"])
 def test_garbled_other_area_is_refused(other):
     with pytest.raises(ValueError, match="other MIM area"):
-        stimulator.storage_plate_limit(other)
+        storage.storage_plate_limit(other)
 
 
 def test_plates_within_the_allowance_for_the_current_sizes():
@@ -65,76 +66,76 @@ def test_plates_within_the_allowance_for_the_current_sizes():
     assert cs["m"] * cs["w"] * cs["l"] + other <= ALLOWANCE
     # the plates are cut short by MIM.gR, so one more would pass it
     assert "cs_mos" in found["stim_channel"]["devices"]
-    assert cs["m"] == stimulator.storage_plate_limit(other)
+    assert cs["m"] == storage.storage_plate_limit(other)
     assert (cs["m"] + 1) * PLATE + other > ALLOWANCE
 
 
 def test_full_allowance_leaves_only_gate():
-    assert stimulator.storage_plate_limit(ALLOWANCE) == 0
-    assert stimulator.storage_plate_limit(stimulator.MIM_GR + 1000.0) == 0
-    storage = stimulator.storage_parts(50e-12, 0)
-    assert storage.plates == 0 and storage.mim() == 0 and storage.fingers > 0
-    assert storage.gate() >= 50e-12
-    devices = storage.devices()
+    assert storage.storage_plate_limit(ALLOWANCE) == 0
+    assert storage.storage_plate_limit(storage.MIM_GR + 1000.0) == 0
+    parts = storage.storage_parts(50e-12, 0)
+    assert parts.plates == 0 and parts.mim() == 0 and parts.fingers > 0
+    assert parts.gate() >= 50e-12
+    devices = parts.devices()
     assert set(devices) == {"cs_mos"}
     text = render.channel_netlist(devices)
     assert "XCS " not in text and re.search(r"^XCSN GNDI VDDI GNDI GNDI sg13_hv_nmos ", text, re.M)
 
 
 def test_small_capacitor_is_all_plates():
-    storage = stimulator.storage_parts(50e-12, 10)
-    assert storage.fingers == 0 and storage.tub() is None
-    assert (storage.side, storage.plates) == stimulator.storage_plates(50e-12 / 0.9)
-    assert set(storage.devices()) == {"cs"}
+    parts = storage.storage_parts(50e-12, 10)
+    assert parts.fingers == 0 and parts.tub() is None
+    assert (parts.side, parts.plates) == storage.storage_plates(50e-12 / 0.9)
+    assert set(parts.devices()) == {"cs"}
 
 
 @pytest.mark.parametrize("capacitance, limit", [(0.0, 3), (-1e-12, 3), (math.nan, 3), (True, 3), (1e-10, -1), (1e-10, 2.0)])
 def test_garbled_split_is_refused(capacitance, limit):
     with pytest.raises(ValueError, match="C_S must be|plate limit"):
-        stimulator.storage_parts(capacitance, limit)
+        storage.storage_parts(capacitance, limit)
 
 
 # droop bound with both parts at their least
 
 def least(side, plates, finger, fingers):
-    return plates * side**2 * 1.5e-15 * 0.9 + fingers * finger**2 * stimulator.GATE_PER_AREA * 1e-12
+    return plates * side**2 * 1.5e-15 * 0.9 + fingers * finger**2 * storage.GATE_PER_AREA * 1e-12
 
 
 def test_least_total_by_hand():
-    storage = stimulator.Storage(75.0, 2, 20.0, 3)
-    assert storage.least() == pytest.approx(2 * 5625 * 1.5e-15 * 0.9 + 3 * 400 * stimulator.GATE_PER_AREA * 1e-12)
-    assert storage.mim() == pytest.approx(2 * 5625 * 1.5e-15)
+    parts = storage.Storage(75.0, 2, 20.0, 3)
+    assert parts.least() == pytest.approx(2 * 5625 * 1.5e-15 * 0.9 + 3 * 400 * storage.GATE_PER_AREA * 1e-12)
+    assert parts.mim() == pytest.approx(2 * 5625 * 1.5e-15)
 
 
 def test_split_meets_the_bound_and_one_finger_short_does_not():
     need = 120e-12
-    storage = stimulator.storage_parts(need, 10)
-    assert storage.plates == 10 and storage.side == stimulator.MIM_PLATE_MAX
-    assert 1 < storage.fingers < stimulator.GATE_FINGERS_MAX and storage.finger <= stimulator.GATE_FINGER
-    assert storage.least() >= need
-    assert least(storage.side, storage.plates, storage.finger, storage.fingers - 1) < need
+    parts = storage.storage_parts(need, 10)
+    assert parts.plates == 10 and parts.side == storage.MIM_PLATE_MAX
+    assert 1 < parts.fingers < storage.GATE_FINGERS_MAX and parts.finger <= storage.GATE_FINGER
+    assert parts.least() >= need
+    assert least(parts.side, parts.plates, parts.finger, parts.fingers - 1) < need
 
 
 def test_fingers_of_20_um_up_to_the_count_limit_and_larger_past_it():
-    full = stimulator.GATE_FINGERS_MAX * 400 * stimulator.GATE_PER_AREA * 1e-12
-    storage = stimulator.storage_parts(full, 0)
-    assert (storage.finger, storage.fingers) == (20.0, stimulator.GATE_FINGERS_MAX)
-    storage = stimulator.storage_parts(full * 1.001, 0)
-    assert (storage.finger, storage.fingers) == (20.05, stimulator.GATE_FINGERS_MAX)
+    full = storage.GATE_FINGERS_MAX * 400 * storage.GATE_PER_AREA * 1e-12
+    parts = storage.storage_parts(full, 0)
+    assert (parts.finger, parts.fingers) == (20.0, storage.GATE_FINGERS_MAX)
+    parts = storage.storage_parts(full * 1.001, 0)
+    assert (parts.finger, parts.fingers) == (20.05, storage.GATE_FINGERS_MAX)
 
 
 def test_fingers_grow_past_the_count_limit():
-    storage = stimulator.storage_parts(600e-12, 0)
-    assert storage.fingers == stimulator.GATE_FINGERS_MAX and storage.finger > stimulator.GATE_FINGER
-    assert storage.least() >= 600e-12
-    assert least(storage.side, 0, storage.finger, storage.fingers - 1) < 600e-12
+    parts = storage.storage_parts(600e-12, 0)
+    assert parts.fingers == storage.GATE_FINGERS_MAX and parts.finger > storage.GATE_FINGER
+    assert parts.least() >= 600e-12
+    assert least(parts.side, 0, parts.finger, parts.fingers - 1) < 600e-12
 
 
 def test_current_sizes_meet_the_droop_bound_and_one_finger_short_does_not():
     found = sizes()
     channel = found["stim_channel"]
-    window = stimulator.Window(**channel["window"], current=channel["estimates"]["static_ua"] * 1e-6)
-    expected, t_iso = stimulator.storage_for(CHANNEL, window, stimulator.storage_plate_limit(other_mim(found)))
+    window = budget.Window(**channel["window"], current=channel["estimates"]["static_ua"] * 1e-6)
+    expected, t_iso = storage.storage_for(CHANNEL, window, storage.storage_plate_limit(other_mim(found)))
     cs, gate = channel["devices"]["cs"], channel["devices"]["cs_mos"]
     assert (cs["w"], cs["m"], gate["w"], gate["l"], gate["m"]) == \
         (expected.side, expected.plates, expected.finger, expected.finger, expected.fingers)
@@ -146,8 +147,8 @@ def test_current_sizes_meet_the_droop_bound_and_one_finger_short_does_not():
 # the gate fingers' tub
 
 def test_tub_is_the_gate_area_times_the_overhead():
-    storage = stimulator.Storage(75.0, 28, 21.05, 60)
-    tub = storage.tub()
+    parts = storage.Storage(75.0, 28, 21.05, 60)
+    tub = parts.tub()
     assert tub.area_um2 == pytest.approx(60 * 21.05**2 * 1.5)
     assert tub.perimeter_um == pytest.approx(4 * math.sqrt(tub.area_um2), rel=1e-6)
     short, long = junctions.box(tub)
@@ -156,25 +157,25 @@ def test_tub_is_the_gate_area_times_the_overhead():
 
 @pytest.mark.parametrize("tt_first", [True, False])
 def test_tub_junction_takes_the_largest_corner(tt_first):
-    storage = stimulator.Storage(75.0, 1, 20.0, 4)
+    parts = storage.Storage(75.0, 1, 20.0, 4)
     found = {"tt": 1.2e-12, "slow": 1.1e-12, "fast": 1.3e-12}
     picks = [corners.Corner("tt", 3.3, 27.0, name="tt"), corners.Corner("ff", 3.6, -20.0, name="fast"),
              corners.Corner("ss", 3.0, 85.0, name="slow")]
     if not tt_first:
         picks.reverse()
-    corner, value = stimulator.tub_coupling(storage, picks, lambda tub, corner: found[corner.name])
+    corner, value = storage.tub_coupling(parts, picks, lambda tub, corner: found[corner.name])
     assert (corner.name, value) == ("fast", 1.3e-12)
 
 
 def test_no_gate_has_no_tub_junction():
-    assert stimulator.tub_coupling(stimulator.Storage(75.0, 3, 20.0, 0), [], None) == (None, 0.0)
+    assert storage.tub_coupling(storage.Storage(75.0, 3, 20.0, 0), [], None) == (None, 0.0)
 
 
 def test_report_prints_the_gate_tub_beside_the_bottom_plates():
     estimates = {"c_sub_pf": 2.99, "c_fixed_pf": 0.38, "c_fixed_corner": "slow", "c_bottom_pf": 1.27,
                  "c_gate_tub_pf": 1.34, "gate_tub_um2": 39879.0, "gate_tub_corner": "tt", "c_p_pf": 1.5,
                  "isolation_db": -34.5, "crosstalk_ramp_pct": 2.46, "t_iso_ns": 1152.0, "static_ua": 127.8}
-    lines = stimulator.estimate_lines(CHANNEL, estimates)
+    lines = budget.estimate_lines(CHANNEL, estimates)
     assert "bottom plates 1.270 pF, gate tub 1.340 pF" in lines[0]
     assert lines[1].startswith("gate tub") and "1.34 pF" in lines[1] and "39879 um2" in lines[1] and lines[1].endswith("tt")
 
@@ -197,14 +198,14 @@ def test_garbled_channel_devices_are_refused(devices, words):
 
 def test_gate_per_area_against_toxo_by_hand():
     oxide = 3.45e-11 / 7.4256e-9
-    assert stimulator.GATE_PER_AREA == pytest.approx(oxide, rel=0.15)
-    assert stimulator.GATE_PER_AREA < oxide
+    assert storage.GATE_PER_AREA == pytest.approx(oxide, rel=0.15)
+    assert storage.GATE_PER_AREA < oxide
 
 
 @pytest.mark.ngspice
 def test_finger_gate_capacitance_against_ngspice(tmp_path):
     gate = sizes()["stim_channel"]["devices"]["cs_mos"]
-    sized = gate["w"] * gate["l"] * stimulator.GATE_PER_AREA * 1e-12
+    sized = gate["w"] * gate["l"] * storage.GATE_PER_AREA * 1e-12
     runs = []
     for corner, levels in GATE_CHECKS:
         lines = ["* one finger of the storage capacitor's gate, ac at 1 MHz", *corner.lib_lines(), f".temp {corner.temp:g}",

@@ -39,6 +39,7 @@ is an open row of `signoff/pending`.
 | path | contents |
 |---|---|
 | `kolpak/` | the package: specification reader, equations, corners, batch runner, device tables, sizing, rendering, the benches' starting operating points, layout writers |
+| `kolpak/sizing/` | the channel's sizing, one module a cell (sink, ramp generator, bridge, power section, storage) and `budget.py` for the fixed point of window, storage and coupling; `kolpak/stimulator.py` runs them in order for `kolpak size` |
 | `templates/` | netlist, bench, probe and layout templates |
 | `specs/stim_channel.toml` | the user's inputs for the channel |
 | `signoff/` | sign-off configuration, the locked limits files and the pending list |
