@@ -330,7 +330,7 @@ def _plan(bands, hold, spare):
 
 
 def _place_sample(plan, logic, sample):
-    """The sample switch beside G's shields, on the side away from the logic row."""
+    """The sample switch beside G's shields, between them and the logic row."""
     logic_x = -snap(logic.width / 2)
     if plan.gate_x < 0:
         plan.sample_x = plan.shield_x[1] + SAMPLE_CLEARANCE
