@@ -260,8 +260,8 @@ tissue path and ideal power switches. The figures below are the reviewer's and w
      - Covered. kolpak solves ``C_S``, ``C_sub``, ``C_P`` and the ramp capacitor together
        over the whole window with the measured quiescent current, and prints the predicted isolation and
        crosstalk. ``tests/test_channel.py`` holds the window of the bound equal to the droop bench's. The
-       droop bench is met at tt, slow and fast after extraction, and the droop prediction is held against it
-       within 20 % (``tests/test_predict.py``). ``C_S`` is now 236 pF of MIM plates, all that MIM.gR leaves,
+       droop bench is met at tt, slow and fast after extraction, and ``tests/test_predict.py`` holds the droop
+       prediction within 20 % of the droop bench run on the schematic at slow and fast. ``C_S`` is now 236 pF of MIM plates, all that MIM.gR leaves,
        plus 111 pF of HV NMOS gate capacitance, and the isolation row stays missed
        (``stim_channel:spec:isolation``).
    * - T4
