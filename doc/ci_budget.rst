@@ -1,8 +1,8 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. It does not in this release: a clean run on two cores
-took 134 minutes. Since the whole channel is laid out, sign-off simulates every channel bench on the channel
+CI must end within 60 minutes on a machine with 2 cores. It does not in this release: the latest clean run on
+two cores took 95 minutes (commit 58e6196), and the one before the benches started from nodesets 134 minutes. Since the whole channel is laid out, sign-off simulates every channel bench on the channel
 extracted with resistance, and one run of a bench takes two to five times as long as on the schematic. The
 one-channel benches step at most 1 ns, because larger steps stop ngspice on the extracted channel
 (doc/stim_channel.rst, Channel benches), and at that step the train's 43 runs alone take 80 to 90 minutes of
@@ -12,7 +12,11 @@ The figures below come from three runs of ``.ci/run`` on clean clones beside ``.
 and an empty ``HOME``, on this project's 8-core machine: commit 4822f0e under ``taskset -c 0,1`` (two cores)
 and under ``taskset -c 2-7`` (six cores), started together, and commit f6f6a91 under
 ``taskset -c 2-7`` while the two-core run still went on. Runs outside CI shared the six cores with the first
-six-core run. Stage times are read from the times of the files each stage writes and from signoff's own times.
+six-core run. Commit 58e6196, which splits the sizing by cell and leaves every size, deck and layout as it was,
+was run the same way, under ``taskset -c 0,1`` beside ``../shared`` and under ``taskset -c 2-7`` in a
+``mktemp`` folder, started together, so the two-core run had the machine to itself only after the six-core run
+ended at 46 minutes. Stage times are read from the times of the files each stage writes and from signoff's own
+times.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +26,15 @@ six-core run. Stage times are read from the times of the files each stage writes
      - 4822f0e, 2 cores
      - 4822f0e, 6 cores
      - f6f6a91, 6 cores
+     - 58e6196, 2 cores
+     - 58e6196, 6 cores
    * - install
      - ``apt-get`` and ``pip install -e '.[test]'``
      - 0.3
      - 0.3
      - 0.3
+     - 0.1
+     - 0.1
    * - build
      - ``make`` from an empty ``build/``: sizing with its probes, render with the benches' starting operating
        points, Magic for the five cells, ``signoff extract`` of the channel with resistance, the benches with
@@ -34,26 +42,34 @@ six-core run. Stage times are read from the times of the files each stage writes
      - 13.3
      - 6.9
      - 5.9
+     - 7.1
+     - 4.3
    * - pytest
-     - ``python3 -m pytest -q`` (997 and 1004 tests); the crosstalk prediction test runs one packet of two
+     - ``python3 -m pytest -q`` (997, 1004 and 1033 tests); the crosstalk prediction test runs one packet of two
        extracted channels, and pytest runs its tests one after another
      - 11.7
      - 12.0
      - 8.4
+     - 6.0
+     - 5.8
    * - sign-off
      - ``signoff run signoff/stim_channel.toml`` (lock, drc, lvs, pex, spec, faults)
      - 108.3 (pex 3.5, spec 85.6, faults 22.7)
      - 58.7 (pex 3.1, spec 44.2, faults 14.5)
      - 37.2 (pex 2.1, spec 27.4, faults 9.8)
+     - 81.7 (pex 2.2, spec 62.9, faults 18.7)
+     - 35.8 (pex 1.8, spec 24.8, faults 11.0)
    * - whole run
      - ``bash .ci/run``
      - 133.7, ``SIGNOFF OPEN``, exit 0
      - 78.0, ``SIGNOFF OPEN``, exit 0
      - 51.5, ``SIGNOFF OPEN``, exit 0
+     - 94.9, ``SIGNOFF OPEN``, exit 0
+     - 46.0, ``SIGNOFF OPEN``, exit 0
 
 Every run ended green: each failing item is an open row of ``signoff/pending``, and all 8 faults were caught.
 In the first six-core run the isolation bench at fast did not finish within its 6 minutes under the load of
-the runs beside it, and in the other two it ended on the false rail that its pending row names. On two cores
+the runs beside it, and in the other four it ended on the false rail that its pending row names. On two cores
 the build and the sign-off stages scale with the cores, pytest does not.
 
 Earlier runs: commit 63c13ab at 2 ns took 62.3 minutes on six cores, and on two cores it was stopped at 112

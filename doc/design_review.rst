@@ -112,8 +112,8 @@ First review
      - The sign-off benches did not fit in 60 minutes on 2 cores.
      - Short bench records, each bench timed on 2 cores and given its ``minutes``.
      - Not met (``kolpak:ci:budget``). ``doc/ci_budget.rst`` records the measured stages of this release.
-       With every channel bench on the channel extracted with resistance, CI took 133.7 minutes on 2 cores
-       (commit 4822f0e), although the benches were shortened (one packet in the crosstalk benches, three loads
+       With every channel bench on the channel extracted with resistance, CI took 94.9 minutes on 2 cores
+       (commit 58e6196, 133.7 minutes at 4822f0e), although the benches were shortened (one packet in the crosstalk benches, three loads
        in the compliance bench, the benches starting from the operating point, ``reltol`` 1e-3). See L4 and
        L10.
 
@@ -431,8 +431,8 @@ findings is not built yet, so nearly every row reads "Not built yet".
        samples run the one-packet train. The offset case and the modulator's records may run at fewer corners
        in CI and the rest outside CI, with the specification changed on that measurement.
      - Not met (``kolpak:ci:budget``). The sign-off train already runs one packet a phase
-       (``pulse.train_packets``). ``doc/ci_budget.rst`` records the stages of the two-core run of commit
-       4822f0e, 133.7 minutes in all.
+       (``pulse.train_packets``). ``doc/ci_budget.rst`` records the stages of the two-core runs of commits
+       4822f0e and 58e6196, 133.7 and 94.9 minutes in all.
    * - L11
      - minor
      - The revised budget capped each rail at 60 % of ``C_sub``, which its own line for the plates broke
