@@ -15,7 +15,7 @@ $(DEPS): pyproject.toml
 	@mkdir -p build && touch $@
 
 size: $(OUT)/sizes.json
-$(OUT)/sizes.json: $(DEPS) $(SPEC) $(wildcard kolpak/*.py) $(wildcard templates/*.j2 templates/probes/*.j2)
+$(OUT)/sizes.json: $(DEPS) $(SPEC) $(wildcard kolpak/*.py kolpak/sizing/*.py) $(wildcard templates/*.j2 templates/probes/*.j2)
 	$(PYTHON) -m kolpak size $(SPEC)
 
 render: $(OUT)/stim_channel.spice

@@ -3,9 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import batch, extracted, netlist, render, spec, start, stimulator
+from . import batch, corners, extracted, netlist, render, spec, start, stimulator
 from .sizing import budget
-from .sizing.common import signoff_like_corners
 
 BUILD = Path("build")
 
@@ -61,7 +60,7 @@ def _extracted_wells(channel, folder, arguments):
         raise SystemExit(f"kolpak: {schematic} is missing; run 'kolpak render' first")
     coupling = extracted.coupling(arguments.extracted, sections=extracted.sections(schematic.read_text(), cell))
     tubs = junctions.isolated_tubs(junctions.channel_wells(folder, cell))
-    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(channel),
+    wells = junctions.wells_against_extraction(tubs, coupling, corners.signoff_like_corners(channel),
                                                folder / "wells", arguments.jobs)
     return coupling, wells
 

@@ -157,6 +157,14 @@ def read_corners(table):
     return corners
 
 
+def signoff_like_corners(spec):
+    """Typical, slow and fast ends of the specification, for the figures kolpak estimates once a corner."""
+    supply, temperature = spec["supply"], spec["temperature"]
+    return [Corner("tt", supply["vdd_nom"], 27.0, name="tt"),
+            Corner("ss", supply["vdd_min"], temperature["max"], res="wcs", cap="bcs", name="slow"),
+            Corner("ff", supply["vdd_max"], temperature["min"], res="bcs", cap="bcs", name="fast")]
+
+
 def worst(values, sense):
     """The corner with the worst value and that value.
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import corners, devices, equations, extracted, junctions, render
 from .sizing.budget import isolation_estimate
-from .sizing.common import MIM, MIM_PER_AREA, NMOS, PMOS, signoff_like_corners
+from .sizing.common import MIM, MIM_PER_AREA, NMOS, PMOS
 from .sizing.power import SWITCH_LENGTH
 from .sizing.storage import GATE_PER_AREA
 
@@ -94,7 +94,7 @@ def estimated_wells(spec, sizes, folder, jobs=None):
     """The isolbox junction of layout.tub_um2 that kolpak's estimate of the power section and wells (c_fixed_pf)
     holds, at the corner of that estimate, in F: the square well of templates/probes/csub_probe.sp.j2."""
     estimates = sizes["stim_channel"]["estimates"]
-    named = {corner.name: corner for corner in signoff_like_corners(spec)}
+    named = {corner.name: corner for corner in corners.signoff_like_corners(spec)}
     if estimates["c_fixed_corner"] not in named:
         raise ValueError(f"the sizes' c_fixed_corner {estimates['c_fixed_corner']!r} is not one of {', '.join(named)}")
     side = round(math.sqrt(spec["layout"]["tub_um2"]), 3)
@@ -156,7 +156,7 @@ def predictions(spec, sizes, folder, coupling, wells, jobs=None):
                            "vddi_pf": parts["vddi"] * 1e12, "other_pf": parts["other"] * 1e12},
              "corners": {}}
     c_subs = {}
-    for corner in signoff_like_corners(spec):
+    for corner in corners.signoff_like_corners(spec):
         droop_v = droop(sizes, corner)
         compared = wells["corners"][corner.name]
         c_subs[corner.name] = coupling_capacitance(coupling, compared["added"], power)

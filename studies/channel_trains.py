@@ -18,8 +18,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from kolpak import batch, extracted, junctions, predict, render, spec, start
-from kolpak.sizing.common import signoff_like_corners
+from kolpak import batch, corners, extracted, junctions, predict, render, spec, start
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -239,7 +238,7 @@ def substrate_element(channel, build, extraction, folder, jobs=JOBS):
             raise SystemExit(f"{path} is missing; run make first")
     coupling = extracted.coupling(extraction, sections=extracted.sections(schematic.read_text(), cell))
     tubs = junctions.isolated_tubs(junctions.channel_wells(build, cell))
-    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(channel), Path(folder),
+    wells = junctions.wells_against_extraction(tubs, coupling, corners.signoff_like_corners(channel), Path(folder),
                                                jobs)
     return render.substrate_coupling(wells)
 
@@ -253,7 +252,7 @@ def run_cells(group, schematic, extraction):
 
 def cases(channel, window, coupling, cells, groups, nodeset=()):
     """(group, name, deck, corner, reconnect times) of every run, in the order they start."""
-    tt, slow, fast = signoff_like_corners(channel)
+    tt, slow, fast = corners.signoff_like_corners(channel)
     found = []
     if "s1" in groups:
         packets = channel["pulse"]["datasheet_packets"]

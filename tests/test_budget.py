@@ -5,7 +5,6 @@ import pytest
 
 from kolpak import batch, corners, spec
 from kolpak.sizing import budget
-from kolpak.sizing.common import signoff_like_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
@@ -59,7 +58,7 @@ def coupling(monkeypatch, values):
         return [batch.Result(run.name, Path(folder), "", {"c_fixed_pf": value}) for run, value in zip(runs, values)]
 
     monkeypatch.setattr(budget.batch, "run_many", run_many)
-    found = budget.fixed_coupling(CHANNEL, "* power\n", SINK_FIGURES, signoff_like_corners(CHANNEL), "unused")
+    found = budget.fixed_coupling(CHANNEL, "* power\n", SINK_FIGURES, corners.signoff_like_corners(CHANNEL), "unused")
     return found, {name: float(re.search(r"^viref iref_i gndi (\S+)$", deck, re.M)[1]) for name, deck in decks.items()}
 
 

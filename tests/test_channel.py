@@ -41,7 +41,7 @@ def test_bottom_plate_by_hand():
 
 def test_storage_window_equals_the_droop_benchs_window():
     window = budget.Window(WINDOW["bridge_on"], WINDOW["bridge_off"], WINDOW["tail"], WINDOW["lead"], WINDOW["early"],
-                               130e-6)
+                           130e-6)
     _, t_iso = storage.storage_for(CHANNEL, window, PLATE_LIMIT)
     slots = render.channel_timing(CHANNEL, WINDOW, render.DROOP_PACKETS)
     reconnect = CHANNEL["pulse"]["reconnect_ns"] * 1e-9
@@ -209,8 +209,8 @@ def test_predicted_misses_are_marked_just_past_their_rows():
     text = "\n".join(budget.estimate_lines(CHANNEL, estimates()))
     assert "MISS" not in text and "OVER" not in text
     text = "\n".join(budget.estimate_lines(CHANNEL, estimates(isolation_db=-39.99, crosstalk_ramp_pct=5.01,
-                                                                  c_sub_pf=1.001)))
+                                                              c_sub_pf=1.001)))
     assert text.count("PREDICTED MISS") == 2 and "OVER BUDGET" in text
     text = "\n".join(budget.estimate_lines(CHANNEL, estimates(isolation_db=-40.0, crosstalk_ramp_pct=5.0,
-                                                                  c_sub_pf=1.0)))
+                                                              c_sub_pf=1.0)))
     assert "MISS" not in text and "OVER" not in text

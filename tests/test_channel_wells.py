@@ -6,14 +6,13 @@ from pathlib import Path
 import pytest
 
 from kolpak import batch, cli, corners, extracted, junctions, predict, render, spec
-from kolpak.sizing.budget import isolation_estimate
-from kolpak.sizing.common import signoff_like_corners
 from kolpak.layout.canvas import Rect
+from kolpak.sizing.budget import isolation_estimate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "channel_wells"
 CHANNEL = spec.load(ROOT / "specs" / "stim_channel.toml")
-CORNERS = signoff_like_corners(CHANNEL)
+CORNERS = corners.signoff_like_corners(CHANNEL)
 TT = {corner.name: corner for corner in
       corners.read_corners(tomllib.loads((ROOT / "signoff" / "stim_channel.limits.toml").read_text()))}["tt"]
 

@@ -8,10 +8,9 @@ import numpy as np
 import pytest
 
 from kolpak import batch, corners, extracted, junctions, predict, render, spec
-from kolpak.sizing.budget import isolation_estimate
-from kolpak.sizing.common import signoff_like_corners
 from kolpak.layout import sink, table
 from kolpak.layout.canvas import Canvas, Rect
+from kolpak.sizing.budget import isolation_estimate
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "stim_channel"
@@ -237,7 +236,7 @@ def built(folder):
     sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
     coupling = extracted.coupling(EXTRACTED, sections=sections)
     tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
-    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(CHANNEL), folder)
+    wells = junctions.wells_against_extraction(tubs, coupling, corners.signoff_like_corners(CHANNEL), folder)
     return sizes, coupling, wells, render.substrate_coupling(wells)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kolpak import batch, corners, equations, predict, render, spec, start
-from kolpak.sizing.common import MIM_PER_AREA, signoff_like_corners
+from kolpak.sizing.common import MIM_PER_AREA
 from kolpak.sizing.storage import GATE_PER_AREA
 from kolpak.netlist import CHANNEL_INSTANCES
 
@@ -180,7 +180,7 @@ def coupled(found, folder):
     sections = extracted.sections((BUILD / "stim_channel.spice").read_text(), "stim_channel")
     coupling = extracted.coupling(netlist, sections=sections)
     tubs = junctions.isolated_tubs(junctions.channel_wells(BUILD))
-    wells = junctions.wells_against_extraction(tubs, coupling, signoff_like_corners(CHANNEL), folder)
+    wells = junctions.wells_against_extraction(tubs, coupling, corners.signoff_like_corners(CHANNEL), folder)
     return found["stim_channel"]["window"], coupling, wells, netlist
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import batch, corners, equations, render
 from . import ramp, storage
-from .common import Bound, label, signoff_like_corners
+from .common import Bound, label
 
 FIXED_POINT_STEPS = 50
 
@@ -136,7 +136,7 @@ def close(spec, netlists, sink_figures, trial_figures, window, folder, jobs=None
     devices, the solved window, the bounds and the estimates.
     """
     folder = Path(folder)
-    signoff_corners = signoff_like_corners(spec)
+    signoff_corners = corners.signoff_like_corners(spec)
     fixed_corner, c_fixed = fixed_coupling(spec, netlists["stim_power"], sink_figures, signoff_corners,
                                            folder / "csub", jobs)
 

@@ -44,11 +44,3 @@ class Bound:
 
 def on_grid(width):
     return round(math.ceil(width / GRID - 1e-9) * GRID, 4)
-
-
-def signoff_like_corners(spec):
-    """Typical, slow and fast ends of the specification, for the figures kolpak estimates once a corner."""
-    supply, temperature = spec["supply"], spec["temperature"]
-    return [corners.Corner("tt", supply["vdd_nom"], 27.0, name="tt"),
-            corners.Corner("ss", supply["vdd_min"], temperature["max"], res="wcs", cap="bcs", name="slow"),
-            corners.Corner("ff", supply["vdd_max"], temperature["min"], res="bcs", cap="bcs", name="fast")]
