@@ -709,9 +709,9 @@ these benches keep the sparse solver.
      - ``q_cathodic_nc`` and ``q_anodic_nc`` (charge through the electrode from the first isolation of a phase
        to the end of its last reconnect, each in its own phase's direction), ``charge_mismatch_pct``
    * - ``crosstalk``
-     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, one packet together from an
-       uncharged ``C_dl``, each with its own ``IREF`` source, electrode model and well junction, and a
-       tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
+     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, isolating and pulsing in
+       step, one packet from an uncharged ``C_dl``, each with its own ``IREF`` source, electrode model and well
+       junction, and a tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
      - peaks of the tissue current as a share of A's packet current: ``crosstalk_ramp_pct`` (bridge on to the
        end of the ramp-down), ``crosstalk_bridge_pct`` (isolation to bridge on, and ramp end to reconnect),
        ``crosstalk_reconnect_pct`` (reconnect to the next isolation), ``crosstalk_pct``
@@ -726,6 +726,9 @@ these benches keep the sparse solver.
        terminated by the electrode model, biased through 100 H to ``VDDH`` and ``GND``, the substrate coupling
        added
      - ``isolation_db`` (the larger isolated rail in the worse case), ``rail_op_v``
+
+The crosstalk and excursion benches run their two channels in step, which the channel does not require of its
+users.
 
 ``switch_leak`` and ``switch_leak_excursion`` are rows of the project's own configuration, at most 1 uA at every
 corner. The excursion bench measures the leak on the isolated side, because ngspice joins every net named
@@ -831,8 +834,9 @@ the global rails at tt, slow and fast. The 40 mismatch samples of the one-packet
 operating point through its 100 H bias settles with the rail at 0.7 mV, and the bench refuses it.
 
 Met after extraction: the packet current, the droop, the recharge deficit, the static switch leakage, the
-charge balance with its 40 samples, the crosstalk (one packet of two extracted channels, the packet ramps
-setting the figure at every corner) and the sink's own rows.
+charge balance with its 40 samples, the crosstalk with both channels on one ``CONN``, isolating and pulsing
+together from an uncharged ``C_dl`` (one packet of two extracted channels, the packet ramps setting the figure
+at every corner), and the sink's own rows.
 
 Missed after extraction:
 
@@ -855,6 +859,11 @@ Missed after extraction:
 * ``device_voltage``: 3.91 V at tt, between source and body of the bridge's slew-limiting device ``xsnasp`` of
   channel B, 4.21 V at fast between gate and source of ``xsgasp``, and 3.54 V at slow (met there), about 25 to
   100 ns after an isolation edge.
+* ``crosstalk`` with a neighbour that is idle and connected, or that pulses out of step. The row fails at each
+  reconnect of the pulsing channel. Its power switches pull its section back onto the supply at once, and the
+  bridge's node capacitors carry its open electrodes with its ``VDDI``, so the droop of the packet steps across
+  the tissue path into a neighbour whose rails do not move with it (``kolpak:power:soft_reconnect``). In the
+  crosstalk bench both sections reconnect together and the step cancels.
 
 Predictions
 -----------
@@ -1029,8 +1038,9 @@ park the electrodes half the offset either side of ``VDDI``.
 Open items of the channel
 -------------------------
 
-* Compliance, isolation, the switch leakage of the excursion case and the device voltage are missed after
-  extraction (Channel results), each a row of ``signoff/pending``.
+* Compliance, isolation, the switch leakage of the excursion case, the device voltage and the crosstalk with a
+  neighbour that is idle or out of step are missed after extraction (Channel results), each a row of
+  ``signoff/pending``.
 * The isolation row is missed by about 9 dB after extraction. ``C_sub`` is 4.9 pF against the 1.6 pF that
   -40 dB allows with two 2 kOhm terminations. The wells inside the guard ring take 3.0 pF of it, 1.5 pF of that
   the tub of the gate part of ``C_S``, which the kit's limit on MIM area forced (Channel layout). The ramp's
