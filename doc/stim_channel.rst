@@ -709,9 +709,9 @@ these benches keep the sparse solver.
      - ``q_cathodic_nc`` and ``q_anodic_nc`` (charge through the electrode from the first isolation of a phase
        to the end of its last reconnect, each in its own phase's direction), ``charge_mismatch_pct``
    * - ``crosstalk``
-     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, isolating and pulsing in
-       step, one packet from an uncharged ``C_dl``, each with its own ``IREF`` source, electrode model and well
-       junction, and a tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
+     - channels A (cathodic) and B (anodic) on one ``VDDH``, ``GND`` and ``CONN``, one packet together from an
+       uncharged ``C_dl``, each with its own ``IREF`` source, electrode model and well junction, and a
+       tissue path of 2 kOhm and 47 nF from A's ``E1`` to B's ``E1``
      - peaks of the tissue current as a share of A's packet current: ``crosstalk_ramp_pct`` (bridge on to the
        end of the ramp-down), ``crosstalk_bridge_pct`` (isolation to bridge on, and ramp end to reconnect),
        ``crosstalk_reconnect_pct`` (reconnect to the next isolation), ``crosstalk_pct``
@@ -862,8 +862,7 @@ Missed after extraction:
 * ``crosstalk`` with a neighbour that is idle and connected, or that pulses out of step. The row fails at each
   reconnect of the pulsing channel. Its power switches pull its section back onto the supply at once, and the
   bridge's node capacitors carry its open electrodes with its ``VDDI``, so the droop of the packet steps across
-  the tissue path into a neighbour whose rails do not move with it (``kolpak:power:soft_reconnect``). In the
-  crosstalk bench both sections reconnect together and the step cancels.
+  the tissue path into a neighbour whose rails do not move with it (``kolpak:power:soft_reconnect``).
 
 Predictions
 -----------
