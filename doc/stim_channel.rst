@@ -630,7 +630,10 @@ each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and
 resistance extraction of the same layout differs from run to run (10779 and 10809 lines of netlist in two CI
 runs of the same commit), and with the second of those the packet, compliance and train benches at fast all
 stopped at 2 ns, 57 ns after the bridge began to close. At 1 ns, and at 2 ns with ``reltol`` 1e-4, all three
-ran through (runs outside signoff). The benches of two channels ran through at 2 ns in every sign-off run.
+ran through (runs outside signoff). The benches of two channels ran through at 2 ns in every sign-off run but
+one. In a clean CI run of commit db6a9bb the crosstalk bench at tt stopped at 1.635 us, while the bridge
+opened, with ngspice naming the well-junction diode of channel A (``xwells_a``). The same deck on the same
+extraction ran through at 1 ns and gave 3.40 % (run outside signoff).
 
 .. list-table::
    :header-rows: 1
