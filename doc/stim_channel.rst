@@ -421,8 +421,8 @@ adds it over each body's salicide block after Magic has written the GDS.
        n-well on ``VDDI``, the bridge's MIM capacitors in a band above
    * - gate part of ``C_S``
      - isolated
-     - the same writer, 8 fingers 158 um tall in a tub of their own beside the plates, turned over so
-       that its ports face the buses
+     - the same writer, 70 fingers 18.3 um wide in 12 rows in a tub of their own beside the plates,
+       turned over so that its ports face the buses
    * - plates of ``C_S``
      - isolated
      - ``kolpak/layout/channel.py``, 28 plates of 75 um in a grid below the buses, strapped on Metal5 and
@@ -439,7 +439,10 @@ of a row rises to one Metal2 track above it, 2 um wide for the supplies and the 
 block has a Metal3 spine (sixteen for each of the four supplies in the power section and six for the supplies
 and the electrode nets elsewhere, spread over the block for a net that taps a band and side by side over their
 devices for the others), and the ports' spines run down to the block's lower edge. PMOS fingers are at most
-19 um wide, so that no P+ activ lies further than 20 um from the n-well tie below its row (LU.a). In the power
+19 um wide, so that no P+ activ lies further than 20 um from the n-well tie below its row (LU.a), and so are
+the fingers of the gate part of ``C_S``, for the N+ activ and the p+ tie below its row (LU.b). The kit's
+deck, which signoff runs, passes any N+ activ shape that comes within 20 um of a tie anywhere, so a test in
+``tests/test_channel_layout.py`` holds every part of the gate part's N+ activ to LU.b. In the power
 section the bands of the widest devices, the switches, lie next to the buses. In the channel the spines
 of every block meet Metal4 buses, one for each channel net, between the row of isolated blocks above and
 ``C_S`` below, and every spine of a port is joined to its bus, not only the labelled one. The four supplies are

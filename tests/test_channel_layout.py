@@ -496,6 +496,19 @@ def test_power_block_lies_outside_the_guard_ring(layout):
     assert not overlaps(placed_extent(blocks, found, "stim_power"), found["ring"])
 
 
+def region(rects):
+    return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
+
+
+def test_gate_part_of_storage_lies_within_latch_up_reach_of_a_p_tie():
+    # LU.b: every part of the N+ activ, the gate areas too, within 20 um of a p+ tie; the stand-in blocks have none
+    canvas, _, _, _ = hand_channel(m=4, gate=TALL_GATE)
+    n_activ = region(canvas.on("hvndiff"))
+    assert n_activ.area() > 60 * 21050 * 21050   # the gates and their diffusions
+    beyond = n_activ - region(canvas.on("hvpsd")).sized(rules.LATCHUP_REACH)
+    assert beyond.is_empty(), [str(box) for box in beyond.each()]
+
+
 def test_power_block_clears_a_guard_ring_round_plates_wider_than_the_blocks():
     _, found, blocks, _ = hand_channel(m=28, sizes={cell: (60000, 40000) for cell in CELL_PORTS})
     assert found["plates"].x1 > placed_extent(blocks, found, "stim_ramp").x1

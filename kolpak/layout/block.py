@@ -25,7 +25,9 @@ WIDE_SPINES = 6
 # fingers of the blocks are wide, because every finger is a device of the extracted netlist that each bench
 # evaluates
 FINGER = 20000
-P_FINGER = rules.LATCHUP_REACH - rules.TAP_GAP - 500
+# widest finger whose far end lies within LU.a or LU.b of the tie strip below its row, the only tie that a band's
+# last row has
+REACH_FINGER = rules.LATCHUP_REACH - rules.TAP_GAP - 500
 RESISTOR_HEAD = 430       # poly head beyond the body, holding the contact (as the kit's rppd generator draws it)
 RESISTOR_CONTACT = 360    # length of the head contact across the body
 
@@ -86,7 +88,7 @@ def _fingers(device, cell, target=0):
     target = target or FINGER
     if KIND.get(device.model) == "p":
         # the far end of a PMOS finger must stay within LU.a of the n-well tie below its row
-        target = min(target, P_FINGER)
+        target = min(target, REACH_FINGER)
     total = device.w * device.m
     count = max(1, math.ceil(total / target - 1e-9))
     while total % (count * GRID):

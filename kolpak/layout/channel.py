@@ -1,6 +1,6 @@
 import math
 
-from .block import Band, build
+from .block import REACH_FINGER, Band, build
 from .canvas import GRID, Canvas, LayoutError, Rect, centred
 from .route import via
 from . import rules, table
@@ -66,7 +66,8 @@ def power(devices):
 # whole channel
 ISOLATED = ("stim_bridge", "stim_sink", "stim_ramp")
 STORAGE_BLOCK = "C_S gates"
-GATE_FINGER = 200000       # the gate part of C_S in few tall fingers beside the plates
+# the gate part of C_S in fingers that end within LU.b of the GNDI tie below their row
+GATE_FINGER = REACH_FINGER
 
 BLOCK_GAP = 10000
 WIDE_BUS = 10000           # VDDI and GNDI, which carry C_S's charge

@@ -29,7 +29,8 @@ BURIED_INSIDE_RING = 1000     # nBuLay edge under the ring, measured from its in
 BURIED_TO_PDIFF = 500         # NBL.f
 
 FINGER_TARGET = 5000          # fingers of wide devices are folded to about this width
-LATCHUP_REACH = 20000         # LU.a, any P+ activ in an n-well to its nearest n-well tie
+LATCHUP_REACH = 20000         # LU.a and LU.b, any P+ activ in an n-well to its nearest n-well tie and any
+                              # N+ activ outside one to its nearest p+ tie
 
 MIN_L = {"sg13_hv_nmos": 450, "sg13_hv_pmos": 400}   # Gat.a3, Gat.a4
 MIN_W = 150                   # Act.a
