@@ -126,11 +126,12 @@ fault ``tau_swapped`` runs the crosstalk prediction test, one packet of two extr
 
 What was changed for the budget, each with the runs that set it:
 
-* The channel benches run at ``reltol`` 1e-3 with a largest step of 1 ns (2 ns for two channels). At 1e-4
+* The channel benches run at ``reltol`` 1e-3 with a largest step of 1 ns. At 1e-4
   with 5 ns, the setting of an earlier release, the extracted channel stopped with "Timestep too small" in
   some runs, and CI failed on two of them. At 1e-3 with 5 ns more runs stopped (5 of 20 mismatch runs of the
   train), and at 2 ns none of those 20 did, at about twice the run time of 5 ns (doc/stim_channel.rst,
-  Channel benches), but three runs of another extraction did.
+  Channel benches), but three runs of another extraction did, and the crosstalk bench of two channels stopped
+  at 2 ns on two more (commits db6a9bb and ee81bb8).
 * The channel benches start enabled and sampling from the operating point, with the first hold at 500 ns.
   The sink's own first settling stays in the ``sink_packet`` bench.
 * The one-channel and the two-channel benches start from nodesets of the schematic's operating point, which

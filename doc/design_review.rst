@@ -359,8 +359,8 @@ findings is not built yet, so nearly every row reads "Not built yet".
        not land.
      - Every bench of the extracted channel runs through at a largest step of 5 ns at every corner and
        mismatch sample. A node that only a simulator option makes solvable is mended in the circuit.
-     - Not built yet (``kolpak:bench:largest_step``). The one-channel benches step at most 1 ns and those of
-       two channels 2 ns (``kolpak/render.py``), all with gear and the shunt. The CI time is L10.
+     - Not built yet (``kolpak:bench:largest_step``). Every bench steps at most 1 ns (``kolpak/render.py``),
+       with gear and the shunt. The CI time is L10.
    * - L5
      - major
      - After extraction the excursion bench read 11.4 to 14.4 uA from the isolated into the global rails,

@@ -616,8 +616,7 @@ selection pairs' thresholds and the trapezoidal method stopped with "Timestep to
 current is the current through the electrode, averaged from 300 ns after the bridge is on until 20 ns before
 ``PKT`` falls.
 
-The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 1 ns, 2 ns for the
-benches of two channels. The sink's two
+The channel benches run at ``reltol`` 1e-3 (``[spice] options``) with a largest step of 1 ns. The sink's two
 benches set ``reltol`` 1e-4 again in their decks, because their figures are fractions of a percent and the sink
 alone is quick to simulate. On the channel extracted from commit 543218d, a sign-off run of the spec rows at
 1e-3 (largest step 5 ns, with extra points of ``CONN`` for 40 ns after each isolation) gave the figures of the
@@ -633,10 +632,12 @@ each moved them. Of 20 mismatch runs of the train at 1e-3, 5 stopped at 5 ns and
 resistance extraction of the same layout differs from run to run (10779 and 10809 lines of netlist in two CI
 runs of the same commit), and with the second of those the packet, compliance and train benches at fast all
 stopped at 2 ns, 57 ns after the bridge began to close. At 1 ns, and at 2 ns with ``reltol`` 1e-4, all three
-ran through (runs outside signoff). The benches of two channels ran through at 2 ns in every sign-off run but
-one. In a clean CI run of commit db6a9bb the crosstalk bench at tt stopped at 1.635 us, while the bridge
-opened, with ngspice naming the well-junction diode of channel A (``xwells_a``). The same deck on the same
-extraction ran through at 1 ns and gave 3.40 % (run outside signoff).
+ran through (runs outside signoff). The benches of two channels stepped at most 2 ns until two clean CI runs
+stopped the crosstalk bench at that step while the bridge opened, with ngspice naming the well-junction
+diode of channel A (``xwells_a``): at tt at 1.635 us in the run of commit db6a9bb, and at fast at 1.622 us in
+the run of commit ee81bb8. Each deck on its run's extraction ran through at 1 ns, giving
+3.40 % and 3.29 % (runs outside signoff; the second stopped again at 2 ns, at the same time), and the benches
+of two channels have stepped at most 1 ns since.
 
 .. list-table::
    :header-rows: 1
@@ -1058,11 +1059,12 @@ Open items of the channel
   packet each for that reason.
 * The extracted channel stops ngspice with "Timestep too small" where a large step meets the end of the
   power section's turn-off one-shot, the bridge closing, or the bridge's main switches closing 87 to 91 ns
-  after an isolation (Channel benches). The one-channel benches step at most 1 ns, because at 2 ns three runs at
-  fast of one extraction still stopped. Whether 1 ns holds for every extraction is not shown, and the cause was
-  not found. The same run stops at the same moment with either solver, so it lies outside the linear solver, in
-  the models or the step control. The step of 1 ns makes the 40 mismatch samples of the train cost about 90
-  minutes of one core, which keeps CI on two cores beyond 60 minutes (``doc/ci_budget.rst``).
+  after an isolation (Channel benches). Every channel bench steps at most 1 ns, because at 2 ns three
+  one-channel runs at fast of one extraction still stopped, and the crosstalk bench on two others. Whether 1 ns
+  holds for every extraction is not shown, and the cause was not found. The same run stops at the same moment
+  with either solver, so it lies outside the linear solver, in the models or the step control. The step of
+  1 ns makes the 40 mismatch samples of the train cost about 90 minutes of one core, which keeps CI on two
+  cores beyond 60 minutes (``doc/ci_budget.rst``).
 * A packet in the slot right after another carries more charge than the first. With the anodic phase in the slot
   right after the cathodic one (314 ns between the last cathodic sample and the first anodic hold) the one-packet
   train on the extracted channel read 3.57, 2.92 and 3.30 % at tt, slow and fast, against 0.049, 0.014 and 0.010 %

@@ -187,7 +187,8 @@ SETTLE = 300e-9
 # the 1 ns edges are breakpoints, so the step between them may grow to this. At 5 ns the extracted channel
 # stopped with "Timestep too small" where a large step met a fast edge of the power section's turn-off or of
 # the bridge (5 of 20 mismatch runs of the train at reltol 1e-3). At 2 ns none of those 20 stopped, but three
-# fast runs of another extraction of the same layout did, which ran through at 1 ns
+# fast runs of another extraction of the same layout did, and so did the crosstalk bench of two channels on two
+# other extractions; all of them ran through at 1 ns
 STEP_MAX = 1e-9
 
 
@@ -214,8 +215,6 @@ def substrate_coupling(wells):
 CROSSTALK_PACKETS = 1
 # 1.5 V across the electrode at the packet current
 EXCURSION_R_S = 15e3
-# the benches of two channels ran through at 2 ns in every sign-off run, and take 8 minutes a run at that step
-CROSSTALK_STEP_MAX = 2e-9
 
 
 def crosstalk_spans(spec, slots):
@@ -260,7 +259,7 @@ def crosstalk_benches(spec, window, coupling, common, cells, packets=CROSSTALK_P
     slots = channel_timing(spec, window, packets)
     spans = crosstalk_spans(spec, slots)
     values = {**common, "coupling": coupling, "drive": two_channel_drive(slots), "spans": spans, "packets": packets,
-              "step": 1e-9, "step_max": CROSSTALK_STEP_MAX, "t_stop": spans["whole"][1], "start_nodeset": list(nodeset)}
+              "step": 1e-9, "t_stop": spans["whole"][1], "start_nodeset": list(nodeset)}
     excursion = {**values, "bench": "excursion", "excursion": True, "r_s_a": EXCURSION_R_S}
 
     # the channel instances' nets are read back from a first rendering, so that they follow the template

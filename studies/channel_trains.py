@@ -185,7 +185,7 @@ def two_channel_train(channel, window, coupling, packets):
     spans = render.crosstalk_spans(channel, slots)
     drive_a = render.channel_drive(slots) | {"phase": render._pwl([(0, False), (flip, True)], "{vdd}")}
     drive_b = drive_a | {"phase": render._pwl([(0, True), (flip, False)], "{vdd}")}
-    common = render.bench_common(channel) | {"step_max": render.CROSSTALK_STEP_MAX}
+    common = render.bench_common(channel)
     deck = render.render("benches/crosstalk.sp.j2", **common, coupling=coupling, drive={"a": drive_a, "b": drive_b},
                          spans=spans, packets=packets, step=1e-9, t_stop=spans["whole"][1], bench="train_two",
                          excursion=False, r_s_a=common["r_s"])
@@ -268,7 +268,7 @@ def cases(channel, window, coupling, cells, groups, nodeset=()):
         for packets in sorted(TRAIN_COUNTS, reverse=True):
             found += [("train", f"train_{packets}_tt", one_channel_train(channel, window, packets), tt, ()),
                       ("train", f"train_{packets}_tt_step_2ns",
-                       one_channel_train(channel, window, packets, step_max=render.CROSSTALK_STEP_MAX), tt, ())]
+                       one_channel_train(channel, window, packets, step_max=2e-9), tt, ())]
     if "gap" in groups:
         # the bench's own train beside each, on the same extraction
         bench = render.render("benches/train.sp.j2", **render.bench_common(channel, nodeset),

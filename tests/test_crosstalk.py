@@ -84,7 +84,7 @@ def test_decks_print_their_figures(which, figures):
     assert re.search(r"^\.include \.\./stim_channel\.spice$", deck, re.M)
     assert re.search(r"^\.param vdd=3\.3$", deck, re.M) and re.search(r"^vddh vddh 0 \{vdd\}$", deck, re.M)
     assert ".options method=gear rshunt=1e12 gmin=1e-11 abstol=1e-11" in deck
-    assert re.search(r"^tran 1e-09 \S+ 0 2e-09$", deck, re.M)
+    assert re.search(r"^tran 1e-09 \S+ 0 1e-09$", deck, re.M)
     assert ".temp" not in deck and not re.search(r"^\.lib", deck, re.M)
 
 
