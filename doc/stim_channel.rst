@@ -433,15 +433,14 @@ adds it over each body's salicide block after Magic has written the GDS.
        PMOS body, and a tub ringed on ``VDDH`` for each NMOS body other than ``GND``
 
 The generic writer places each band's devices in rows over contacted tap strips on the band's body net. Every
-device's fingers are chained so that neighbours share a diffusion, and a device's units are drawn as fingers of
-about 20 um, because each finger is one device of the extracted netlist that every bench evaluates. Every net
+device's fingers are chained so that neighbours share a diffusion, and a device's units are drawn as fingers up
+to 19 um wide, as wide because each finger is one device of the extracted netlist that every bench evaluates,
+and no wider, so that no P+ or N+ activ lies further than 20 um from the tie below its row (LU.a, LU.b). Every net
 of a row rises to one Metal2 track above it, 2 um wide for the supplies and the electrode nets, every net of the
 block has a Metal3 spine (sixteen for each of the four supplies in the power section and six for the supplies
 and the electrode nets elsewhere, spread over the block for a net that taps a band and side by side over their
-devices for the others), and the ports' spines run down to the block's lower edge. PMOS fingers are at most
-19 um wide, so that no P+ activ lies further than 20 um from the n-well tie below its row (LU.a), and so are
-the fingers of the gate part of ``C_S``, for the N+ activ and the p+ tie below its row (LU.b). The kit's
-deck, which signoff runs, passes any N+ activ shape that comes within 20 um of a tie anywhere, so a test in
+devices for the others), and the ports' spines run down to the block's lower edge. The kit's deck, which
+signoff runs, passes any N+ activ shape that comes within 20 um of a tie anywhere, so a test in
 ``tests/test_channel_layout.py`` holds every part of the gate part's N+ activ to LU.b. In the power
 section the bands of the widest devices, the switches, lie next to the buses. In the channel the spines
 of every block meet Metal4 buses, one for each channel net, between the row of isolated blocks above and

@@ -328,7 +328,8 @@ def test_wide_device_is_drawn_whole_across_rows():
         assert rules.WELL_ENCLOSURE <= rect.x0 and rect.x1 <= row_width - rules.WELL_ENCLOSURE
 
 
-@pytest.mark.parametrize("width, count", [(f"{2 * FINGER / 1000}u", 2), (f"{(2 * FINGER + 5) / 1000}u", 3)])
+# just past two fingers: the least width over 2 * FINGER that three fingers on the 5 nm grid make up
+@pytest.mark.parametrize("width, count", [(f"{2 * FINGER / 1000}u", 2), (f"{(2 * FINGER + 10) / 1000}u", 3)])
 def test_fingers_are_the_fewest_no_wider_than_the_target(width, count):
     devices = read_body(f"Xn OUT IN GNDI GNDI sg13_hv_nmos w={width} l=0.45u")[1]
     finger, fingers = _fingers(devices["Xn"], "tiny")
@@ -341,16 +342,15 @@ def test_fingers_take_every_unit_of_m():
     assert finger * len(fingers) == 60000
 
 
-def test_pmos_fingers_end_within_latch_up_reach_of_their_tie():
-    devices = read_body("Xp OUT IN VDDI VDDI sg13_hv_pmos w=10u l=0.4u m=50")[1]
-    finger, fingers = _fingers(devices["Xp"], "tiny")
+@pytest.mark.parametrize("line", ["Xd OUT IN VDDI VDDI sg13_hv_pmos w=10u l=0.4u m=50",
+                                  "Xd OUT IN GNDI GNDI sg13_hv_nmos w=10u l=0.45u m=50"])
+@pytest.mark.parametrize("target", [0, 200000])
+def test_fingers_end_within_latch_up_reach_of_their_tie(line, target):
+    devices = read_body(line)[1]
+    finger, fingers = _fingers(devices["Xd"], "tiny", target)
     assert finger * len(fingers) == 500000
-    # the finger starts TAP_GAP above its tap strip, whose activ is the tie
+    # the finger starts TAP_GAP above its tap strip, whose activ is the tie (LU.a for P+, LU.b for N+)
     assert rules.TAP_GAP + finger <= rules.LATCHUP_REACH
-    # an NMOS of the same width keeps the wide fingers
-    devices = read_body("Xn OUT IN GNDI GNDI sg13_hv_nmos w=10u l=0.45u m=50")[1]
-    finger, _ = _fingers(devices["Xn"], "tiny")
-    assert finger == FINGER
 
 
 # channel.power
@@ -494,10 +494,6 @@ def test_isolated_section_lies_inside_the_guard_ring(layout):
 def test_power_block_lies_outside_the_guard_ring(layout):
     _, found, blocks, _ = hand_channel(**LAYOUTS[layout])
     assert not overlaps(placed_extent(blocks, found, "stim_power"), found["ring"])
-
-
-def region(rects):
-    return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
 
 
 def test_gate_part_of_storage_lies_within_latch_up_reach_of_a_p_tie():

@@ -23,11 +23,8 @@ PAD = 600                 # metal4 pad of a via3 and via4 stack
 WIDE_TRACK = 2000          # metal2 track of a net that carries a supply or the packet current
 WIDE_SPINES = 6
 # fingers of the blocks are wide, because every finger is a device of the extracted netlist that each bench
-# evaluates
-FINGER = 20000
-# widest finger whose far end lies within LU.a or LU.b of the tie strip below its row, the only tie that a band's
-# last row has
-REACH_FINGER = rules.LATCHUP_REACH - rules.TAP_GAP - 500
+# evaluates, but end within LU.a or LU.b of the tie strip below their row, the only tie that a band's last row has
+FINGER = rules.LATCHUP_REACH - rules.TAP_GAP - 500
 RESISTOR_HEAD = 430       # poly head beyond the body, holding the contact (as the kit's rppd generator draws it)
 RESISTOR_CONTACT = 360    # length of the head contact across the body
 
@@ -41,7 +38,7 @@ class Band:
     kind: str
     devices: list
     ring: str = ""        # net of a tub's n-well ring and nBuLay
-    finger: int = 0       # target finger width in nm, FINGER by default
+    finger: int = 0       # target finger width in nm, at most and by default FINGER
 
 
 @dataclasses.dataclass
@@ -85,10 +82,7 @@ def _fingers(device, cell, target=0):
 
     The units of m are parallel devices, so LVS sums them and the fingers need not follow them.
     """
-    target = target or FINGER
-    if KIND.get(device.model) == "p":
-        # the far end of a PMOS finger must stay within LU.a of the n-well tie below its row
-        target = min(target, REACH_FINGER)
+    target = min(target or FINGER, FINGER)
     total = device.w * device.m
     count = max(1, math.ceil(total / target - 1e-9))
     while total % (count * GRID):

@@ -1,6 +1,6 @@
 import math
 
-from .block import REACH_FINGER, Band, build
+from .block import Band, build
 from .canvas import GRID, Canvas, LayoutError, Rect, centred
 from .route import via
 from . import rules, table
@@ -66,8 +66,6 @@ def power(devices):
 # whole channel
 ISOLATED = ("stim_bridge", "stim_sink", "stim_ramp")
 STORAGE_BLOCK = "C_S gates"
-# the gate part of C_S in fingers that end within LU.b of the GNDI tie below their row
-GATE_FINGER = REACH_FINGER
 
 BLOCK_GAP = 10000
 WIDE_BUS = 10000           # VDDI and GNDI, which carry C_S's charge
@@ -199,7 +197,7 @@ def channel(devices, blocks, instances, ports, cell_ports):
     if own:
         width = isolated_right - plates_extent.x1 - BLOCK_GAP
         gates = build(STORAGE_BLOCK, ("VDDI", "GNDI"), own,
-                      [Band("storage", "GNDI", "n", list(own), ring="VDDI", finger=GATE_FINGER)], width, wide=("VDDI", "GNDI"))
+                      [Band("storage", "GNDI", "n", list(own), ring="VDDI")], width, wide=("VDDI", "GNDI"))
         extent = gates.canvas.extent()
         floor = min(rect.y0 for rect in gates.canvas.ports().values())
         dx, dy = _grid(plates_extent.x1 + BLOCK_GAP - extent.x0), row_top + floor
